@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from tilesieve import datasheet
 from tilesieve import template as row_template
 from tilesieve.kit import LAYERS
 
@@ -62,32 +63,10 @@ def microns(nm: int) -> str:
 
 def read_datasheet(path: Path, cell: str) -> Datasheet:
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise LefError(f"{cell}: datasheet {path} is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LefError(f"{cell}: datasheet {path} cannot be read: {error}") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise LefError(f"{cell}: datasheet {path} is not valid TOML: {error}") from None
-
-    if "cell" in data and data["cell"] != cell:
-        raise LefError(f"{cell}: datasheet {path} describes cell {data['cell']!r}")
-    pins = data.get("pins")
-    if not isinstance(pins, dict) or not pins:
-        raise LefError(f"{cell}: datasheet {path} has no [pins] table")
-    for name, direction in pins.items():
-        if not PIN_NAME.fullmatch(name):
-            raise LefError(f"{cell}: pin name {name!r} in {path} is not a LEF name")
-        if not isinstance(direction, str) or direction not in DIRECTIONS:
-            raise LefError(f"{cell}: pin {name} has direction {direction!r} in {path}; "
-                           f"it must be one of {', '.join(DIRECTIONS)}")
-    kind = data.get("kind")
-    if kind is not None and (not isinstance(kind, str) or kind not in CLASSES):
-        raise LefError(f"{cell}: kind {kind!r} in {path} is not one of "
-                       f"{', '.join(k for k in CLASSES if k)}")
-    return Datasheet(dict(pins), kind)
+        sheet = datasheet.read(path, cell)
+    except datasheet.DatasheetError as error:
+        raise LefError(str(error)) from None
+    return Datasheet(sheet.pins, sheet.kind)
 
 
 class Drawing:

@@ -55,6 +55,7 @@ def write_datasheet(folder: Path, cell: str, pins: dict, kind: str | None = None
     if kind:
         lines.append(f'kind = "{kind}"')
     lines += ["", "[pins]"] + [f'{name} = "{direction}"' for name, direction in pins.items()]
+    lines += ["", "[layout]", 'generator = "klayout.db"']
     path = folder / "cells" / cell / f"{cell}.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n" + extra)

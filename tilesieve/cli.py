@@ -1,0 +1,106 @@
+"""The tilesieve command."""
+
+import argparse
+import shutil
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "ti.toml"
+
+
+def library_cells(config: Path = CONFIG) -> list[str]:
+    """The ti cell list, kept once in the sign-off configuration."""
+    try:
+        data = tomllib.loads(config.read_text())
+        cells = data["library"]["cells"]
+    except (FileNotFoundError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise SystemExit(f"tilesieve: cannot read the cell list from {config}: {error}")
+    return list(cells)
+
+
+def _layout(args) -> int:
+    from tilesieve.layout import build
+    cells = args.cells or library_cells()
+    unknown = [cell for cell in args.place if cell not in cells]
+    if unknown:
+        print(f"tilesieve layout: --place names cells not being built: {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    try:
+        result = build.build_all(cells, template_path=args.template, place=tuple(args.place), jobs=args.jobs)
+    except build.BuildError as error:
+        print(f"tilesieve layout: {error}", file=sys.stderr)
+        return 1
+    goals = area_goals()
+    print(f"{'cell':<14} {'sites':>5} {'area µm²':>9} {'goal µm²':>9}")
+    for cell, sites, area in result["areas"]:
+        goal = f"{goals[cell]:>9.2f}" if cell in goals else f"{'':>9}"
+        print(f"{cell:<14} {sites:>5} {area:>9.4f} {goal}")
+    return 0
+
+
+def area_goals(limits: Path = ROOT / "signoff" / "ti.limits.toml") -> dict[str, float]:
+    """The locked area goals, printed beside each cell's area as soon as it is laid out."""
+    data = tomllib.loads(limits.read_text())
+    goals = {}
+    for goal in data.get("goal", []):
+        cell, _, figure = goal.get("figure", "").partition(".")
+        if figure == "area_um2" and "max" in goal:
+            goals[cell] = goal["max"]
+    return goals
+
+
+def _views(args) -> int:
+    built = ROOT / "build" / "lef"
+    missing = [name for name in ("ti.lef", "ti_site.lef") if not (built / name).is_file()]
+    if missing:
+        print(f"tilesieve views: build/lef lacks {', '.join(missing)}; run `tilesieve layout` first", file=sys.stderr)
+        return 1
+    for name in ("ti.lef", "ti_site.lef"):
+        shutil.copy(built / name, ROOT / "lef" / name)
+        print(f"copied build/lef/{name} to lef/{name}")
+    return 0
+
+
+def _template(args) -> int:
+    from tilesieve import template
+    return template.main_check([str(args.template)] if args.template else [])
+
+
+def _check(args) -> int:
+    print("tilesieve check: no tilesieve deck is built yet (library:deck:template in signoff/pending)",
+          file=sys.stderr)
+    return 1
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="tilesieve")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("template", help="check the row template against the kit's rule values")
+    command.add_argument("template", nargs="?", type=Path)
+    command.set_defaults(run=_template)
+
+    command = commands.add_parser("layout", help="lay out cells into build/gds and write build/lef")
+    command.add_argument("cells", nargs="*", help="cells to build (default: the library's list)")
+    command.add_argument("--place", action="append", default=[], metavar="CELL",
+                         help="run lclayout's placer for CELL and store its placement.json")
+    command.add_argument("--template", type=Path)
+    command.add_argument("--jobs", type=int)
+    command.set_defaults(run=_layout)
+
+    command = commands.add_parser("views", help="copy the rebuilt LEF to lef/")
+    command.set_defaults(run=_views)
+
+    command = commands.add_parser("check", help="run every tilesieve deck on a library")
+    command.set_defaults(run=_check)
+
+    args = parser.parse_args(argv)
+    code = args.run(args)
+    return code
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+"""The datasheet cells/CELL/CELL.toml: what the schematic cannot say about a cell."""
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+DIRECTIONS = ("input", "output", "inout", "power", "ground")
+KINDS = ("tap", "fill", "tiehi", "tielo")
+GENERATORS = ("lclayout", "klayout.db")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*(\[[0-9]+\])?")
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Datasheet:
+    cell: str
+    pins: dict  # name: direction, in the order of the .subckt line
+    kind: str | None
+    function: dict
+    generator: str
+    layout: dict = field(default_factory=dict)
+
+    @property
+    def signal_pins(self) -> list[str]:
+        return [name for name, direction in self.pins.items() if direction not in ("power", "ground")]
+
+
+def read(path: Path | str, cell: str) -> Datasheet:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{cell}: datasheet {path} is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{cell}: datasheet {path} cannot be read: {error}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{cell}: datasheet {path} is not valid TOML: {error}") from None
+
+    if "cell" in data and data["cell"] != cell:
+        raise DatasheetError(f"{cell}: datasheet {path} describes cell {data['cell']!r}")
+    pins = data.get("pins")
+    if not isinstance(pins, dict) or not pins:
+        raise DatasheetError(f"{cell}: datasheet {path} has no [pins] table")
+    for name, direction in pins.items():
+        if not NAME.fullmatch(name):
+            raise DatasheetError(f"{cell}: pin name {name!r} in {path} is not a LEF name")
+        if not isinstance(direction, str) or direction not in DIRECTIONS:
+            raise DatasheetError(f"{cell}: pin {name} has direction {direction!r} in {path}; "
+                                 f"it must be one of {', '.join(DIRECTIONS)}")
+    kind = data.get("kind")
+    if kind is not None and (not isinstance(kind, str) or kind not in KINDS):
+        raise DatasheetError(f"{cell}: kind {kind!r} in {path} is not one of {', '.join(KINDS)}")
+    function = data.get("function", {})
+    if not isinstance(function, dict) or not all(isinstance(v, str) for v in function.values()):
+        raise DatasheetError(f"{cell}: [function] in {path} must map output pins to Liberty expressions")
+    for output in function:
+        if output not in pins:
+            raise DatasheetError(f"{cell}: [function] in {path} names {output}, which is not a pin")
+    layout = data.get("layout")
+    if not isinstance(layout, dict):
+        raise DatasheetError(f"{cell}: datasheet {path} has no [layout] table")
+    generator = layout.get("generator")
+    if generator not in GENERATORS:
+        raise DatasheetError(f"{cell}: [layout] generator {generator!r} in {path} is not one of "
+                             f"{', '.join(GENERATORS)}")
+    return Datasheet(cell, dict(pins), kind, dict(function), generator, dict(layout))
+
+
+def path_of(cells_dir: Path | str, cell: str) -> Path:
+    return Path(cells_dir) / cell / f"{cell}.toml"

@@ -1,0 +1,129 @@
+"""Builds the library's layout: technology files, each cell's GDS, the library GDS."""
+
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+
+from tilesieve import datasheet, kit
+from tilesieve import template as row_template
+from tilesieve.layout import draw, fit, lctech, lef, netlist
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def write_tech(template, rules, out_dir: Path) -> list[Path]:
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = [lctech.write(template, rules, column, out_dir / f"lclayout_{column.name}.py")
+               for column in lctech.COLUMNS.values()]
+    site = out_dir / f"{template.site_name.lower()}.lef"
+    site.write_text(lef.site(template))
+    return written + [site]
+
+
+def lclayout_cell(cell: str, sheet: datasheet.Datasheet, template, rules, build: Path,
+                  cells_dir: Path, column: str | None = None, place: bool = False) -> Path:
+    """Lay out one cell with lclayout from its stored placement, then fit it to the row."""
+    column = column or sheet.layout.get("column")
+    if column not in lctech.COLUMNS:
+        raise BuildError(f"{cell}: [layout] column {column!r} is not one of {', '.join(lctech.COLUMNS)}")
+    run_dir = build / "lclayout" / column / cell
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+
+    schematic = netlist.read(cells_dir / cell / f"{cell}.sp", cell)
+    (run_dir / f"{cell}.sp").write_text(netlist.lclayout_netlist(schematic))
+    tech = lctech.write(template, rules, lctech.COLUMNS[column], run_dir / "tech.py")
+
+    # lclayout rewrites the placement file it is given, so it gets a copy
+    stored = cells_dir / cell / "placement.json"
+    placement = run_dir / "placement.json"
+    command = [sys.executable, "-m", "tilesieve.layout.lcrun", "--cell", cell, "--netlist", f"{cell}.sp",
+               "--tech", str(tech), "--output-dir", ".", "--placement-file", "placement.json"]
+    if place:
+        command += ["--placer", sheet.layout.get("placer", "meta")]
+    else:
+        if not stored.is_file():
+            raise BuildError(f"{cell}: no stored placement {stored}; run `tilesieve layout --place {cell}`")
+        shutil.copy(stored, placement)
+    environment = dict(os.environ, PYTHONHASHSEED="0")
+    result = subprocess.run(command, cwd=run_dir, env=environment, capture_output=True, text=True)
+    (run_dir / "lclayout.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (run_dir / f"{cell}.gds").is_file():
+        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
+        raise BuildError(f"{cell}: lclayout failed (exit {result.returncode}); see {run_dir}/lclayout.out\n{tail}")
+    if place:
+        shutil.copy(placement, stored)
+    return fit.fit(run_dir / f"{cell}.gds", cell, sheet.pins, template, rules, build / "gds" / f"{cell}.gds")
+
+
+def layout_cell(cell: str, template, rules, build: Path, cells_dir: Path, place: bool = False) -> Path:
+    sheet = datasheet.read(datasheet.path_of(cells_dir, cell), cell)
+    if sheet.generator == "lclayout":
+        return lclayout_cell(cell, sheet, template, rules, build, cells_dir, place=place)
+    return draw.build(cell, template, build / "gds", cells_dir)
+
+
+def merge(cells: list[str], gds_dir: Path, out: Path) -> Path:
+    """The library GDS: every cell's own GDS in one file."""
+    library = db.Layout()
+    library.dbu = 0.001
+    for cell in cells:
+        part = db.Layout()
+        part.read(str(gds_dir / f"{cell}.gds"))
+        source = part.cell(cell)
+        if source is None:
+            raise BuildError(f"{gds_dir / (cell + '.gds')} has no cell {cell}")
+        target = library.create_cell(cell)
+        target.copy_tree(source)
+    library.write(str(out))
+    return out
+
+
+def area_report(cells: list[str], gds_dir: Path, template) -> list[tuple[str, int, float]]:
+    rows = []
+    site = template.dbu(template.site_width)
+    for cell in cells:
+        layout = db.Layout()
+        layout.read(str(gds_dir / f"{cell}.gds"))
+        box = layout.cell(cell).bbox_per_layer(layout.find_layer(*kit.LAYERS["prBoundary"]))
+        rows.append((cell, box.width() // site, box.width() * box.height() / 1e6))
+    return rows
+
+
+def build_all(cells: list[str], build: Path = ROOT / "build", cells_dir: Path = ROOT / "cells",
+              template_path: Path | None = None, place: tuple = (), jobs: int | None = None) -> dict:
+    template = row_template.load(template_path)
+    rules = kit.rule_values()
+    row_template.require_kit_rules(template, rules)
+    write_tech(template, rules, build / "tech")
+    (build / "gds").mkdir(parents=True, exist_ok=True)
+
+    jobs = jobs or os.cpu_count() or 1
+    errors = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {cell: pool.submit(layout_cell, cell, template, rules, build, cells_dir, cell in place)
+                   for cell in cells}
+        for cell, future in futures.items():
+            try:
+                future.result()
+            except (BuildError, fit.FitError, draw.DrawError, netlist.NetlistError,
+                    datasheet.DatasheetError) as error:
+                errors.append(str(error))
+    if errors:
+        raise BuildError("layout failed:\n" + "\n".join(errors))
+
+    merge(cells, build / "gds", build / "gds" / "ti.gds")
+    lef.write_lef(cells, build / "gds", cells_dir, template, build / "lef")
+    return {"areas": area_report(cells, build / "gds", template)}
