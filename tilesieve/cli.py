@@ -70,9 +70,12 @@ def _template(args) -> int:
 
 
 def _check(args) -> int:
-    print("tilesieve check: no tilesieve deck is built yet (library:deck:template in signoff/pending)",
-          file=sys.stderr)
-    return 1
+    from tilesieve import template
+    print("row template against the kit's rule values:")
+    status = template.main_check([])
+    print("template deck (T.height to T.tap, T.margin): not built, see library:deck:template in signoff/pending")
+    print("netlist decks (N.clock_load, N.input_gates, N.matched): not built, see library:deck:* in signoff/pending")
+    return status
 
 
 def main(argv=None) -> int:

@@ -216,8 +216,6 @@ class Fitter:
         best = None
         for piece in strip.each():
             bbox = piece.bbox()
-            if bbox.width() < 2 * wire:
-                continue
             if bbox.bottom <= y <= bbox.top:
                 return y
             target = bbox.bottom if bbox.bottom > y else bbox.top

@@ -36,7 +36,7 @@ class Schematic:
 
 
 def _length(text: str, where: str) -> float:
-    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)(u|n)?", text.strip().lower())
+    match = re.fullmatch(r"((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e-?[0-9]+)?)(u|n)?", text.strip().lower())
     if not match:
         raise NetlistError(f"{where}: length {text!r} is not a number with unit u or n")
     value = float(match.group(1))
@@ -95,6 +95,8 @@ def read(path: Path | str, cell: str | None = None) -> Schematic:
             for key in ("w", "l"):
                 if key not in params:
                     raise NetlistError(f"{where}: {words[0]} has no {key}=")
+            if not re.fullmatch(r"[0-9]+", params.get("ng", "1")):
+                raise NetlistError(f"{where}: ng={params['ng']} is not a whole number")
             ng = int(params.get("ng", "1"))
             if ng < 1:
                 raise NetlistError(f"{where}: ng must be at least 1")

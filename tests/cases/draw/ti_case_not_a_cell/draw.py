@@ -1,0 +1,3 @@
+# a layout source whose draw returns no cell
+def draw(layout, template):
+    return "ti_case_not_a_cell"

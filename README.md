@@ -1,0 +1,40 @@
+# tilesieve
+
+tilesieve is a set of KLayout decks that check IHP SG13G2 cell libraries beyond the kit's own DRC and LVS decks: the rules of the row template, rules on the extracted netlist, and characterisation studies. The decks are proved on ti, a dense 7-track library of latches and flip-flops that is generated from source in this repository with LibreCell's lclayout, or with klayout.db where lclayout cannot place a cell.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | sets up `.venv`, lays out every ti cell into `build/`, and runs `tilesieve check` |
+| `make test` | sets up `.venv`, runs pytest, lays out every cell, runs `signoff run signoff/ti.toml`, and prints `signoff/pending` |
+
+`make views` copies the rebuilt LEF from `build/lef/` to `lef/`, after which the change is committed. Every stage prints its wall and CPU time.
+
+## Sign-off
+
+`signoff` is the project's sign-off. It judges the built library against the kit's DRC and LVS decks, the locked limits in `signoff/ti.limits.toml` and the project's configuration `signoff/ti.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the list `signoff/pending`, which also holds every cell, deck rule, study and fault of the plan that is not built yet. No release is cut while that list holds a row.
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | sign-off of the library (needed) |
+| Python 3.11 | tilesieve, lclayout 0.0.18 and klayout 0.28.17.post1 in `.venv` |
+| KLayout and the Python at `$PYTHON_EXE` | the kit's DRC and LVS decks |
+| Magic, Netgen, ngspice | used by signoff for extraction, LVS and simulation |
+| IHP SG13G2 PDK under `$PDK_ROOT` | rule values, technology LEF, models and decks |
+
+lclayout 0.0.18 stops in its notch filler under klayout 0.30, so `.venv` pins klayout 0.28.17.post1. The kit's decks run under the machine's own KLayout.
+
+## Layout
+
+| path | content |
+|---|---|
+| `template/ti7.toml` | the row template, the one file that holds the row's numbers |
+| `tilesieve/` | the package: template, layout generators, LEF writer and the `tilesieve` command |
+| `cells/CELL/` | schematic `CELL.sp`, datasheet `CELL.toml`, and `placement.json` (lclayout) or `draw.py` (klayout.db) |
+| `lef/` | committed LEF abstracts, compared with the rebuilt ones by signoff |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | reference manual |
+| `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (inputs from elsewhere) and `faults/` (patches) |
