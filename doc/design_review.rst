@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was broken with concrete cases three times: once by reviewers who had no part in it (R1 to R13), once by reading the plan and the locked limits (S1 and S2), and once more, on the changes made for S1 and S2, by a reviewer who had no part in them (P1 to P5). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A PMOS reaching y = 2.64 µm in a cell laid alone has 0.30 µm of NWell above it, below NW.c (0.31).
+     - blocks
+     - The PMOS band ends at 2.63 µm. NW.c, pSD.c and pSD.i are recomputed at the top edge.
+     - ``tests/test_template.py`` (band ending at 2.635 µm fails); signoff drc on every cell
+   * - R2
+     - A row cell at the end of a row has P+ Activ 0.11 µm from its side, too close to the end of NWell and pSD.
+     - blocks
+     - ``ti_tap`` is the tap and end cap of every row and keeps its NWell tie at least NW.e from its sides.
+     - ``tests/test_row_drc.py`` (every cell between taps); signoff drc and abutment; the routed block is ``library:block:routed``
+   * - R3
+     - A Via1 on the track at y = 0.42 µm leaves 0.175 µm to a 0.28 µm rail, below M1.b (0.18).
+     - degrades
+     - Rails are 0.26 µm wide (0.185 µm gap).
+     - ``tests/test_template.py`` (via1.bottom, via1.top, a 0.28 µm rail fails); T.pin cases are ``library:deck:template``
+   * - R4
+     - lclayout reads only M cards and takes a model starting with n as NMOS, so the schematic's X instances gave no transistors.
+     - blocks
+     - ``tilesieve.layout.netlist`` writes a separate lclayout netlist with models nmos and pmos and the device names kept.
+     - ``tests/test_netlist.py`` (NMOS and PMOS counts of every lclayout cell)
+   * - R5
+     - With a 0.48 µm column no contact fits between gates, and lclayout draws its own wells, bare pSD and taps.
+     - blocks
+     - Columns of 0.72 µm and 0.96 µm are tried, and ``tilesieve.layout.fit`` redraws NWell and pSD, grows Metal1 to M1.d and refuses taps.
+     - ``tests/test_row_drc.py`` (the kit's DRC on every pair of the six cells in every flip); ``tests/test_fit.py``; the datasheets record both columns
+   * - R6
+     - The block was routed before every cell existed, and timing-driven placement removes instantiated buffers.
+     - blocks
+     - Every row cell is laid out before the block, and block instances are dont_touch.
+     - ``library:block:routed``
+   * - R7
+     - Internal energy less ½CV² of the load reads 23 fJ too high against signoff's arcs check at 32 fF.
+     - wrong result
+     - ½CV² is subtracted on each output edge.
+     - ``library:view:liberty``
+   * - R8
+     - A build that writes onto the committed views makes the rebuilt check compare a file with itself.
+     - wrong result
+     - Builds write to ``build/lef``, and ``tilesieve views`` copies to ``lef/``. ``[[rebuilt]]`` compares them.
+     - signoff rebuilt; signoff faults with ``tests/faults/stale_lef.patch`` (pin A moved one track in ``lef/ti.lef``)
+   * - R9
+     - Release 2 characterisation counted 38 minutes on 2 cores against a 15-minute line.
+     - blocks
+     - 5 × 5 delay tables, 3 × 3 constraint tables, 10 search steps in one process per point, stage times printed.
+     - ``tools/stage`` prints every stage's wall and CPU time; the tables are ``library:view:liberty``
+   * - R10
+     - Monte Carlo with a setup search in each sample costs 100 to 170 minutes on 2 cores.
+     - blocks
+     - One capture bench per flip-flop and corner runs 300 samples in one process. The spread is a study outside CI.
+     - ``library:study:capture``, ``library:study:mismatch_spread``
+   * - R11
+     - A mean of 0.99 over 300 samples passes a flip-flop whose true miss rate is 2% one time in seven.
+     - wrong result
+     - The row is at least 297 of 300, and the report gives the 95% lower bound.
+     - ``library:study:capture``
+   * - R12
+     - A fault patch that adds devices makes lclayout reject the stored placement and stop.
+     - blocks
+     - Each such patch carries its placement change and remakes only its cell.
+     - ``library:fault:inner_clock_inverter``
+   * - R13
+     - The template deck flags every kit cell, because the kit's NWell overhangs the sides and its ties cross the edges.
+     - wrong result
+     - Templates declare side overhangs and the layers that cross each edge.
+     - ``library:deck:template``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A cell with Metal1 0.02 µm from its side, or GatPoly ending 0.05 µm from its bottom edge, passes every template rule, yet leaves 0.11 µm or 0.10 µm to a legal neighbour or to the flipped row.
+     - wrong result
+     - The template gives half-spacing margins from the top and bottom edges (``margins.edge``) as well as from the sides, and the rule T.margin checks both.
+     - ``tests/test_template.py`` (edge margins 0.005 µm under half the spacing fail); T.margin is ``library:rule:T.margin``
+   * - S2
+     - A cell drawn by lclayout at two-site columns passes DRC, LVS and the template deck but misses its area goal (ti_inv_1 at 4 sites is 5.64 µm² against 4.24), so the goal stays open until after the block and Liberty are built on it.
+     - degrades
+     - A missed area goal is a reason to redraw the same cell with draw.py, and ``tilesieve layout`` prints each area beside its goal right after layout. ti_inv_1 is drawn at 3 sites (4.2336 µm²).
+     - signoff goals; the goals of ti_dlhq_ppc_1 and ti_dfq_ppc_1 are pending with their cells
+
+Review of the changes for S1 and S2
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Every cell of the kit's library has Activ tie strips and rails crossing its sides, and Activ and Cont crossing its top and bottom edges, so margins with whole layers exempt flag the kit's own cells, and ti's rails break the Metal1 side margin.
+     - blocks
+     - Each template gives, for each layer that may cross an edge, the band within which it may cross (ti: Metal1 within 0.13 µm; the kit: Metal1 0.22, Activ 0.15, Cont 0.08 µm). T.margin measures outside those bands. With the bands, the kit's cells keep half of every spacing rule.
+     - ``library:rule:T.margin``
+   * - P2
+     - NWell with a notch 0.68 µm wide along the top edge is clean alone, and stacked on its mirror about VDD leaves a hole of 0.40 µm against NW.b (0.62). T.well, T.abut and a layer-wide exemption all pass it.
+     - wrong result
+     - A layer that may cross an edge either crosses it or keeps half its spacing from it (NWell 0.31 µm, pSD 0.155 µm), and a gap along the edge is at least the spacing wide.
+     - ``library:rule:T.margin``
+   * - P3
+     - A Metal1 tab below the VSS rail (y −0.20 to −0.13 µm) is clean alone, and 0.13 µm from the pad of a flipped ti_buf_1 below it (two M1.b markers in the kit's DRC).
+     - wrong result
+     - Metal1 may cross the top and bottom edges only within the rail, 0.13 µm from the edge.
+     - ``library:rule:T.margin``
+   * - P4
+     - The kit's NWell overhangs its sides by 0.24 to 0.30 µm and its pSD by 0.065 to 0.30 µm, so an overhang checked as an exact value flags good kit cells.
+     - wrong result
+     - Side overhangs are least values, and T.abut judges the merged layers.
+     - ``library:rule:T.well.overhang``
+   * - P5
+     - If the fallback rule lets a later drive stand in for a cell that misses its area goal, the goal that names the _1 cell stays open.
+     - degrades
+     - The same cell is redrawn (``doc/layout.rst``, Area and the fallback to klayout.db).
+     - ``library:cell:ti_dlhq_ppc_1``, ``library:cell:ti_dfq_ppc_1``
+
+The third review found no fault in the choice of 0.72 µm columns for ti_inv_1 and ti_buf_1. Its cases on Cont and Via1 at the sides, GatPoly end caps of flipped rows, corner spacing between rows and the grid all passed. Note that ti_inv_1 is within one grid step of width of its goal, so it cannot grow. The next width, 4 sites, is 5.6448 µm².

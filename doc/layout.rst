@@ -1,0 +1,80 @@
+Layout
+======
+
+Each ti cell is generated from its schematic ``cells/CELL/CELL.sp``. Logic cells are placed and routed by lclayout 0.0.18 and then fitted to the row template. Taps, fills and ties are drawn with klayout.db by ``cells/CELL/draw.py``. The datasheet ``cells/CELL/CELL.toml`` names the generator of each cell in its ``[layout]`` table. ``tilesieve layout`` writes every cell to ``build/gds/CELL.gds``, the library to ``build/gds/ti.gds`` and the abstracts to ``build/lef/``.
+
+lclayout flow
+-------------
+
+lclayout keeps only M cards and treats a model whose name starts with n as NMOS, so ``tilesieve.layout.netlist`` writes a separate netlist for it with the models ``nmos`` and ``pmos``. Each device keeps its schematic name with the X of the instance turned into the M of a MOS card, and lclayout drops that M (``XMN`` is placed as ``MN``). A device with ``ng`` greater than 1 becomes one card for each finger.
+
+``tilesieve.layout.lctech`` writes the lclayout technology file from the template and the kit's rule values. lclayout puts one gate on each column and sets both transistor rows one offset from their own edge, which is 0.31 µm and places them in the template's bands. Two columns are offered.
+
+.. list-table:: lclayout columns
+   :header-rows: 1
+
+   * - column
+     - width (µm)
+     - routing grid (µm)
+     - note
+   * - ``narrow``
+     - 0.72
+     - 0.24
+     - the width is padded to whole sites, and pins are widened to a Metal2 track
+   * - ``two_site``
+     - 0.96
+     - 0.48
+     - every gate and Metal2 track lies on a site edge
+
+The denser column whose cell passes the kit's DRC and LVS and the row's rules is kept, and the datasheet records both results. lclayout runs through ``tilesieve.layout.lcrun``, which rounds each channel width to a whole nanometre after lclayout has divided it by the database unit, and with ``PYTHONHASHSEED=0`` because its pin order follows Python's string hashing. Each placement is stored in ``cells/CELL/placement.json`` and reused, so a build only routes. ``tilesieve layout --place CELL`` runs the placer named in the datasheet and stores a new placement.
+
+``tilesieve.layout.fit`` turns lclayout's output into a row cell. It maps lclayout's layers to the kit's, redraws NWell and pSD from the template's heights to the top edge across the full width, redraws the rails, and pads the width to whole sites. It refuses a cell with well taps or with Activ outside its band. Each signal pin is widened along a Metal1 track, and where needed down a column of its own metal, until it holds a Via1 landing (Via1 with the V1.c1 enclosure along the track and V1.c across it) where a Metal1 track crosses a Metal2 track, choosing the landing that adds the least metal while keeping M1.b from every other net and the Metal1 side margin. Metal1 shapes below M1.d are extended along one side, because lclayout's own minimum-area step reports its constraints as unsatisfiable. Each pin is then drawn on the pin purpose with one label at its landing, and lclayout's other labels are dropped.
+
+Area and the fallback to klayout.db
+-----------------------------------
+
+``tilesieve layout`` prints each cell's width in sites and its area beside the area goal of the locked limits as soon as the cell is laid out, before any block or characterisation is built on it. A cell that lclayout cannot lay out so that it passes the kit's DRC and LVS and the row's rules, or whose area misses the goal that names it, is drawn by ``cells/CELL/draw.py`` with the helpers in ``tilesieve.layout.draw``. The same cell is redrawn, and a larger drive does not stand in for it. The datasheet records the fallback and its reason.
+
+Cells of the first slice
+------------------------
+
+The figures below are those printed by ``tilesieve layout`` and measured by ``signoff run signoff/ti.toml`` on the build of the first slice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - generator
+     - sites
+     - area (µm²)
+     - area goal (µm²)
+   * - ti_inv_1
+     - lclayout, narrow column
+     - 3
+     - 4.2336
+     - 4.24
+   * - ti_buf_1
+     - lclayout, narrow column, SMT placer
+     - 5
+     - 7.0560
+     -
+   * - ti_tiehi
+     - klayout.db
+     - 3
+     - 4.2336
+     -
+   * - ti_tielo
+     - klayout.db
+     - 3
+     - 4.2336
+     -
+   * - ti_tap
+     - klayout.db
+     - 3
+     - 4.2336
+     -
+   * - ti_fill_1
+     - klayout.db
+     - 1
+     - 1.4112
+     -
