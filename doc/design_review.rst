@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was broken with concrete cases three times: once by reviewers who had no part in it (R1 to R13), once by reading the plan and the locked limits (S1 and S2), and once more, on the changes made for S1 and S2, by a reviewer who had no part in them (P1 to P5). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was tested against concrete failing cases in three rounds. The first (R1 to R13) was made by engineers who had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by an engineer who had no part in them. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
-First review
-------------
+First round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +81,8 @@ First review
      - Templates declare side overhangs and the layers that cross each edge.
      - ``library:deck:template``
 
-Second review
--------------
+Second round
+------------
 
 .. list-table::
    :header-rows: 1
@@ -104,8 +104,8 @@ Second review
      - A missed area goal is a reason to redraw the same cell with draw.py, and ``tilesieve layout`` prints each area beside its goal right after layout. ti_inv_1 is drawn at 3 sites (4.2336 µm²).
      - signoff goals; the goals of ti_dlhq_ppc_1 and ti_dfq_ppc_1 are pending with their cells
 
-Review of the changes for S1 and S2
------------------------------------
+Third round: the changes for S1 and S2
+--------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -142,4 +142,4 @@ Review of the changes for S1 and S2
      - The same cell is redrawn (``doc/layout.rst``, Area and the fallback to klayout.db).
      - ``library:cell:ti_dlhq_ppc_1``, ``library:cell:ti_dfq_ppc_1``
 
-The third review found no fault in the choice of 0.72 µm columns for ti_inv_1 and ti_buf_1. Its cases on Cont and Via1 at the sides, GatPoly end caps of flipped rows, corner spacing between rows and the grid all passed. Note that ti_inv_1 is within one grid step of width of its goal, so it cannot grow. The next width, 4 sites, is 5.6448 µm².
+The third round found no fault in the choice of 0.72 µm columns for ti_inv_1 and ti_buf_1. Its cases on Cont and Via1 at the sides, GatPoly end caps of flipped rows, corner spacing between rows and the grid all passed. Note that ti_inv_1 is within one grid step of width of its goal, so it cannot grow. The next width, 4 sites, is 5.6448 µm².
