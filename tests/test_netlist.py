@@ -86,6 +86,9 @@ def test_two_fingers_become_two_cards_of_half_width(tmp_path):
     pytest.param(edited("l=0.13u", "l=0..13u"), r"length '0\.\.13u' is not a number", id="length-two-points"),
     pytest.param(edited("ng=1", "ng=two"), r"ng=two is not a whole number", id="ng-word"),
     pytest.param(edited("ng=1", "ng=0"), r"ng must be at least 1", id="ng-zero"),
+    pytest.param(INVERTER + ".ends ti_case\n", r"a second \.ends", id="two-ends"),
+    pytest.param(edited("w=0.60u l=0.13u ng=1", "w=0.605u l=0.13u ng=2"), r"not a whole number of nm",
+                 id="finger-off-nm"),
     pytest.param(edited("XMP", "XMN"), r"device names repeat", id="repeated-name"),
     pytest.param(edited("XMP", "xmn"), r"device names repeat", id="repeated-name-case"),
 ])

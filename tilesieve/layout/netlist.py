@@ -81,6 +81,8 @@ def read(path: Path | str, cell: str | None = None) -> Schematic:
         elif head == ".ends":
             if name is None:
                 raise NetlistError(f"{where}: .ends before .subckt")
+            if ended:
+                raise NetlistError(f"{where}: a second .ends")
             ended = True
         elif head.startswith("x"):
             if name is None or ended:
@@ -102,8 +104,10 @@ def read(path: Path | str, cell: str | None = None) -> Schematic:
                 raise NetlistError(f"{where}: ng must be at least 1")
             if "m" in params and params["m"] != "1":
                 raise NetlistError(f"{where}: m= is not used in ti schematics; draw fingers with ng=")
-            devices.append(Device(words[0], drain, gate, source, bulk, model,
-                                  _length(params["w"], where), _length(params["l"], where), ng))
+            w = _length(params["w"], where)
+            if abs(w * 1000 / ng - round(w * 1000 / ng)) > 1e-6:
+                raise NetlistError(f"{where}: w={params['w']} over ng={ng} fingers is not a whole number of nm")
+            devices.append(Device(words[0], drain, gate, source, bulk, model, w, _length(params["l"], where), ng))
         else:
             raise NetlistError(f"{where}: unexpected card {words[0]!r}")
 
