@@ -3,7 +3,6 @@
 import argparse
 import shutil
 import sys
-import time
 import tomllib
 from pathlib import Path
 

@@ -103,7 +103,6 @@ class Fitter:
 
         # signal pins
         labels = _labels(source, cell, "metal1_label")
-        pin_shapes = {}
         access = {}
         for pin, direction in pins.items():
             if direction in ("power", "ground"):
@@ -116,12 +115,10 @@ class Fitter:
                 raise FitError(f"{cell_name}: pin {pin}'s label lies on no Metal1")
             net, point = self._reach_track(cell_name, pin, net, layers["Metal1"], width)
             layers["Metal1"] = (layers["Metal1"] + net).merged()
-            pin_shapes[pin] = self._net_at(layers["Metal1"], point)
             access[pin] = point
 
         layers["Metal1"] = self._grow_small(cell_name, layers["Metal1"], width)
-        for pin, point in access.items():
-            pin_shapes[pin] = self._net_at(layers["Metal1"], point)
+        pin_shapes = {pin: self._net_at(layers["Metal1"], point) for pin, point in access.items()}
         self._check_grid(cell_name, layers)
 
         # write the cell
