@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from tilesieve.layout.draw import cell_width, gate_contact, landing, mos, new_cell, pin, rails, rule, wells, wire
+from tilesieve.layout.draw import landing, new_cell, pin, rails, rule, tie_devices, wells, wire
 
 WN = 0.30
 WP = 0.45
@@ -10,20 +10,9 @@ def draw(layout, template):
     cell = new_cell(layout, "ti_tielo", 3, template)
     rails(cell, template)
     wells(cell, template)
-
-    # The right column of both devices goes on the Metal2 track between the
-    # second and third sites, moved right where needed so that the PMOS Activ
-    # keeps NW.c from the left side when the cell is laid alone.
-    track = template.metal2_tracks(cell_width(cell))[2]
-    pitch = rule("Cnt.a") + 2 * rule("Cnt.f") + rule("Gat.a2")
-    first = max(track - pitch, rule("NW.c") + rule("Cnt.c") + rule("Cnt.a") / 2)
-    nmos = mos(cell, template, "nmos", first, WN)
-    pmos = mos(cell, template, "pmos", first, WP)
-    gate = nmos.gates[0]
-    wire(cell, template, "GatPoly", db.DBox(gate.left, gate.top, gate.right, pmos.gates[0].bottom))
+    nmos, pmos, contact, track = tie_devices(cell, template, WN, WP)
 
     # diode-connected PMOS: drain to the gate, source to VDD
-    contact = gate_contact(cell, template, gate.center().x)
     drain, source = pmos.pads
     wire(cell, template, "Metal1", db.DBox(drain.left, contact.bottom, drain.right, drain.top))
     wire(cell, template, "Metal1", db.DBox(drain.left, contact.bottom, contact.right, contact.top))

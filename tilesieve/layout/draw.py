@@ -4,17 +4,14 @@ Lengths are in µm (klayout.db.DBox), and each one is checked against the
 template's grid before it is drawn.
 """
 
-import argparse
 import functools
 import importlib.util
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from tilesieve import kit
-from tilesieve import template as row_template
 from tilesieve.template import Template, TemplateError
 
 CELLS = Path(__file__).resolve().parent.parent.parent / "cells"
@@ -286,6 +283,23 @@ def pin(cell: db.Cell, template: Template, name: str, box: db.DBox, access: bool
     return box
 
 
+def tie_devices(cell: db.Cell, template: Template, wn: float, wp: float) -> tuple:
+    """One NMOS and one PMOS on a shared gate, as the tie cells use them.
+
+    The right column of both devices goes on the third Metal2 track, moved right
+    where needed so that the PMOS Activ keeps NW.c from the left side when the
+    cell is laid alone. Returns the two devices, the gate contact and the track.
+    """
+    track = template.metal2_tracks(cell_width(cell))[2]
+    pitch = rule("Cnt.a") + 2 * rule("Cnt.f") + rule("Gat.a2")
+    first = max(track - pitch, rule("NW.c") + rule("Cnt.c") + rule("Cnt.a") / 2)
+    nmos = mos(cell, template, "nmos", first, wn)
+    pmos = mos(cell, template, "pmos", first, wp)
+    gate = nmos.gates[0]
+    wire(cell, template, "GatPoly", db.DBox(gate.left, gate.top, gate.right, pmos.gates[0].bottom))
+    return nmos, pmos, gate_contact(cell, template, gate.center().x), track
+
+
 def _load(cell_name: str, cells_dir: Path):
     source = Path(cells_dir) / cell_name / "draw.py"
     if not source.is_file():
@@ -321,25 +335,3 @@ def build(cell_name: str, template: Template, out_dir, cells_dir=None) -> Path:
     path = out_dir / f"{cell_name}.gds"
     layout.write(str(path))
     return path
-
-
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="tilesieve draw",
-                                     description="Write the GDS of cells drawn by cells/CELL/draw.py.")
-    parser.add_argument("cells", nargs="+", help="cell names")
-    parser.add_argument("--out", default="build/gds", help="folder for CELL.gds (default build/gds)")
-    parser.add_argument("--template", default=None, help="row template (default template/ti7.toml)")
-    parser.add_argument("--cells-dir", default=None, help="folder of CELL/draw.py (default cells)")
-    args = parser.parse_args(argv)
-    try:
-        template = row_template.load(args.template)
-        for name in args.cells:
-            print(build(name, template, args.out, args.cells_dir))
-    except (DrawError, TemplateError, kit.KitError) as error:
-        print(f"tilesieve draw: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
