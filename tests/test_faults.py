@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -14,11 +12,8 @@ def test_every_patch_is_listed_as_a_fault():
     assert listed == {str(path.relative_to(ROOT)) for path in (ROOT / "tests" / "faults").glob("*.patch")}
 
 
+# signoff's faults check applies each patch to a copy on every run
 @pytest.mark.parametrize("fault", [f for f in FAULTS if "patch" in f], ids=lambda f: Path(f["patch"]).stem)
-def test_patch_says_what_it_is_and_applies(fault, tmp_path):
+def test_patch_says_that_it_is_a_deliberate_test_bug(fault):
     patch = ROOT / fault["patch"]
     assert "deliberate test bug" in patch.read_text().splitlines()[0]
-    copy = tmp_path / "project"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".venv", ".git"))
-    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
-    assert done.returncode == 0, f"{patch.name} no longer applies to the project:\n{done.stdout}{done.stderr}"

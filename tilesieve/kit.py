@@ -44,10 +44,6 @@ def drc_json_path() -> Path:
     return pdk_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 
-def drc_deck_path() -> Path:
-    return pdk_root() / "libs.tech/klayout/tech/drc/run_drc.py"
-
-
 def tech_lef_path() -> Path:
     return pdk_root() / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
