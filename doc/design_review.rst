@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was tested against concrete failing cases in three rounds. The first (R1 to R13) was made by engineers who had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by an engineer who had no part in them. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was tested against concrete failing cases in four rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 First round
 -----------
@@ -24,7 +24,7 @@ First round
      - A row cell at the end of a row has P+ Activ 0.11 µm from its side, too close to the end of NWell and pSD.
      - blocks
      - ``ti_tap`` is the tap and end cap of every row and keeps its NWell tie at least NW.e from its sides.
-     - ``tests/test_row_drc.py`` (every cell between taps); signoff drc and abutment; the routed block is ``library:block:routed``
+     - signoff drc (every cell between taps) and abutment; the routed block is ``library:block:routed``
    * - R3
      - A Via1 on the track at y = 0.42 µm leaves 0.175 µm to a 0.28 µm rail, below M1.b (0.18).
      - degrades
@@ -39,7 +39,7 @@ First round
      - With a 0.48 µm column no contact fits between gates, and lclayout draws its own wells, bare pSD and taps.
      - blocks
      - Columns of 0.72 µm and 0.96 µm are tried, and ``tilesieve.layout.fit`` redraws NWell and pSD, grows Metal1 to M1.d and refuses taps.
-     - ``tests/test_row_drc.py`` (the kit's DRC on every pair of the six cells in every flip); ``tests/test_fit.py``; the datasheets record both columns
+     - signoff drc and abutment (side by side, every pair of the row cells in every flip; above and below, each cell with itself and a sample of the others); every pair above and below is ``library:rule:T.margin``; ``tests/test_fit.py``; the datasheets record the verdict of each column tried with ``tilesieve try``
    * - R6
      - The block was routed before every cell existed, and timing-driven placement removes instantiated buffers.
      - blocks
@@ -143,3 +143,79 @@ Third round: the changes for S1 and S2
      - ``library:cell:ti_dlhq_ppc_1``, ``library:cell:ti_dfq_ppc_1``
 
 The third round found no fault in the choice of 0.72 µm columns for ti_inv_1 and ti_buf_1. Its cases on Cont and Via1 at the sides, GatPoly end caps of flipped rows, corner spacing between rows and the grid all passed. Note that ti_inv_1 is within one grid step of width of its goal, so it cannot grow. The next width, 4 sites, is 5.6448 µm².
+
+
+Fourth round: judging layout candidates with signoff
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - A candidate whose own DRC fails gets no verdict, because signoff names a failing item after the cell and the rule (``ti_buf_1/Cnt.b``) and the reader looked for the cell's name alone.
+     - blocks
+     - An item belongs to the cell when its name is the cell's or starts with it and a slash.
+     - ``tests/test_candidate.py`` (signoff's own report of the two-site ti_buf_1, in ``tests/fixtures/try/``)
+   * - Q2
+     - A failing item of another cell, or a failing abutment row whose first marker lies in another cell, is recorded as a failure of the candidate.
+     - wrong result
+     - Such an item makes the try an error, and nothing is recorded.
+     - ``tests/test_candidate.py`` (the other cell's item first and last, and a cell whose name contains the candidate's)
+   * - Q3
+     - With Magic off PATH, lvs and pex items in error were recorded as a failing candidate.
+     - wrong result
+     - An item that signoff could not decide makes the try an error.
+     - ``tests/test_candidate.py``
+   * - Q4
+     - lclayout killed by a signal was recorded as a candidate that was not built, with a path of the machine in the datasheet.
+     - wrong result
+     - Only lclayout's own refusal and the fit's are *not built*. A signal or a missing module is an error of the try, and the reason is recorded without the copy's path.
+     - ``tests/test_candidate.py``
+   * - Q5
+     - A tap whose NWell tie no longer reaches VDD passes, because signoff judges a tap's ties only in the routed block, which a try leaves out.
+     - wrong result
+     - The library's tap and end cap get *open* at best, with the reason.
+     - ``tests/test_candidate.py``; the ties themselves are ``library:block:routed``
+   * - Q6
+     - The cover of R5 claimed every pair above and below, where signoff's abutment check places each cell above and below itself and a sample of the others. A Metal1 tab that clashes with one other cell across a rail is caught only if that pair is sampled.
+     - degrades
+     - R5 states what abutment covers. Every pair above and below comes from the template's edge margins, which T.margin will check on every cell.
+     - ``library:rule:T.margin``
+   * - Q7
+     - An older entry without ``placer`` was not matched, so a second entry was appended beside the old verdict.
+     - wrong result
+     - A missing column or placer reads as the value in ``[layout]``, and the recorder writes it into the entry.
+     - ``tests/test_candidate.py``
+   * - Q8
+     - A multi-line ``result`` string with a line that starts like a recorded key lost that line.
+     - wrong result
+     - The whole datasheet is read back and must equal the old one with only the entry's recorded keys changed, else it is left as it was.
+     - ``tests/test_candidate.py``
+   * - Q9
+     - Two tries of one cell that record at once lost one entry, and some writes raised an uncaught error.
+     - degrades
+     - The cell's folder is locked from reading to replacing, and each write has its own scratch file.
+     - ``tests/test_candidate.py`` (five records at once, which failed in each of three runs with the lock taken out)
+   * - Q10
+     - The kept ``result`` lines described the removed run of the kit's DRC deck on a cell alone.
+     - degrades
+     - The result lines give the reason for the choice (area, Cnt.b).
+     - the datasheets of ti_inv_1 and ti_buf_1
+   * - Q11
+     - A cell not yet in the library's list could not be tried without changing ``signoff/ti.toml``, which also changes what ``make test`` judges.
+     - degrades
+     - The try adds the cell to the copy's list alone.
+     - ``tests/test_candidate.py``
+   * - Q12
+     - A candidate whose own items are *n/a*, or that is missing from lef, passes.
+     - wrong result
+     - The candidate's own items must pass or fail, and it must be named by drc, lvs, pex and lef, and by original when it has devices.
+     - ``tests/test_candidate.py``
+
+The fourth round found no change to the working tree, the stored placements or the committed views after five tries, and no gap left by dropping the dry run of each fault patch, because a patch that no longer applies fails signoff's faults check.

@@ -26,7 +26,7 @@ lclayout keeps only M cards and treats a model whose name starts with n as NMOS,
      - 0.48
      - every gate and Metal2 track lies on a site edge
 
-The denser column whose cell passes the kit's DRC and LVS and the row's rules is kept, and the datasheet records both results. lclayout runs through ``tilesieve.layout.lcrun``, which rounds each channel width to a whole nanometre after lclayout has divided it by the database unit, and with ``PYTHONHASHSEED=0`` because its pin order follows Python's string hashing. Each placement is stored in ``cells/CELL/placement.json`` and reused, so a build only routes. ``tilesieve layout --place CELL`` runs the placer named in the datasheet and stores a new placement.
+Each candidate, a column or a placer, is judged by ``tilesieve try CELL --column COLUMN --placer PLACER``, which builds it with the rest of the library in a copy of the project under ``build/try/`` and runs ``signoff run signoff/ti.toml --only drawn`` there, and the datasheet's ``[[layout.tried]]`` records that verdict. The verdict is *pass*, *fail* with the failing items, *not built* with the reason when lclayout or the fit refuses the candidate, or *open* for the tap, whose ties signoff judges only in the routed block. A try that signoff cannot decide, or in which another cell fails, is an error and records nothing. The denser candidate that passes is kept. lclayout runs through ``tilesieve.layout.lcrun``, which rounds each channel width to a whole nanometre after lclayout has divided it by the database unit, and with ``PYTHONHASHSEED=0`` because its pin order follows Python's string hashing. Each placement is stored in ``cells/CELL/placement.json`` and reused, so a build only routes. ``tilesieve layout --place CELL`` runs the placer named in the datasheet and stores a new placement.
 
 ``tilesieve.layout.fit`` turns lclayout's output into a row cell. It maps lclayout's layers to the kit's, redraws NWell and pSD from the template's heights to the top edge across the full width, redraws the rails, and pads the width to whole sites. It refuses a cell with well taps or with Activ outside its band. Each signal pin is widened along a Metal1 track, and where needed down a column of its own metal, until it holds a Via1 landing (Via1 with the V1.c1 enclosure along the track and V1.c across it) where a Metal1 track crosses a Metal2 track, choosing the landing that adds the least metal while keeping M1.b from every other net and the Metal1 side margin. Metal1 shapes below M1.d are extended along one side, because lclayout's own minimum-area step reports its constraints as unsatisfiable. Each pin is then drawn on the pin purpose with one label at its landing, and lclayout's other labels are dropped.
 

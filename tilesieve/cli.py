@@ -51,6 +51,44 @@ def area_goals(limits: Path = ROOT / "signoff" / "ti.limits.toml") -> dict[str, 
     return goals
 
 
+def _try(args) -> int:
+    from tilesieve import datasheet
+    from tilesieve.layout import candidate
+    wanted = candidate.Candidate(args.cell, args.column, args.placer)
+    try:
+        verdict, names, folder = candidate.try_candidate(wanted, jobs=args.jobs)
+    except (candidate.TryError, datasheet.DatasheetError) as error:
+        print(f"tilesieve try: {error}", file=sys.stderr)
+        return 1
+    label = ", ".join(f"{key} {value}" for key, value in names.items())
+    print(f"{args.cell} ({label}), built and judged in {folder.relative_to(ROOT)}")
+    if verdict.sites is not None:
+        goal = area_goals().get(args.cell)
+        print(f"  {verdict.sites} sites, {verdict.area_um2:.4f} µm²" + (f" (goal {goal:.2f})" if goal else ""))
+    if verdict.refused:
+        print(f"  not built: {verdict.refused}")
+    else:
+        print(f"  signoff run signoff/ti.toml --only drawn: {verdict.drawn} "
+              f"({', '.join(candidate.JUDGES)}; routed judges the block, not the candidate)")
+        for line in verdict.failed:
+            print(f"    {line}")
+        if verdict.not_judged:
+            print(f"  open, because no check judges {verdict.not_judged}")
+        for note in verdict.notes:
+            print(f"  note: {note}")
+        if args.placer:
+            print(f"  its placement: {(folder / 'project' / 'cells' / args.cell / 'placement.json').relative_to(ROOT)}")
+    if args.record:
+        sheet = ROOT / "cells" / args.cell / f"{args.cell}.toml"
+        try:
+            action = candidate.record(sheet, candidate.entry(names, verdict))
+        except candidate.TryError as error:
+            print(f"tilesieve try: {error}", file=sys.stderr)
+            return 1
+        print(f"  {action} its [[layout.tried]] entry in {sheet.relative_to(ROOT)}")
+    return 0
+
+
 def _views(args) -> int:
     built = ROOT / "build" / "lef"
     missing = [name for name in ("ti.lef", "ti_site.lef") if not (built / name).is_file()]
@@ -92,6 +130,16 @@ def main(argv=None) -> int:
     command.add_argument("--template", type=Path)
     command.add_argument("--jobs", type=int)
     command.set_defaults(run=_layout)
+
+    command = commands.add_parser("try", help="build a layout candidate of one cell in a copy of the project "
+                                              "and judge it with signoff's drawn checks")
+    command.add_argument("cell")
+    command.add_argument("--column", help="lay the cell out with lclayout in this column")
+    command.add_argument("--placer", help="lay the cell out with lclayout from a new placement by this placer")
+    command.add_argument("--record", action="store_true",
+                         help="write the verdict into the cell's [[layout.tried]] entries")
+    command.add_argument("--jobs", type=int)
+    command.set_defaults(run=_try)
 
     command = commands.add_parser("views", help="copy the rebuilt LEF to lef/")
     command.set_defaults(run=_views)

@@ -20,6 +20,15 @@ class BuildError(RuntimeError):
     pass
 
 
+class LclayoutError(BuildError):
+    """lclayout stopped; its exit code is negative when a signal ended it."""
+
+    def __init__(self, message: str, returncode: int, output: str):
+        super().__init__(message)
+        self.returncode = returncode
+        self.output = output
+
+
 def write_tech(template, rules, out_dir: Path) -> list[Path]:
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -31,8 +40,9 @@ def write_tech(template, rules, out_dir: Path) -> list[Path]:
 
 
 def lclayout_cell(cell: str, sheet: datasheet.Datasheet, template, rules, build: Path,
-                  cells_dir: Path, column: str | None = None, place: bool = False) -> Path:
-    """Lay out one cell with lclayout from its stored placement, then fit it to the row."""
+                  cells_dir: Path, column: str | None = None, place: bool = False,
+                  placer: str | None = None) -> Path:
+    """Lay out one cell with lclayout from its stored placement, or a new one, then fit it to the row."""
     column = column or sheet.layout.get("column")
     if column not in lctech.COLUMNS:
         raise BuildError(f"{cell}: [layout] column {column!r} is not one of {', '.join(lctech.COLUMNS)}")
@@ -51,7 +61,7 @@ def lclayout_cell(cell: str, sheet: datasheet.Datasheet, template, rules, build:
     command = [sys.executable, "-m", "tilesieve.layout.lcrun", "--cell", cell, "--netlist", f"{cell}.sp",
                "--tech", str(tech), "--output-dir", ".", "--placement-file", "placement.json"]
     if place:
-        command += ["--placer", sheet.layout.get("placer", "meta")]
+        command += ["--placer", placer or sheet.layout.get("placer", "meta")]
     else:
         if not stored.is_file():
             raise BuildError(f"{cell}: no stored placement {stored}; run `tilesieve layout --place {cell}`")
@@ -60,17 +70,23 @@ def lclayout_cell(cell: str, sheet: datasheet.Datasheet, template, rules, build:
     result = subprocess.run(command, cwd=run_dir, env=environment, capture_output=True, text=True)
     (run_dir / "lclayout.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not (run_dir / f"{cell}.gds").is_file():
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
-        raise BuildError(f"{cell}: lclayout failed (exit {result.returncode}); see {run_dir}/lclayout.out\n{tail}")
+        output = result.stdout + result.stderr
+        tail = "\n".join(output.strip().splitlines()[-5:])
+        shown = run_dir.relative_to(build.parent) if run_dir.is_relative_to(build.parent) else run_dir
+        raise LclayoutError(f"{cell}: lclayout failed (exit {result.returncode}); see {shown}/lclayout.out\n{tail}",
+                            result.returncode, output)
     if place:
         shutil.copy(placement, stored)
     return fit.fit(run_dir / f"{cell}.gds", cell, sheet.pins, template, rules, build / "gds" / f"{cell}.gds")
 
 
-def layout_cell(cell: str, template, rules, build: Path, cells_dir: Path, place: bool = False) -> Path:
+def layout_cell(cell: str, template, rules, build: Path, cells_dir: Path, place: bool = False,
+                column: str | None = None, placer: str | None = None) -> Path:
+    """Lay out one cell as its datasheet says, or with lclayout when a column or placer is given."""
     sheet = datasheet.read(datasheet.path_of(cells_dir, cell), cell)
-    if sheet.generator == "lclayout":
-        return lclayout_cell(cell, sheet, template, rules, build, cells_dir, place=place)
+    if sheet.generator == "lclayout" or column or placer:
+        return lclayout_cell(cell, sheet, template, rules, build, cells_dir, column=column,
+                             place=place or bool(placer), placer=placer)
     return draw.build(cell, template, build / "gds", cells_dir)
 
 
@@ -101,14 +117,22 @@ def area_report(cells: list[str], gds_dir: Path, template) -> list[tuple[str, in
     return rows
 
 
-def build_all(cells: list[str], build: Path = ROOT / "build", cells_dir: Path = ROOT / "cells",
-              template_path: Path | None = None, place: tuple = (), jobs: int | None = None) -> dict:
+# errors that name a cell and the reason its layout stopped, gathered over the library
+REFUSALS = (BuildError, fit.FitError, draw.DrawError, netlist.NetlistError, datasheet.DatasheetError)
+
+
+def prepare(build: Path, template_path: Path | None = None):
+    """The template, checked against the kit's rule values, and the technology files in build/tech."""
     template = row_template.load(template_path)
     rules = kit.rule_values()
     row_template.require_kit_rules(template, rules)
     write_tech(template, rules, build / "tech")
     (build / "gds").mkdir(parents=True, exist_ok=True)
+    return template, rules
 
+
+def layout_cells(cells: list[str], template, rules, build: Path, cells_dir: Path, place: tuple = (),
+                 jobs: int | None = None) -> None:
     jobs = jobs or os.cpu_count() or 1
     errors = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -117,12 +141,21 @@ def build_all(cells: list[str], build: Path = ROOT / "build", cells_dir: Path = 
         for cell, future in futures.items():
             try:
                 future.result()
-            except (BuildError, fit.FitError, draw.DrawError, netlist.NetlistError,
-                    datasheet.DatasheetError) as error:
+            except REFUSALS as error:
                 errors.append(str(error))
     if errors:
         raise BuildError("layout failed:\n" + "\n".join(errors))
 
+
+def finish(cells: list[str], template, build: Path, cells_dir: Path) -> dict:
+    """The library GDS and the LEF abstracts of cells already laid out, and their areas."""
     merge(cells, build / "gds", build / "gds" / "ti.gds")
     lef.write_lef(cells, build / "gds", cells_dir, template, build / "lef")
     return {"areas": area_report(cells, build / "gds", template)}
+
+
+def build_all(cells: list[str], build: Path = ROOT / "build", cells_dir: Path = ROOT / "cells",
+              template_path: Path | None = None, place: tuple = (), jobs: int | None = None) -> dict:
+    template, rules = prepare(build, template_path)
+    layout_cells(cells, template, rules, build, cells_dir, place, jobs)
+    return finish(cells, template, build, cells_dir)

@@ -11,6 +11,8 @@ tilesieve is a set of KLayout decks that check IHP SG13G2 cell libraries beyond 
 
 `make views` copies the rebuilt LEF from `build/lef/` to `lef/`, after which the change is committed. Every stage prints its wall and CPU time.
 
+`.venv/bin/tilesieve try CELL --column COLUMN --placer PLACER --record` judges a layout candidate of one cell. It builds the candidate with the rest of the library in a copy of the project under `build/try/`, runs `signoff run signoff/ti.toml --only drawn` there, and records the verdict in the cell's datasheet.
+
 ## Sign-off
 
 `signoff` is the project's sign-off. It judges the built library against the kit's DRC and LVS decks, the locked limits in `signoff/ti.limits.toml` and the project's configuration `signoff/ti.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the list `signoff/pending`, which also holds every cell, deck rule, study and fault of the plan that is not built yet. No release is cut while that list holds a row.
