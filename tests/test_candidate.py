@@ -162,6 +162,22 @@ def test_a_missing_or_garbled_report_is_an_error(case, message):
         candidate.read_verdict(CASES / case, "ti_inv_1")
 
 
+# reading the library's cell list
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the cell list"),
+    ('[library]\ncells = ["ti_inv_1"\n', "cannot read the cell list"),
+    ('[library]\nlayout = "build/gds/{cell}.gds"\n', "cannot read the cell list"),
+    ('[library]\ncells = "ti_inv_1"\n', "is not a list"),
+])
+def test_a_missing_or_garbled_cell_list_is_refused(tmp_path, text, message):
+    config = tmp_path / "ti.toml"
+    if text is not None:
+        config.write_text(text)
+    with pytest.raises(TryError, match=message):
+        candidate.library(config)
+
+
 # recording the verdict in the datasheet
 
 SHEET = '''cell = "ti_case"

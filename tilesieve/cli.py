@@ -12,12 +12,11 @@ CONFIG = ROOT / "signoff" / "ti.toml"
 
 def library_cells(config: Path = CONFIG) -> list[str]:
     """The ti cell list, kept once in the sign-off configuration."""
+    from tilesieve.layout import candidate
     try:
-        data = tomllib.loads(config.read_text())
-        cells = data["library"]["cells"]
-    except (FileNotFoundError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise SystemExit(f"tilesieve: cannot read the cell list from {config}: {error}")
-    return list(cells)
+        return list(candidate.library(config)["cells"])
+    except candidate.TryError as error:
+        raise SystemExit(f"tilesieve: {error}")
 
 
 def _layout(args) -> int:

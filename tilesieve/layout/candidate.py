@@ -86,38 +86,30 @@ def copy_project(root: Path, to: Path) -> Path:
     return to
 
 
-def library(project: Path) -> dict:
-    path = project / CONFIG
+def library(config: Path, text: str | None = None) -> dict:
+    """The [library] table of a sign-off configuration, read from its file or from the text given."""
     try:
-        found = tomllib.loads(path.read_text())["library"]
+        found = tomllib.loads(Path(config).read_text() if text is None else text)["library"]
         cells = found["cells"]
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise TryError(f"cannot read the cell list from {path}: {error}") from None
+        raise TryError(f"cannot read the cell list from {config}: {error}") from None
     if not isinstance(cells, list):
-        raise TryError(f"the cell list of {path} is not a list")
+        raise TryError(f"the cell list of {config} is not a list")
     return found
 
 
 def add_to_library(project: Path, cell: str) -> None:
     """Put a cell that is not in the library yet into the copy's cell list, so that signoff judges it."""
     path = project / CONFIG
-    text = path.read_text()
-    new = re.sub(r"(?m)^(cells\s*=\s*\[)", rf'\1"{cell}", ', text, count=1)
-    if cell not in library_of_text(new, path):
+    new = re.sub(r"(?m)^(cells\s*=\s*\[)", rf'\1"{cell}", ', path.read_text(), count=1)
+    if cell not in library(path, new)["cells"]:
         raise TryError(f"cannot add {cell} to the cell list of the copy's {CONFIG}")
     path.write_text(new)
 
 
-def library_of_text(text: str, path: Path) -> list:
-    try:
-        return tomllib.loads(text)["library"]["cells"]
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise TryError(f"cannot read the cell list from {path}: {error}") from None
-
-
 def build_copy(candidate: Candidate, project: Path, jobs: int | None = None) -> Verdict | None:
     """Lay out the candidate and the rest of the library in the copy; a verdict only if the candidate is refused."""
-    cells = library(project)["cells"]
+    cells = library(project / CONFIG)["cells"]
     out = project / "build"
     template, rules = build.prepare(out, project / "template" / "ti7.toml")
     try:
@@ -221,7 +213,7 @@ def read_verdict(report: Path, cell: str, has_devices: bool = True) -> Verdict:
 
 def try_candidate(candidate: Candidate, root: Path = ROOT, jobs: int | None = None) -> tuple[Verdict, dict, Path]:
     sheet = datasheet.read(datasheet.path_of(root / "cells", candidate.cell), candidate.cell)
-    listed = library(root)
+    listed = library(root / CONFIG)
     names = describe(candidate, sheet)
     if "column" in names and not candidate.placer and not (root / "cells" / candidate.cell / "placement.json").is_file():
         raise TryError(f"{candidate.cell} has no stored placement; name a placer with --placer")
