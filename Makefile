@@ -7,15 +7,19 @@ STAGE := tools/stage
 
 export PYTHONHASHSEED := 0
 
-.PHONY: all test venv layout views check pytest signoff pending clean
+.PHONY: all test venv layout extract char views compare check pytest signoff pending clean
 
 all: venv
 	$(STAGE) layout $(BIN)/tilesieve layout
+	$(STAGE) extraction signoff extract signoff/ti.toml
+	$(STAGE) characterisation $(BIN)/tilesieve char
 	$(STAGE) check $(BIN)/tilesieve check
 
 test: venv
 	$(STAGE) pytest $(BIN)/pytest -q
 	$(STAGE) layout $(BIN)/tilesieve layout
+	$(STAGE) extraction signoff extract signoff/ti.toml
+	$(STAGE) characterisation $(BIN)/tilesieve char
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -28,8 +32,17 @@ $(VENV)/.installed: pyproject.toml
 layout: venv
 	$(BIN)/tilesieve layout
 
-views: layout
+extract: layout
+	signoff extract signoff/ti.toml
+
+char: extract
+	$(BIN)/tilesieve char
+
+views: char
 	$(BIN)/tilesieve views
+
+compare: char
+	$(BIN)/python -m tilesieve.char.compare
 
 check: venv
 	$(BIN)/tilesieve check

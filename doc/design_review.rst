@@ -48,18 +48,18 @@ First round
    * - R7
      - Internal energy less ½CV² of the load reads 23 fJ too high against signoff's arcs check at 32 fF.
      - wrong result
-     - ½CV² is subtracted on each output edge.
-     - ``library:view:liberty``
+     - ½CV² is subtracted on each output edge, from a supply energy that counts the mean of the charge entering at VDD and leaving at VSS.
+     - ``tests/test_char.py`` (the inverter at 0.5 fF and 32 fF, and one edge against a worked calculation); signoff arcs energy items
    * - R8
      - A build that writes onto the committed views makes the rebuilt check compare a file with itself.
      - wrong result
-     - Builds write to ``build/lef``, and ``tilesieve views`` copies to ``lef/``. ``[[rebuilt]]`` compares them.
-     - signoff rebuilt; signoff faults with ``tests/faults/stale_lef.patch`` (pin A moved one track in ``lef/ti.lef``)
+     - Builds write to ``build/lef``, ``build/lib`` and ``build/verilog``, and ``tilesieve views`` copies them to ``lef/``, ``lib/`` and ``cells/CELL/CELL.v``. ``[[rebuilt]]`` compares all three kinds.
+     - signoff rebuilt; signoff faults with ``tests/faults/stale_lef.patch`` (pin A moved one track in ``lef/ti.lef``), ``stale_liberty.patch`` (the inverter's input capacitance doubled) and ``stale_verilog.patch`` (the buffer's rise and fall delays exchanged)
    * - R9
      - Release 2 characterisation counted 38 minutes on 2 cores against a 15-minute line.
      - blocks
      - 5 × 5 delay tables, 3 × 3 constraint tables, 10 search steps in one process per point, stage times printed.
-     - ``tools/stage`` prints every stage's wall and CPU time; the tables are ``library:view:liberty``
+     - ``tools/stage`` prints every stage's wall and CPU time, the characterisation stage among them; the constraint tables and searches come with the first sequential cell (``library:cell:ti_dlhq_ppc_1``)
    * - R10
      - Monte Carlo with a setup search in each sample costs 100 to 170 minutes on 2 cores.
      - blocks

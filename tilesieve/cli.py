@@ -88,15 +88,56 @@ def _try(args) -> int:
     return 0
 
 
-def _views(args) -> int:
-    built = ROOT / "build" / "lef"
-    missing = [name for name in ("ti.lef", "ti_site.lef") if not (built / name).is_file()]
-    if missing:
-        print(f"tilesieve views: build/lef lacks {', '.join(missing)}; run `tilesieve layout` first", file=sys.stderr)
+def _char(args) -> int:
+    from tilesieve import datasheet
+    from tilesieve.char import cells, corners, libread, liberty, run, verilog
+    cell_list = args.cells or library_cells()
+    try:
+        known = corners.read()
+        unknown = [name for name in args.corner if name not in {corner.name for corner in known}]
+        if unknown:
+            print(f"tilesieve char: no corner {', '.join(unknown)} in signoff/ti.limits.toml", file=sys.stderr)
+            return 2
+        run.library(cell_list, workers=args.jobs, only=args.corner or None)
+        typical = next((corner for corner in known if corner.process == "tt"), None)
+        if typical is None:
+            print("tilesieve char: signoff/ti.limits.toml has no typical corner for the Verilog models",
+                  file=sys.stderr)
+            return 1
+        liberty_path = ROOT / "build" / "lib" / f"{typical.library}.lib"
+        verilog.write_all(liberty_path, ROOT / "cells", cell_list, ROOT / "build" / "verilog")
+    except (cells.CharError, corners.CornerError, liberty.LibertyWriteError, verilog.VerilogError,
+            libread.LibertyError, datasheet.DatasheetError) as error:
+        print(f"tilesieve char: {error}", file=sys.stderr)
         return 1
-    for name in ("ti.lef", "ti_site.lef"):
-        shutil.copy(built / name, ROOT / "lef" / name)
-        print(f"copied build/lef/{name} to lef/{name}")
+    print(f"wrote build/verilog/CELL.v for {len(cell_list)} cells from {liberty_path.relative_to(ROOT)}")
+    return 0
+
+
+def views() -> list[tuple[Path, Path]]:
+    """Each rebuilt view and its committed copy."""
+    from tilesieve.char import corners
+    pairs = [(ROOT / "build" / "lef" / name, ROOT / "lef" / name) for name in ("ti.lef", "ti_site.lef")]
+    for corner in corners.read():
+        name = f"{corner.library}.lib"
+        pairs.append((ROOT / "build" / "lib" / name, ROOT / "lib" / name))
+    for cell in library_cells():
+        pairs.append((ROOT / "build" / "verilog" / f"{cell}.v", ROOT / "cells" / cell / f"{cell}.v"))
+    return pairs
+
+
+def _views(args) -> int:
+    pairs = views()
+    missing = [built for built, _ in pairs if not built.is_file()]
+    if missing:
+        names = ", ".join(str(path.relative_to(ROOT)) for path in missing)
+        print(f"tilesieve views: {names} not built; run `tilesieve layout` and `tilesieve char` first",
+              file=sys.stderr)
+        return 1
+    for built, committed in pairs:
+        committed.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(built, committed)
+        print(f"copied {built.relative_to(ROOT)} to {committed.relative_to(ROOT)}")
     return 0
 
 
@@ -140,7 +181,14 @@ def main(argv=None) -> int:
     command.add_argument("--jobs", type=int)
     command.set_defaults(run=_try)
 
-    command = commands.add_parser("views", help="copy the rebuilt LEF to lef/")
+    command = commands.add_parser("char", help="characterise cells on the netlists of `signoff extract` into "
+                                               "build/lib, and write their Verilog models into build/verilog")
+    command.add_argument("cells", nargs="*", help="cells to characterise (default: the library's list)")
+    command.add_argument("--corner", action="append", default=[], help="only this corner (default: every one)")
+    command.add_argument("--jobs", type=int, help="ngspice processes at once (default: one a core)")
+    command.set_defaults(run=_char)
+
+    command = commands.add_parser("views", help="copy the rebuilt LEF, Liberty and Verilog to their committed paths")
     command.set_defaults(run=_views)
 
     command = commands.add_parser("check", help="run every tilesieve deck on a library")

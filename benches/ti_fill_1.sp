@@ -1,0 +1,10 @@
+* ti_fill_1: current between the rails of a cell with no logic
+x1 VDD VSS ti_fill_1
+vdd VDD 0 {vdd}
+vss VSS 0 0
+.control
+op
+let leak_pa = -i(vdd) * 1e12
+print leak_pa
+.endc
+.end

@@ -1,0 +1,84 @@
+Characterisation
+================
+
+``tilesieve char`` characterises every cell of the library at each corner of the locked limits and writes one Liberty file a corner to ``build/lib/``, and a Verilog model of each cell to ``build/verilog/``. It simulates only the netlist that ``signoff extract signoff/ti.toml`` writes to ``build/extracted/CELL.spice``, because other extractions differ from it by more than signoff's arcs check allows. The kit's MOS models are read from ``cornerMOSlv.lib`` under ``$PDK_ROOT`` with the PSP model ``psp103.osdi``. ``make views`` copies both views to ``lib/`` and ``cells/CELL/CELL.v``, and signoff's rebuilt check compares the committed copies with the ones just built.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - corner
+     - models
+     - VDD (V)
+     - temperature (°C)
+     - Liberty
+   * - tt
+     - ``mos_tt``
+     - 1.20
+     - 25
+     - ``ti_typ_1p20V_25C.lib``
+   * - ss
+     - ``mos_ss``
+     - 1.08
+     - 125
+     - ``ti_slow_1p08V_125C.lib``
+
+Units and thresholds follow the kit's Liberty: times in ns, capacitance in pF, internal energy in pJ, leakage in pW, delays at 50% of the supply and slews from 20% to 80%. Input ramps are straight, so a ramp lasts its slew divided by 0.6.
+
+.. list-table:: Table grids
+   :header-rows: 1
+
+   * - table
+     - index
+     - points
+   * - delay, slew and internal energy
+     - input slew (ns) by output load (pF)
+     - 0.01, 0.035, 0.11, 0.36, 1.2 by 0.0005, 0.0015, 0.004, 0.011, 0.032
+   * - setup and hold
+     - data slew by clock slew
+     - 3 by 3
+
+Runs
+----
+
+Each ngspice process has its own folder under ``build/char/CORNER/CELL/``, with its deck ``deck.sp`` and its log ``run.log``. It runs with one thread (``set num_threads=1``) and without any ``.spiceinit`` (``ngspice -n``), and a pool starts one process a core. One process covers one arc at one input slew and sweeps the five loads with ``alterparam`` and ``reset``, so the kit's models are loaded once for five transients. Each transient has two windows: the input rises, the outputs settle, the input falls and the outputs settle again. A window lasts the ramp plus 0.6 ns plus 0.1 ns for each fF of load, and the output must end it within 1% of the supply of its rail, or the run fails.
+
+Every figure is printed by ngspice as a line ``@@ NAME VALUE``. A run fails when ngspice exits with an error, prints an error line, or leaves out a figure that the characteriser expects, and a figure that is not a finite number fails it too.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - method
+   * - delay and slew
+     - one transient for each table point, both edges, with each side input at the state that the arc allows and that gives the greatest delay at the middle of the grid, chosen for each output edge
+   * - pin capacitance
+     - the charge into the pin over its swing, divided by the supply, for a rising and a falling ramp at an input slew of 0.11 ns and the smallest load
+   * - internal energy
+     - the supply energy of each output edge, less leakage, less half of the load's CV²
+   * - leakage
+     - the power delivered by the supply and by the inputs that are high, at the operating point of every input state
+
+The supply energy of an edge is VDD times the mean of the charge that enters at VDD and the charge that leaves at VSS over the edge's window. A rising and a falling edge together then carry the whole CV² of the load, which is what signoff's arcs check removes from a rise and a fall, and each edge alone carries half of it, so the internal energy of either edge hardly moves with the load. Leakage is taken out with the supply current measured over 50 ps before the window and before its end, split at the middle of the input ramp. The first paper's own definition of energy, which keeps the charge stored in the load, is used only in the energy study.
+
+Cells without logic
+-------------------
+
+Tie cells have a constant function and a leakage value, and their output pin has no timing. ``ti_tap`` and ``ti_fill_1`` have only an area in the Liberty, with ``dont_touch`` and ``dont_use``. signoff cannot judge them in its logic and arcs checks, so each has a bench in ``benches/`` that prints the current between its rails, and the rows ``tap_rail_current`` and ``fill_rail_current`` of ``signoff/ti.toml`` hold it between −1 and 1 pA.
+
+Verilog models
+--------------
+
+``tilesieve.char.verilog`` writes each model from the typical Liberty and the cell's datasheet. The ports are the signal pins in the order of the schematic, without the supplies, as in the kit's models. The function comes from the Liberty pin's ``function``, and a ``specify`` block gives each arc's delays and each timing check at the centre entry of its table at the typical corner. Each file says in its first line that it is generated and must not be edited.
+
+Comparison with the kit
+-----------------------
+
+``make compare`` writes ``reports/kit_compare.md`` with ``tilesieve.char.compare``. It reads each ti cell and its kit counterpart from both Liberty files and both LEF files at the same corner and gives area, delay and output slew at an input slew of 0.1 ns and a load of 4 fF, input capacitance, internal energy and leakage, with the ratio of ti to kit. The report names the run that made it.
+
+Tests
+-----
+
+``tests/test_char.py`` checks the inverter's input capacitance against Cox W L from the kit's oxide thicknesses (between half and all of it, because each device is off for part of the swing), the internal energy at 0.5 fF and 32 fF (the difference must be below a tenth of half of ΔCV²), one internal energy against a hand calculation from given charges and currents, an output settled just inside and just outside its 1% limit, the slowest side state picked in both orders, a two-input cell end to end, and a missing or garbled netlist, function or ngspice output, each of which must fail with a clear error.

@@ -1,0 +1,16 @@
+cell = "nand2"
+description = "two-input NAND, a test input of the characteriser"
+release = 0
+
+[pins]
+A = "input"
+B = "input"
+Y = "output"
+VDD = "power"
+VSS = "ground"
+
+[function]
+Y = "!(A&B)"
+
+[layout]
+generator = "klayout.db"

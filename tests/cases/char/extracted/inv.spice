@@ -1,0 +1,5 @@
+* inv: the two devices of ti_inv_1 in the form that signoff extract writes, without wiring capacitance
+.subckt inv A Y VDD VSS
+X0 VSS A Y VSS sg13_lv_nmos ad=0.267p pd=2.09u as=0.267p ps=2.09u w=0.6u l=0.13u pre_layout=0
+X1 VDD A Y VDD sg13_lv_pmos ad=0.4005p pd=2.69u as=0.4005p ps=2.69u w=0.9u l=0.13u pre_layout=0
+.ends inv

@@ -1,0 +1,13 @@
+cell = "ti_case_buf"
+
+[pins]
+A = "input"
+Y = "output"
+VDD = "power"
+VSS = "ground"
+
+[function]
+Y = "A"
+
+[layout]
+generator = "klayout.db"

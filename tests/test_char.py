@@ -1,0 +1,286 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tilesieve.char import cells, combinational, corners, extracted, liberty, logic, spice
+from tilesieve.char.combinational import LOADS_FF, SLEWS_NS, Point
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "char"
+TT = corners.Corner("tt", "tt", 1.2, 25)
+
+# functions
+
+def test_function_parses_liberty_operators():
+    function = logic.parse("!(A&B) | C'")
+    assert function({"A": 1, "B": 1, "C": 1}) is False
+    assert function({"A": 1, "B": 1, "C": 0}) is True
+    assert logic.parse("A B")({"A": 1, "B": 0}) is False
+    assert logic.parse("A ^ B")({"A": 1, "B": 0}) is True
+    assert logic.parse("1")({}) is True
+
+
+@pytest.mark.parametrize("text", ["", "A &", "(A", "A $ B", "A)"])
+def test_garbled_function_fails(text):
+    with pytest.raises(logic.FunctionError):
+        logic.parse(text)
+
+
+def test_arcs_take_sense_and_side_states():
+    found = logic.arcs(logic.parse("!(A&B)"), "Y", ["A", "B"])
+    assert [(arc.related, arc.sense, arc.sides) for arc in found] == [
+        ("A", "negative_unate", ((("B", 1),),)), ("B", "negative_unate", ((("A", 1),),))]
+    assert logic.arcs(logic.parse("A"), "Y", ["A"])[0].sense == "positive_unate"
+    assert logic.arcs(logic.parse("1"), "HI", []) == []
+
+
+def test_non_unate_arc_is_refused():
+    with pytest.raises(logic.FunctionError, match="not unate"):
+        logic.arcs(logic.parse("A^B"), "Y", ["A", "B"])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_side_state_is_taken_for_each_edge(order):
+    first = ({"B": 0}, {"rise": 10e-12, "fall": 30e-12})
+    second = ({"B": 1}, {"rise": 20e-12, "fall": 5e-12})
+    candidates = [first, second] if order == 0 else [second, first]
+    assert cells.slowest(candidates) == {"rise": {"B": 1}, "fall": {"B": 0}}
+
+
+# netlists
+
+def test_missing_netlist_names_signoff_extract(tmp_path):
+    with pytest.raises(extracted.NetlistError, match="signoff extract"):
+        extracted.read("ti_inv_1", tmp_path / "ti_inv_1.spice")
+
+
+@pytest.mark.parametrize("body, message", [
+    ("X0 VSS A Y VSS\n", "four-terminal"),
+    ("Cw0 A VDD\n", "capacitor"),
+    ("Cw0 A VDD lots\n", "capacitor"),
+    ("L1 A Y 1n\n", "does not expect"),
+])
+def test_garbled_netlist_fails(tmp_path, body, message):
+    path = tmp_path / "ti_inv_1.spice"
+    path.write_text(f".subckt ti_inv_1 A Y VDD VSS\n{body}.ends ti_inv_1\n")
+    with pytest.raises(extracted.NetlistError, match=message):
+        extracted.read("ti_inv_1", path)
+
+
+def test_netlist_without_the_cell_or_its_end_fails(tmp_path):
+    path = tmp_path / "ti_inv_1.spice"
+    path.write_text(".subckt ti_buf_1 A Y VDD VSS\n.ends ti_buf_1\n")
+    with pytest.raises(extracted.NetlistError, match="no .subckt ti_inv_1"):
+        extracted.read("ti_inv_1", path)
+    path.write_text(".subckt ti_inv_1 A Y VDD VSS\nCw0 A VDD 1e-17\n")
+    with pytest.raises(extracted.NetlistError, match="no .ends"):
+        extracted.read("ti_inv_1", path)
+
+
+def test_port_order_must_follow_the_datasheet():
+    netlist = extracted.read("nand2", CASES / "extracted" / "nand2.spice")
+    extracted.check_ports(netlist, ["A", "B", "Y", "VDD", "VSS"])
+    with pytest.raises(extracted.NetlistError, match="datasheet gives"):
+        extracted.check_ports(netlist, ["B", "A", "Y", "VDD", "VSS"])
+
+
+def test_missing_netlist_stops_characterisation(tmp_path):
+    with pytest.raises(cells.CharError, match="signoff extract"):
+        cells.plan("nand2", CASES / "cells", tmp_path)
+
+
+# ngspice output
+
+def test_figures_are_read_and_checked():
+    log = "Warning: Model issue on line 3 :\n@@ 0.rise.d 2.5E-11\n@@ 0.rise.s 1.0E-11\n"
+    assert spice.read_figures(log, ["0.rise.d"], "run") == {"0.rise.d": 2.5e-11, "0.rise.s": 1e-11}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("@@ a 1\n", "printed no b"),
+    ("@@ a 1\n@@ b nan\n", "is nan"),
+    ("@@ a 1\n@@ b x\n", "not a number"),
+    ("@@ a 1\n@@ a 2\n@@ b 1\n", "printed twice"),
+    ("Error: measure  d0f  trig(TRIG) : bad syntax\n@@ a 1\n@@ b 1\n", "ngspice reports"),
+])
+def test_bad_ngspice_output_fails(log, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read_figures(log, ["a", "b"], "run")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    job = spice.Job("x", [], [], ["a"])
+    with pytest.raises(spice.SpiceError, match="not on PATH"):
+        spice.run(job, TT, CASES / "extracted" / "nand2.spice", tmp_path / "x")
+
+
+def test_missing_pdk_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(corners.CornerError, match="PDK_ROOT"):
+        TT.models()
+
+
+# corners
+
+def test_library_names_follow_the_kit():
+    assert TT.library == "ti_typ_1p20V_25C"
+    assert corners.Corner("ss", "ss", 1.08, 125).library == "ti_slow_1p08V_125C"
+    assert corners.Corner("ff", "ff", 1.32, -40).library == "ti_fast_1p32V_m40C"
+
+
+def test_corners_are_read_from_the_locked_limits(tmp_path):
+    assert [corner.name for corner in corners.read()] == ["tt", "ss"]
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "x"\nprocess = "nokit"\nvdd = 1.2\ntemp = 25\n')
+    with pytest.raises(corners.CornerError, match="process"):
+        corners.read(path)
+    path.write_text("[[corner]\n")
+    with pytest.raises(corners.CornerError, match="TOML"):
+        corners.read(path)
+    path.write_text('kind = "cells"\n')
+    with pytest.raises(corners.CornerError, match="no"):
+        corners.read(path)
+
+
+# energy, settling and leakage against worked figures
+
+def figures_of(key, **values):
+    return {f"{key}.{name}": value for name, value in values.items()}
+
+
+def test_internal_energy_against_a_hand_calculation():
+    # 8 fC enter at VDD and 6 fC leave at VSS while a 4 fF load rises to 1.2 V; 10 nA before, 20 nA after
+    figures = figures_of("0.rise", qs=-8e-15, qg=6e-15, isa=-10e-9, iga=10e-9, isb=-20e-9, igb=20e-9)
+    energy = combinational.internal_energy(figures, "0.rise", 1.2, 4e-15, 0.2, 2.2, 0.4)
+    supply = 1.2 * (8e-15 + 6e-15) / 2  # 8.4 fJ
+    leak = 1.2 * (10e-9 * 0.2 + 20e-9 * 1.8) * 1e-9  # 0.0456 fJ
+    load = 0.5 * 4e-15 * 1.2 ** 2  # 2.88 fJ
+    assert energy == pytest.approx(supply - leak - load, rel=1e-9)
+    assert energy == pytest.approx(5.4744e-15, rel=1e-4)
+
+
+def arc_point(final_rise, final_fall):
+    arc = logic.Arc("A", "Y", "negative_unate", ((),))
+    figures = {}
+    for edge, final in (("fall", final_fall), ("rise", final_rise)):
+        figures.update(figures_of(f"0.{edge}", d=20e-12, s=15e-12, qs=-1e-15, qg=1e-15, qi=-2e-15 if edge == "fall"
+                                  else 2e-15, isa=0, iga=0, isb=0, igb=0, v=final))
+    return arc, figures
+
+
+def test_settled_output_just_inside_passes_and_just_outside_fails():
+    limit = combinational.SETTLED_SHARE * 1.2
+    arc, figures = arc_point(1.2 - limit * 0.99, limit * 0.99)
+    combinational.arc_figures(figures, arc, 0, 1.2, [0], "run")
+    arc, figures = arc_point(1.2 - limit * 1.01, 0.0)
+    with pytest.raises(combinational.MeasureError, match="not settled"):
+        combinational.arc_figures(figures, arc, 0, 1.2, [0], "run")
+    arc, figures = arc_point(1.2, limit * 1.01)
+    with pytest.raises(combinational.MeasureError, match="not settled"):
+        combinational.arc_figures(figures, arc, 0, 1.2, [0], "run")
+
+
+def test_input_capacitance_sign_of_each_edge():
+    arc, figures = arc_point(1.2, 0.0)
+    tables = combinational.arc_figures(figures, arc, 0, 1.2, [0], "run")
+    # the source's current is negative while it pushes charge into a rising pin
+    assert tables.capacitance["rise"] == pytest.approx(2e-15 / 1.2)
+    assert tables.capacitance["fall"] == pytest.approx(2e-15 / 1.2)
+
+
+def test_leakage_counts_the_supply_and_high_inputs():
+    figures = {"0.VDD": -50e-12, "0.A": -1e-12, "1.VDD": -40e-12, "1.A": -2e-12}
+    pins = {"A": "input", "Y": "output", "VDD": "power", "VSS": "ground"}
+    assert combinational.leakage_power(figures, 0, pins, {"A": 0}, 1.2) == pytest.approx(60e-12)
+    assert combinational.leakage_power(figures, 1, pins, {"A": 1}, 1.2) == pytest.approx(50.4e-12)
+
+
+# against ngspice
+
+def test_inverter_input_capacitance_against_its_gate_area(tmp_path):
+    # Cox from the kit's PSP oxide thicknesses (toxo 2.2404 nm NMOS, 1.9704 nm PMOS, epsroxo 3.9): over a
+    # whole swing each device is off for part of it, so the charge lies between half and all of Cox W L
+    netlist = CASES / "extracted" / "inv.spice"
+    epsilon = 3.9 * 8.854e-12
+    hand = epsilon / 2.2404e-9 * 0.60e-6 * 0.13e-6 + epsilon / 1.9704e-9 * 0.90e-6 * 0.13e-6
+    assert hand == pytest.approx(3.25e-15, rel=0.01)
+    pins = {"A": "input", "Y": "output", "VDD": "power", "VSS": "ground"}
+    arc = logic.arcs(logic.parse("!A"), "Y", ["A"])[0]
+    job = combinational.arc_job("inv", pins, arc, {}, combinational.CAPACITANCE_SLEW, 1.2, [0])
+    figures = spice.run(job, TT, netlist, tmp_path / job.name)
+    tables = combinational.arc_figures(figures, arc, combinational.CAPACITANCE_SLEW, 1.2, [0], "run")
+    for edge in ("rise", "fall"):
+        assert 0.5 * hand < tables.capacitance[edge] < 1.0 * hand
+
+
+def test_internal_energy_hardly_moves_with_the_load(tmp_path):
+    # the load's half CV2 leaves each edge, so 0.5 fF and 32 fF must differ by far less than half of dC V2
+    pins = {"A": "input", "Y": "output", "VDD": "power", "VSS": "ground"}
+    arc = logic.arcs(logic.parse("!A"), "Y", ["A"])[0]
+    loads = [0, len(LOADS_FF) - 1]
+    job = combinational.arc_job("inv", pins, arc, {}, 1, 1.2, loads)
+    figures = spice.run(job, TT, CASES / "extracted" / "inv.spice", tmp_path / job.name)
+    tables = combinational.arc_figures(figures, arc, 1, 1.2, loads, "run")
+    half_cv2 = 0.5 * (LOADS_FF[-1] - LOADS_FF[0]) * 1e-15 * 1.2 ** 2
+    assert half_cv2 == pytest.approx(22.68e-15)
+    for edge in ("rise", "fall"):
+        small, large = (tables.energy[edge][Point(1, index)] for index in loads)
+        assert 0 < small < 5e-15 and 0 < large < 5e-15
+        assert abs(large - small) < 0.1 * half_cv2
+
+
+def test_two_input_cell_end_to_end(tmp_path):
+    results = cells.characterise(["nand2"], TT, CASES / "cells", CASES / "extracted", tmp_path, 8, {"nand2": 2.8})
+    result = results[0]
+    assert [record.arc.related for record in result.arcs] == ["A", "B"]
+    for record in result.arcs:
+        assert record.sides["rise"] == record.sides["fall"] == {"B" if record.arc.related == "A" else "A": 1}
+        table = record.tables.delay["rise"]
+        assert len(table) == len(SLEWS_NS) * len(LOADS_FF)
+        # delay grows with the load at every slew
+        for slew in range(len(SLEWS_NS)):
+            row = [table[Point(slew, load)] for load in range(len(LOADS_FF))]
+            assert row == sorted(row)
+    assert len(result.leakage) == 4
+    assert [state["Y"] for state, _ in result.leakage] == [1, 1, 1, 0]
+    path = tmp_path / "nand2.lib"
+    liberty.write(path, TT, results, "test")
+    text = path.read_text()
+    assert 'when : "A&B&!Y";' in text and "timing_sense : negative_unate;" in text
+    assert math.isclose(float(text.split("area : ")[1].split(";")[0]), 2.8)
+
+
+def test_lef_areas(tmp_path):
+    path = tmp_path / "x.lef"
+    path.write_text("MACRO ti_inv_1\n  SIZE 1.44 BY 2.94 ;\nEND ti_inv_1\n")
+    assert liberty.lef_areas(path) == {"ti_inv_1": pytest.approx(4.2336)}
+    path.write_text("VERSION 5.8 ;\n")
+    with pytest.raises(liberty.LibertyWriteError, match="no MACRO"):
+        liberty.lef_areas(path)
+    with pytest.raises(liberty.LibertyWriteError, match="missing"):
+        liberty.lef_areas(tmp_path / "none.lef")
+
+
+# the command
+
+def test_unknown_corner_is_refused(capsys):
+    from tilesieve import cli
+    assert cli.main(["char", "--corner", "nokit"]) == 2
+    assert "no corner nokit" in capsys.readouterr().err
+
+
+def test_library_needs_the_rebuilt_lef_and_the_extracted_netlists(tmp_path):
+    from tilesieve.char import run
+    with pytest.raises(liberty.LibertyWriteError, match="tilesieve layout"):
+        run.library(["nand2"], workers=1, root=tmp_path)
+    (tmp_path / "build" / "lef").mkdir(parents=True)
+    (tmp_path / "build" / "lef" / "ti.lef").write_text("MACRO ti_inv_1\n  SIZE 1.44 BY 2.94 ;\nEND ti_inv_1\n")
+    with pytest.raises(cells.CharError, match="no MACRO for nand2"):
+        run.library(["nand2"], workers=1, root=tmp_path)
+    (tmp_path / "build" / "lef" / "ti.lef").write_text("MACRO nand2\n  SIZE 1.44 BY 2.94 ;\nEND nand2\n")
+    shutil.copytree(CASES / "cells", tmp_path / "cells")
+    with pytest.raises(cells.CharError, match="signoff extract"):
+        run.library(["nand2"], workers=1, root=tmp_path, limits=ROOT / "signoff" / "ti.limits.toml")

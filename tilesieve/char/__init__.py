@@ -1,0 +1,1 @@
+"""Characterisation of the ti cells with ngspice, and the Liberty and Verilog views made from it."""

@@ -1,0 +1,217 @@
+"""Characterisation of whole cells at every corner: which runs to make, and what they give."""
+
+import os
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tilesieve import datasheet
+from tilesieve.char import combinational, extracted, logic, spice
+from tilesieve.char.combinational import LOADS_FF, SLEWS_NS, Point
+from tilesieve.char.corners import Corner
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+NO_LOGIC = ("tap", "fill")
+
+
+class CharError(RuntimeError):
+    pass
+
+
+@dataclass
+class ArcResult:
+    arc: logic.Arc
+    sides: dict  # output edge: side state used for it
+    tables: combinational.Tables
+
+
+@dataclass
+class CellResult:
+    cell: str
+    kind: str | None
+    area_um2: float
+    pins: dict
+    function: dict
+    arcs: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)  # input pin: {"rise": F, "fall": F}
+    leakage: list = field(default_factory=list)  # (state with outputs, watts)
+    description: str = ""
+
+
+@dataclass
+class Plan:
+    cell: str
+    sheet: datasheet.Datasheet
+    netlist: extracted.Netlist
+    inputs: list
+    arcs: list
+    state: dict | None = None  # the datasheet's [state] table of a latch or flip-flop
+
+
+def plan(cell: str, cells_dir: Path, extracted_dir: Path) -> Plan:
+    try:
+        sheet = datasheet.read(datasheet.path_of(cells_dir, cell), cell)
+    except datasheet.DatasheetError as error:
+        raise CharError(str(error)) from None
+    try:
+        netlist = extracted.read(cell, extracted_dir / f"{cell}.spice")
+        extracted.check_ports(netlist, list(sheet.pins))
+    except extracted.NetlistError as error:
+        raise CharError(str(error)) from None
+    inputs = [pin for pin, direction in sheet.pins.items() if direction == "input"]
+    state = _state(cells_dir, cell)
+    if state is not None:
+        from tilesieve.char import sequential
+        try:
+            state = sequential.check_state(state, sheet)
+        except sequential.SequentialError as error:
+            raise CharError(f"{cell}: {error}") from None
+        return Plan(cell, sheet, netlist, inputs, [], state)
+    arcs = []
+    for output, text in sheet.function.items():
+        try:
+            arcs += logic.arcs(logic.parse_over(text, inputs), output, inputs)
+        except logic.FunctionError as error:
+            raise CharError(f"{cell}: the function of {output}: {error}") from None
+    if sheet.kind not in NO_LOGIC and netlist.transistors == 0:
+        raise CharError(f"{cell}: {netlist.path} has no transistor")
+    return Plan(cell, sheet, netlist, inputs, arcs)
+
+
+def _state(cells_dir: Path, cell: str):
+    data = tomllib.loads(datasheet.path_of(cells_dir, cell).read_text())
+    return data.get("state")
+
+
+def _slowest_sides(plan_: Plan, corner: Corner, base: Path, workers: int) -> dict:
+    """For each arc with several side states, the slowest one for each output edge, at the grid's middle."""
+    middle = len(SLEWS_NS) // 2, len(LOADS_FF) // 2
+    entries, keys = [], []
+    for arc in plan_.arcs:
+        if len(arc.sides) < 2:
+            continue
+        for number, side in enumerate(arc.sides):
+            job = combinational.arc_job(plan_.cell, plan_.sheet.pins, arc, dict(side), middle[0],
+                                        corner.vdd, [middle[1]], tag=f"_side{number}")
+            entries.append((job, corner, plan_.netlist.path, base / job.name))
+            keys.append((arc, side))
+    results = spice.run_all(entries, workers)
+    candidates = {}
+    for (arc, side), figures in zip(keys, results):
+        delays = {edge: figures[f"{middle[1]}.{edge}.d"] for edge in ("rise", "fall")}
+        candidates.setdefault(arc, []).append((dict(side), delays))
+    return {arc: slowest(found) for arc, found in candidates.items()}
+
+
+def slowest(candidates: list) -> dict:
+    """The side state with the greatest delay for each output edge; the first one wins a tie."""
+    if not candidates:
+        raise CharError("no side state to choose from")
+    chosen = {}
+    for edge in ("rise", "fall"):
+        best = None
+        for side, delays in candidates:
+            if best is None or delays[edge] > best[1]:
+                best = (side, delays[edge])
+        chosen[edge] = best[0]
+    return chosen
+
+
+def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_dir: Path, base: Path,
+                 workers: int, areas: dict) -> list[CellResult]:
+    plans = [plan(cell, cells_dir, extracted_dir) for cell in cells]
+    results = []
+    entries, owners = [], []
+    for plan_ in plans:
+        folder = base / corner.name / plan_.cell
+        try:
+            sides = _slowest_sides(plan_, corner, folder, workers)
+        except spice.SpiceError as error:
+            raise CharError(str(error)) from None
+        result = CellResult(plan_.cell, plan_.sheet.kind, areas[plan_.cell], plan_.sheet.pins,
+                            plan_.sheet.function, description=plan_.sheet.layout.get("description", ""))
+        results.append(result)
+        if plan_.sheet.kind in NO_LOGIC:
+            continue
+        if plan_.state is not None:
+            from tilesieve.char import sequential
+            for job in sequential.jobs(plan_, corner):
+                entries.append((job, corner, plan_.netlist.path, folder / job.name))
+                owners.append(("sequential", result, plan_, job.name, None))
+            continue
+        for arc in plan_.arcs:
+            edge_sides = sides.get(arc, {"rise": dict(arc.sides[0]), "fall": dict(arc.sides[0])})
+            distinct = []
+            for side in edge_sides.values():
+                if side not in distinct:
+                    distinct.append(side)
+            record = ArcResult(arc, edge_sides, combinational.Tables())
+            result.arcs.append(record)
+            for number, side in enumerate(distinct):
+                tag = f"_state{number}" if len(distinct) > 1 else ""
+                for slew in range(len(SLEWS_NS)):
+                    job = combinational.arc_job(plan_.cell, plan_.sheet.pins, arc, side, slew, corner.vdd, tag=tag)
+                    entries.append((job, corner, plan_.netlist.path, folder / job.name))
+                    owners.append(("arc", result, record, side, slew))
+        job, states = combinational.leakage_job(plan_.cell, plan_.sheet.pins, plan_.inputs, corner.vdd)
+        entries.append((job, corner, plan_.netlist.path, folder / job.name))
+        owners.append(("leakage", result, plan_, states, None))
+
+    try:
+        figures_list = spice.run_all(entries, workers)
+    except spice.SpiceError as error:
+        raise CharError(str(error)) from None
+
+    sequential_figures = {}
+    for owner, figures, entry in zip(owners, figures_list, entries):
+        kind, result = owner[0], owner[1]
+        where = str(entry[3])
+        if kind == "sequential":
+            sequential_figures.setdefault(result.cell, (owner[2], {}))[1][owner[3]] = figures
+        elif kind == "arc":
+            _, _, record, side, slew = owner
+            try:
+                tables = combinational.arc_figures(figures, record.arc, slew, corner.vdd,
+                                                   range(len(LOADS_FF)), where)
+            except combinational.MeasureError as error:
+                raise CharError(str(error)) from None
+            for edge, edge_side in record.sides.items():
+                if edge_side != side:
+                    continue
+                for name in ("delay", "slew", "energy"):
+                    getattr(record.tables, name)[edge].update(getattr(tables, name)[edge])
+            if slew == combinational.CAPACITANCE_SLEW and record.arc.related not in result.capacitance:
+                result.capacitance[record.arc.related] = dict(tables.capacitance)
+        else:
+            _, _, plan_, states, _ = owner
+            for number, state in enumerate(states):
+                outputs = {}
+                for output, text in plan_.sheet.function.items():
+                    outputs[output] = int(logic.parse(text)(state))
+                power = combinational.leakage_power(figures, number, plan_.sheet.pins, state, corner.vdd)
+                result.leakage.append(({**state, **outputs}, power))
+
+    if sequential_figures:
+        from tilesieve.char import sequential
+        for number, result in enumerate(results):
+            if result.cell in sequential_figures:
+                plan_, by_job = sequential_figures[result.cell]
+                try:
+                    results[number] = sequential.assemble(plan_, corner, by_job, result)
+                except sequential.SequentialError as error:
+                    raise CharError(f"{result.cell}: {error}") from None
+
+    for result in results:
+        for record in getattr(result, "arcs", []):
+            for name in ("delay", "slew", "energy"):
+                for edge in ("rise", "fall"):
+                    missing = [Point(s, l) for s in range(len(SLEWS_NS)) for l in range(len(LOADS_FF))
+                               if Point(s, l) not in getattr(record.tables, name)[edge]]
+                    if missing:
+                        raise CharError(f"{result.cell}: {record.arc.related} to {record.arc.output} lacks "
+                                        f"{len(missing)} {edge} {name} points")
+    return results
+
+
+def workers() -> int:
+    return max(1, len(os.sched_getaffinity(0)))

@@ -1,0 +1,110 @@
+"""ngspice runs of the characteriser: one process a folder, one thread a process, a pool of one worker a core."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tilesieve.char.corners import Corner
+
+FIGURE = re.compile(r"^@@ (\S+) (\S+)\s*$")
+ERROR = re.compile(r"^(Error|ERROR)\b|\bfatal\b|doAnalyses: |simulation\(s\) aborted|"
+                   r"Timestep too small|no such vector|Singular matrix", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass
+class Job:
+    name: str  # folder name, unique within a cell and corner
+    circuit: list  # netlist lines after the header
+    control: list  # control lines after the set-up
+    expect: list = field(default_factory=list)  # figure names that must be printed
+    title: str = ""
+
+
+def header(title: str, corner: Corner, netlist: Path) -> list[str]:
+    library, section, _ = corner.models()
+    return [title,
+            f".lib {library} {section}",
+            f".include {Path(netlist).resolve()}",
+            f".temp {corner.temp:g}",
+            f".param vdd={corner.vdd:g}"]
+
+
+def deck(job: Job, corner: Corner, netlist: Path) -> str:
+    _, _, osdi = corner.models()
+    lines = header(job.title or f"* {job.name}", corner, netlist)
+    lines += job.circuit
+    lines += [".control", f"pre_osdi {osdi}", "set num_threads=1"]
+    lines += job.control
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def echo(name: str, vector: str) -> str:
+    """A control line that prints one figure for the reader below."""
+    return f'echo "@@ {name} $&{vector}"'
+
+
+def read_figures(log: str, expect: list[str], where: str) -> dict[str, float]:
+    figures = {}
+    for line in log.splitlines():
+        if ERROR.search(line) and not line.startswith("@@"):
+            raise SpiceError(f"{where}: ngspice reports: {line.strip()}")
+        match = FIGURE.match(line)
+        if match:
+            name, text = match.groups()
+            try:
+                value = float(text)
+            except ValueError:
+                raise SpiceError(f"{where}: figure {name} is {text!r}, not a number") from None
+            if not math.isfinite(value):
+                raise SpiceError(f"{where}: figure {name} is {text}")
+            if name in figures:
+                raise SpiceError(f"{where}: figure {name} is printed twice")
+            figures[name] = value
+    missing = [name for name in expect if name not in figures]
+    if missing:
+        raise SpiceError(f"{where}: ngspice printed no {', '.join(missing[:5])}"
+                         + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
+                         + " (a failed measurement or an aborted run; see the log)")
+    return figures
+
+
+def run(job: Job, corner: Corner, netlist: Path, folder: Path) -> dict[str, float]:
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceError("ngspice is not on PATH")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(deck(job, corner, netlist))
+    # -n keeps a user's or the kit's .spiceinit out, so every run sees the same options
+    result = subprocess.run([ngspice, "-n", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    where = str(folder / "run.log")
+    if result.returncode != 0:
+        first = next((line.strip() for line in log.splitlines() if ERROR.search(line)), "no error line")
+        raise SpiceError(f"{where}: ngspice exited with {result.returncode}: {first}")
+    return read_figures(log, job.expect, where)
+
+
+def run_all(jobs: list, workers: int) -> list:
+    """Runs (job, corner, netlist, folder) tuples, one ngspice process each; the first fault stops the lot."""
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(run, *entry) for entry in jobs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
