@@ -40,7 +40,9 @@ Units and thresholds follow the kit's Liberty: times in ns, capacitance in pF, i
 Runs
 ----
 
-Each ngspice process has its own folder under ``build/char/CORNER/CELL/``, with its deck ``deck.sp`` and its log ``run.log``. It runs with one thread (``set num_threads=1``) and without any ``.spiceinit`` (``ngspice -n``), and a pool starts one process a core. One process covers one arc at one input slew and sweeps the five loads with ``alterparam`` and ``reset``, so the kit's models are loaded once for five transients. Each transient has two windows: the input rises, the outputs settle, the input falls and the outputs settle again. A window lasts the ramp plus 0.6 ns plus 0.1 ns for each fF of load, and the output must end it within 1% of the supply of its rail, or the run fails.
+Each ngspice process has its own folder under ``build/char/CORNER/CELL/``, with its deck ``deck.sp`` and its log ``run.log``. It runs with one thread (``set num_threads=1``) and without any ``.spiceinit`` (``ngspice -n``), and a pool starts one process a core. The operating points of every input state of a cell run first, in one process, and each output must lie within 10% of the rail that the datasheet's function gives, so a function that the netlist does not do stops the run before any arc. Then one process covers one arc at one input slew and sweeps the five loads with ``alterparam`` and ``reset``, so the kit's models are loaded once for five transients. Each transient has two windows: the input rises, the outputs settle, the input falls and the outputs settle again. A window lasts the ramp plus 0.6 ns plus 0.15 ns for each fF of load, and the output must end it within 0.1% of the supply of its rail, or the run fails.
+
+``tilesieve char`` with cell names or ``--corner`` characterises a part of the library into ``build/char/partial/`` and leaves ``build/lib/`` and ``build/verilog/`` as they were. A cell named twice, an output without a function, a function that names an input, a tie whose function is not its constant, and a device line without ``w`` and ``l`` are refused before any run. A combinational input that switches more than one output is refused too, because the energy of its edge would be counted once on each output, and sharing it between outputs is not built.
 
 Every figure is printed by ngspice as a line ``@@ NAME VALUE``. A run fails when ngspice exits with an error, prints an error line, or leaves out a figure that the characteriser expects, and a figure that is not a finite number fails it too.
 
@@ -59,9 +61,9 @@ Figures
    * - internal energy
      - the supply energy of each output edge, less leakage, less half of the load's CV²
    * - leakage
-     - the power delivered by the supply and by the inputs that are high, at the operating point of every input state
+     - the power delivered by the supply and by the inputs that are high, at the operating point of every input state, written with a ``when`` condition that includes the outputs
 
-The supply energy of an edge is VDD times the mean of the charge that enters at VDD and the charge that leaves at VSS over the edge's window. A rising and a falling edge together then carry the whole CV² of the load, which is what signoff's arcs check removes from a rise and a fall, and each edge alone carries half of it, so the internal energy of either edge hardly moves with the load. Leakage is taken out with the supply current measured over 50 ps before the window and before its end, split at the middle of the input ramp. The first paper's own definition of energy, which keeps the charge stored in the load, is used only in the energy study.
+The supply energy of an edge is VDD times the mean of the charge that enters at VDD and the charge that leaves at VSS over the edge's window. A rising and a falling edge together then carry the whole CV² of the load, which is what signoff's arcs check removes from a rise and a fall, and each edge alone carries half of it, so the internal energy of either edge hardly moves with the load. Leakage is taken out with the supply currents of the static states before and after the edge, from their operating points, split at the middle of the input ramp. The current at the end of a window is no measure of leakage, because a slow output still draws its charging current there. The first paper's own definition of energy, which keeps the charge stored in the load, is used only in the energy study.
 
 Cells without logic
 -------------------
@@ -81,4 +83,4 @@ Comparison with the kit
 Tests
 -----
 
-``tests/test_char.py`` checks the inverter's input capacitance against Cox W L from the kit's oxide thicknesses (between half and all of it, because each device is off for part of the swing), the internal energy at 0.5 fF and 32 fF (the difference must be below a tenth of half of ΔCV²), one internal energy against a hand calculation from given charges and currents, an output settled just inside and just outside its 1% limit, the slowest side state picked in both orders, a two-input cell end to end, and a missing or garbled netlist, function or ngspice output, each of which must fail with a clear error.
+``tests/test_char.py`` checks the inverter's input capacitance against Cox W L from the kit's oxide thicknesses (between half and all of it, because each device is off for part of the swing), the internal energy at 0.5 fF and 32 fF (the difference must be below a tenth of half of ΔCV²), one internal energy against a hand calculation from given charges and currents, an output settled just inside and just outside its 0.1% limit, a slow output whose energy must not move with a longer window and a slower one that must fail, the slowest side state picked in both orders, a two-input cell end to end, and a missing or garbled netlist, function or ngspice output, each of which must fail with a clear error.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was tested against concrete failing cases in four rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was tested against concrete failing cases in four rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. The fifth (C1 to C8) was made on the characteriser of the combinational cells, again by a reviewer that had no part in it, on ngspice runs of edited netlists and datasheets in a copy of the project. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 First round
 -----------
@@ -54,7 +54,7 @@ First round
      - A build that writes onto the committed views makes the rebuilt check compare a file with itself.
      - wrong result
      - Builds write to ``build/lef``, ``build/lib`` and ``build/verilog``, and ``tilesieve views`` copies them to ``lef/``, ``lib/`` and ``cells/CELL/CELL.v``. ``[[rebuilt]]`` compares all three kinds.
-     - signoff rebuilt; signoff faults with ``tests/faults/stale_lef.patch`` (pin A moved one track in ``lef/ti.lef``), ``stale_liberty.patch`` (the inverter's input capacitance doubled) and ``stale_verilog.patch`` (the buffer's rise and fall delays exchanged)
+     - signoff rebuilt; signoff faults with ``tests/faults/stale_lef.patch`` (pin A moved one track in ``lef/ti.lef``), ``stale_liberty.patch`` (the inverter's area doubled in the typical Liberty) and ``stale_verilog.patch`` (the buffer's rise and fall delays exchanged)
    * - R9
      - Release 2 characterisation counted 38 minutes on 2 cores against a 15-minute line.
      - blocks
@@ -219,3 +219,57 @@ Fourth round: judging layout candidates with signoff
      - ``tests/test_candidate.py``
 
 The fourth round found no change to the working tree, the stored placements or the committed views after five tries, and no gap left by dropping the dry run of each fault patch, because a patch that no longer applies fails signoff's faults check.
+
+Fifth round: the characteriser
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - C1
+     - An output behind 15 to 22 kΩ at ss and 32 fF passed the settle check at 0.14% to 0.85% off its rail, and its internal energy came out 0.2 to 1.1 fJ low, negative at 22 kΩ, because the supply current at the end of the window was still charging current and was subtracted as leakage.
+     - wrong result
+     - Leakage is taken from the operating points of the two static states, windows are 0.15 ns longer for each fF of load, and an output must end its window within 0.1% of its rail, else the run fails.
+     - ``tests/test_char.py`` (15 kΩ within 3% of a window 5 ns longer, and 22 kΩ refused)
+   * - C2
+     - A device line without ``w`` and ``l`` was accepted, and ngspice took the model's default size, so the inverter's rise delay read 152 ps against 64.5 ps.
+     - wrong result
+     - Every device line must give ``w`` and ``l``.
+     - ``tests/test_char.py``
+   * - C3
+     - A datasheet function that the netlist does not do (a NAND over a NOR netlist, a tie-high with the function 0, a function given for an input) was written into the Liberty.
+     - wrong result
+     - The operating point of every input state runs first and each output must lie within 10% of the rail that the function gives. A function may name only outputs, and a tie's function must be its constant.
+     - ``tests/test_char.py``
+   * - C4
+     - A cell whose input switches two outputs carried the whole energy of that edge in each output's internal_power, about twice the true energy.
+     - wrong result
+     - Such a cell is refused with an error, since sharing the energy between outputs is not built. No cell of the plan's combinational slice has two outputs.
+     - ``tests/test_char.py``
+   * - C5
+     - An output without a function stopped the run with a KeyError after every simulation.
+     - degrades
+     - Every output of a logic cell must have a function before any run starts.
+     - ``tests/test_char.py``
+   * - C6
+     - A cell named twice raced in its own run folders and once left a Liberty with the cell twice.
+     - degrades
+     - A repeated cell name is refused before any run.
+     - ``tests/test_char.py``
+   * - C7
+     - ``tilesieve char ti_inv_1 --corner ss`` rewrote the library's ss Liberty with one cell, and the Verilog models were rebuilt from a typical Liberty that the run had not written.
+     - degrades
+     - A run over a part of the library writes to ``build/char/partial`` and leaves ``build/lib`` and ``build/verilog`` alone, and the Verilog models are written only by a whole run.
+     - ``tests/test_char.py``
+   * - C8
+     - ``reports/kit_compare.md`` named a commit that did not hold the characteriser.
+     - cosmetic
+     - The report is made again once the characteriser is committed, and names that commit.
+     - ``reports/kit_compare.md``
+
+The fifth round found the Liberty and Verilog files of the six cells of the first slice clean in OpenSTA, Yosys and Icarus Verilog. On a three-input cell with three side states for one input, the side state picked at the middle of the grid was the slowest at all 25 points at tt and ss. The comparison with the kit reproduced from the Liberty files with the same tables.

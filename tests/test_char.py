@@ -284,3 +284,111 @@ def test_library_needs_the_rebuilt_lef_and_the_extracted_netlists(tmp_path):
     shutil.copytree(CASES / "cells", tmp_path / "cells")
     with pytest.raises(cells.CharError, match="signoff extract"):
         run.library(["nand2"], workers=1, root=tmp_path, limits=ROOT / "signoff" / "ti.limits.toml")
+
+
+# cases of the fifth design review (doc/design_review.rst, C1 to C7)
+
+SLOW_PINS = {"A": "input", "Y": "output", "VDD": "power", "VSS": "ground"}
+SS = corners.Corner("ss", "ss", 1.08, 125)
+
+
+def slow_energy(tmp_path, cell, settle_extra, monkeypatch, currents):
+    monkeypatch.setattr(combinational, "SETTLE_NS", combinational.SETTLE_NS + settle_extra)
+    arc = logic.arcs(logic.parse("!A"), "Y", ["A"])[0]
+    load = len(LOADS_FF) - 1
+    job = combinational.arc_job(cell, SLOW_PINS, arc, {}, 2, SS.vdd, [load])
+    figures = spice.run(job, SS, CASES / "extracted" / f"{cell}.spice", tmp_path / f"{job.name}_{settle_extra}")
+    tables = combinational.arc_figures(figures, arc, 2, SS.vdd, [load], "run", currents)
+    return {edge: tables.energy[edge][Point(2, load)] for edge in ("rise", "fall")}
+
+
+def test_slow_output_energy_does_not_hang_on_the_window(tmp_path, monkeypatch):
+    # C1: a 15 kohm output settles within 0.1% of its rail, and a window 5 ns longer changes its energy by little
+    leakage, states = combinational.leakage_job("inv_slow", SLOW_PINS, ["A"], SS.vdd)
+    figures = spice.run(leakage, SS, CASES / "extracted" / "inv_slow.spice", tmp_path / "leakage")
+    low, high = (combinational.supply_current(figures, number, SLOW_PINS) for number in range(2))
+    currents = {"rise": (low, high), "fall": (high, low)}
+    short = slow_energy(tmp_path, "inv_slow", 0.0, monkeypatch, currents)
+    long = slow_energy(tmp_path, "inv_slow", 5.0, monkeypatch, currents)
+    for edge in ("rise", "fall"):
+        assert short[edge] > 0
+        assert short[edge] == pytest.approx(long[edge], rel=0.03)
+
+
+def test_output_too_slow_for_its_window_fails(tmp_path, monkeypatch):
+    # C1: at 22 kohm the output is still 0.1% off its rail when the window ends
+    with pytest.raises(combinational.MeasureError, match="not settled"):
+        slow_energy(tmp_path, "inv_slower", 0.0, monkeypatch, None)
+
+
+def test_device_without_its_size_fails(tmp_path):
+    # C2: ngspice would take the model's default W and L
+    path = tmp_path / "ti_inv_1.spice"
+    path.write_text(".subckt ti_inv_1 A Y VDD VSS\nX1 VDD A Y VDD sg13_lv_pmos\n.ends ti_inv_1\n")
+    with pytest.raises(extracted.NetlistError, match="no w or l"):
+        extracted.read("ti_inv_1", path)
+    path.write_text(".subckt ti_inv_1 A Y VDD VSS\nX1 VDD A Y VDD sg13_lv_pmos w=0.9u\n.ends ti_inv_1\n")
+    with pytest.raises(extracted.NetlistError, match="no w or l"):
+        extracted.read("ti_inv_1", path)
+
+
+def test_function_that_the_netlist_does_not_do_fails(tmp_path):
+    # C3: the operating point of every state must agree with the stated function
+    with pytest.raises(cells.CharError, match="netlist drives it"):
+        cells.characterise(["nor_as_nand"], TT, CASES / "cells", CASES / "extracted", tmp_path, 8,
+                           {"nor_as_nand": 2.8})
+
+
+def copy_cell(tmp_path, cell, edit):
+    shutil.copytree(CASES / "cells" / cell, tmp_path / "cells" / cell)
+    sheet = tmp_path / "cells" / cell / f"{cell}.toml"
+    sheet.write_text(edit(sheet.read_text()))
+    return tmp_path / "cells"
+
+
+def test_function_of_an_input_or_a_wrong_tie_fails(tmp_path):
+    # C3
+    folder = copy_cell(tmp_path, "nand2", lambda text: text.replace('Y = "!(A&B)"', 'Y = "!(A&B)"\nA = "1"'))
+    with pytest.raises(cells.CharError, match="A, which is not an output"):
+        cells.plan("nand2", folder, CASES / "extracted")
+    tie = tmp_path / "tie"
+    shutil.copytree(ROOT / "cells" / "ti_tiehi", tie / "ti_tiehi")
+    sheet = tie / "ti_tiehi" / "ti_tiehi.toml"
+    sheet.write_text(sheet.read_text().replace('HI = "1"', 'HI = "0"'))
+    (tmp_path / "x").mkdir()
+    (tmp_path / "x" / "ti_tiehi.spice").write_text(
+        ".subckt ti_tiehi HI VDD VSS\nX1 HI g VDD VDD sg13_lv_pmos w=0.45u l=0.13u\n.ends ti_tiehi\n")
+    with pytest.raises(cells.CharError, match="constant function 1"):
+        cells.plan("ti_tiehi", tie, tmp_path / "x")
+
+
+def test_input_that_switches_two_outputs_is_refused():
+    # C4: its edge's energy would stand once on each output
+    with pytest.raises(cells.CharError, match="more than one output"):
+        cells.plan("dual", CASES / "cells", CASES / "extracted")
+
+
+def test_output_without_a_function_fails_before_any_run(tmp_path):
+    # C5
+    folder = copy_cell(tmp_path, "dual", lambda text: text.replace('Z = "A"\n', ""))
+    with pytest.raises(cells.CharError, match="no function for output Z"):
+        cells.plan("dual", folder, CASES / "extracted")
+
+
+def test_cell_named_twice_fails_before_any_run(tmp_path):
+    # C6
+    from tilesieve.char import run
+    with pytest.raises(cells.CharError, match="more than once: nand2"):
+        run.library(["nand2", "nand2"], workers=1, root=tmp_path)
+
+
+def test_part_of_the_library_leaves_the_library_files_alone(tmp_path, monkeypatch):
+    # C7: a cell or corner named on the command line goes to build/char/partial
+    from tilesieve import cli
+    from tilesieve.char import run
+    calls = []
+    monkeypatch.setattr(run, "library", lambda cells_, **keywords: calls.append((cells_, keywords)) or [])
+    assert cli.main(["char", "ti_inv_1", "--corner", "ss"]) == 0
+    assert calls[0][1]["out"] == ROOT / "build" / "char" / "partial"
+    assert cli.main(["char", "--corner", "tt"]) == 0
+    assert calls[1][1]["out"] == ROOT / "build" / "char" / "partial"

@@ -98,7 +98,13 @@ def _char(args) -> int:
         if unknown:
             print(f"tilesieve char: no corner {', '.join(unknown)} in signoff/ti.limits.toml", file=sys.stderr)
             return 2
-        run.library(cell_list, workers=args.jobs, only=args.corner or None)
+        if args.cells or args.corner:
+            # a part of the library goes to its own folder, so that the library's files stay whole
+            partial = ROOT / "build" / "char" / "partial"
+            run.library(cell_list, workers=args.jobs, only=args.corner or None, out=partial)
+            print("a part of the library: build/lib and build/verilog are left as they were")
+            return 0
+        run.library(cell_list, workers=args.jobs)
         typical = next((corner for corner in known if corner.process == "tt"), None)
         if typical is None:
             print("tilesieve char: signoff/ti.limits.toml has no typical corner for the Verilog models",
@@ -183,8 +189,10 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("char", help="characterise cells on the netlists of `signoff extract` into "
                                                "build/lib, and write their Verilog models into build/verilog")
-    command.add_argument("cells", nargs="*", help="cells to characterise (default: the library's list)")
-    command.add_argument("--corner", action="append", default=[], help="only this corner (default: every one)")
+    command.add_argument("cells", nargs="*", help="cells to characterise, into build/char/partial "
+                                                  "(default: the library's list, into build/lib)")
+    command.add_argument("--corner", action="append", default=[],
+                         help="only this corner, into build/char/partial (default: every one)")
     command.add_argument("--jobs", type=int, help="ngspice processes at once (default: one a core)")
     command.set_defaults(run=_char)
 

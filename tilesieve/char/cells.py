@@ -12,6 +12,7 @@ from tilesieve.char.corners import Corner
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 NO_LOGIC = ("tap", "fill")
+TIES = {"tiehi": "1", "tielo": "0"}
 
 
 class CharError(RuntimeError):
@@ -67,12 +68,30 @@ def plan(cell: str, cells_dir: Path, extracted_dir: Path) -> Plan:
         except sequential.SequentialError as error:
             raise CharError(f"{cell}: {error}") from None
         return Plan(cell, sheet, netlist, inputs, [], state)
+    outputs = [pin for pin, direction in sheet.pins.items() if direction == "output"]
+    stray = [pin for pin in sheet.function if pin not in outputs]
+    if stray:
+        raise CharError(f"{cell}: the datasheet gives a function for {', '.join(stray)}, which is not an output")
+    if sheet.kind not in NO_LOGIC:
+        bare = [pin for pin in outputs if pin not in sheet.function]
+        if bare:
+            raise CharError(f"{cell}: the datasheet gives no function for output {', '.join(bare)}")
+    constant = TIES.get(sheet.kind)
+    if constant is not None and any(text.strip() != constant for text in sheet.function.values()):
+        raise CharError(f"{cell}: a {sheet.kind} cell must have the constant function {constant}, "
+                        f"not {', '.join(sheet.function.values())}")
     arcs = []
     for output, text in sheet.function.items():
         try:
             arcs += logic.arcs(logic.parse_over(text, inputs), output, inputs)
         except logic.FunctionError as error:
             raise CharError(f"{cell}: the function of {output}: {error}") from None
+    related = [arc.related for arc in arcs]
+    shared = sorted({pin for pin in related if related.count(pin) > 1})
+    if shared:
+        # each output's internal_power would carry the whole energy of the input edge that switches both
+        raise CharError(f"{cell}: {', '.join(shared)} switches more than one output; the internal energy of "
+                        f"such an edge would be counted once on each output, and sharing it is not built")
     if sheet.kind not in NO_LOGIC and netlist.transistors == 0:
         raise CharError(f"{cell}: {netlist.path} has no transistor")
     return Plan(cell, sheet, netlist, inputs, arcs)
@@ -120,17 +139,32 @@ def slowest(candidates: list) -> dict:
 def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_dir: Path, base: Path,
                  workers: int, areas: dict) -> list[CellResult]:
     plans = [plan(cell, cells_dir, extracted_dir) for cell in cells]
-    results = []
+    results = [CellResult(plan_.cell, plan_.sheet.kind, areas[plan_.cell], plan_.sheet.pins, plan_.sheet.function,
+                          description=plan_.sheet.layout.get("description", "")) for plan_ in plans]
+    logical = [(plan_, result) for plan_, result in zip(plans, results)
+               if plan_.sheet.kind not in NO_LOGIC and plan_.state is None]
+
+    # the operating points come first: they check the function against the netlist before any arc is run
     entries, owners = [], []
-    for plan_ in plans:
+    for plan_, result in logical:
+        job, states = combinational.leakage_job(plan_.cell, plan_.sheet.pins, plan_.inputs, corner.vdd)
+        entries.append((job, corner, plan_.netlist.path, base / corner.name / plan_.cell / job.name))
+        owners.append((plan_, result, states))
+    currents = {}
+    for (plan_, result, states), figures, entry in zip(owners, _run(entries, workers), entries):
+        functions = {output: logic.parse(text) for output, text in plan_.sheet.function.items()}
+        for number, state in enumerate(states):
+            try:
+                levels = combinational.check_levels(figures, number, state, functions, corner.vdd, str(entry[3]))
+            except combinational.MeasureError as error:
+                raise CharError(f"{result.cell}: {error}") from None
+            power = combinational.leakage_power(figures, number, plan_.sheet.pins, state, corner.vdd)
+            result.leakage.append(({**state, **levels}, power))
+            currents[(result.cell, _key(state))] = combinational.supply_current(figures, number, plan_.sheet.pins)
+
+    entries, owners = [], []
+    for plan_, result in zip(plans, results):
         folder = base / corner.name / plan_.cell
-        try:
-            sides = _slowest_sides(plan_, corner, folder, workers)
-        except spice.SpiceError as error:
-            raise CharError(str(error)) from None
-        result = CellResult(plan_.cell, plan_.sheet.kind, areas[plan_.cell], plan_.sheet.pins,
-                            plan_.sheet.function, description=plan_.sheet.layout.get("description", ""))
-        results.append(result)
         if plan_.sheet.kind in NO_LOGIC:
             continue
         if plan_.state is not None:
@@ -139,6 +173,10 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
                 entries.append((job, corner, plan_.netlist.path, folder / job.name))
                 owners.append(("sequential", result, plan_, job.name, None))
             continue
+        try:
+            sides = _slowest_sides(plan_, corner, folder, workers)
+        except spice.SpiceError as error:
+            raise CharError(str(error)) from None
         for arc in plan_.arcs:
             edge_sides = sides.get(arc, {"rise": dict(arc.sides[0]), "fall": dict(arc.sides[0])})
             distinct = []
@@ -153,43 +191,29 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
                     job = combinational.arc_job(plan_.cell, plan_.sheet.pins, arc, side, slew, corner.vdd, tag=tag)
                     entries.append((job, corner, plan_.netlist.path, folder / job.name))
                     owners.append(("arc", result, record, side, slew))
-        job, states = combinational.leakage_job(plan_.cell, plan_.sheet.pins, plan_.inputs, corner.vdd)
-        entries.append((job, corner, plan_.netlist.path, folder / job.name))
-        owners.append(("leakage", result, plan_, states, None))
-
-    try:
-        figures_list = spice.run_all(entries, workers)
-    except spice.SpiceError as error:
-        raise CharError(str(error)) from None
 
     sequential_figures = {}
-    for owner, figures, entry in zip(owners, figures_list, entries):
+    for owner, figures, entry in zip(owners, _run(entries, workers), entries):
         kind, result = owner[0], owner[1]
-        where = str(entry[3])
         if kind == "sequential":
             sequential_figures.setdefault(result.cell, (owner[2], {}))[1][owner[3]] = figures
-        elif kind == "arc":
-            _, _, record, side, slew = owner
-            try:
-                tables = combinational.arc_figures(figures, record.arc, slew, corner.vdd,
-                                                   range(len(LOADS_FF)), where)
-            except combinational.MeasureError as error:
-                raise CharError(str(error)) from None
-            for edge, edge_side in record.sides.items():
-                if edge_side != side:
-                    continue
-                for name in ("delay", "slew", "energy"):
-                    getattr(record.tables, name)[edge].update(getattr(tables, name)[edge])
-            if slew == combinational.CAPACITANCE_SLEW and record.arc.related not in result.capacitance:
-                result.capacitance[record.arc.related] = dict(tables.capacitance)
-        else:
-            _, _, plan_, states, _ = owner
-            for number, state in enumerate(states):
-                outputs = {}
-                for output, text in plan_.sheet.function.items():
-                    outputs[output] = int(logic.parse(text)(state))
-                power = combinational.leakage_power(figures, number, plan_.sheet.pins, state, corner.vdd)
-                result.leakage.append(({**state, **outputs}, power))
+            continue
+        _, _, record, side, slew = owner
+        related = record.arc.related
+        low = currents[(result.cell, _key({**side, related: 0}))]
+        high = currents[(result.cell, _key({**side, related: 1}))]
+        try:
+            tables = combinational.arc_figures(figures, record.arc, slew, corner.vdd, range(len(LOADS_FF)),
+                                               str(entry[3]), {"rise": (low, high), "fall": (high, low)})
+        except combinational.MeasureError as error:
+            raise CharError(str(error)) from None
+        for edge, edge_side in record.sides.items():
+            if edge_side != side:
+                continue
+            for name in ("delay", "slew", "energy"):
+                getattr(record.tables, name)[edge].update(getattr(tables, name)[edge])
+        if slew == combinational.CAPACITANCE_SLEW and related not in result.capacitance:
+            result.capacitance[related] = dict(tables.capacitance)
 
     if sequential_figures:
         from tilesieve.char import sequential
@@ -211,6 +235,17 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
                         raise CharError(f"{result.cell}: {record.arc.related} to {record.arc.output} lacks "
                                         f"{len(missing)} {edge} {name} points")
     return results
+
+
+def _run(entries: list, workers: int) -> list:
+    try:
+        return spice.run_all(entries, workers)
+    except spice.SpiceError as error:
+        raise CharError(str(error)) from None
+
+
+def _key(state: dict) -> tuple:
+    return tuple(sorted(state.items()))
 
 
 def workers() -> int:

@@ -13,9 +13,10 @@ START_NS = 0.2
 QUIET_NS = 0.05
 # settling time after a ramp, long enough for the weakest output at the largest load and the slow corner
 SETTLE_NS = 0.6
-SETTLE_NS_PER_FF = 0.1
-# an output is settled when it lies within this share of the supply of its rail at the end of a window
-SETTLED_SHARE = 0.01
+SETTLE_NS_PER_FF = 0.15
+# an output is settled when it lies within this share of the supply of its rail at the end of a window;
+# the charge still to come is then below 0.1% of the load's, so the energy misses little of it
+SETTLED_SHARE = 0.001
 CAPACITANCE_SLEW = 2  # index of the input slew at which pin capacitance is taken
 
 
@@ -53,7 +54,8 @@ def output_edges(sense: str) -> tuple[str, str]:
 
 def arc_circuit(cell: str, pins: dict, arc: logic.Arc, side: dict, slew_ns: float) -> list[str]:
     """Sources, load and instance of one arc's deck; cload, t1 and t2 are parameters of each table point."""
-    lines = [f".param ramp={slew_ns * RAMP_PER_SLEW:.6g}n cload=1f t1={START_NS}n t2=1n"]
+    ramp, _, second, _ = windows(slew_ns, LOADS_FF[0])
+    lines = [f".param ramp={ramp:.6g}n cload={LOADS_FF[0]:g}f t1={START_NS}n t2={second:.6g}n"]
     for pin, direction in pins.items():
         if direction == "power":
             lines.append(f"v{pin} {pin} 0 {{vdd}}")
@@ -124,8 +126,14 @@ def arc_job(cell: str, pins: dict, arc: logic.Arc, side: dict, slew_index: int, 
                circuit=arc_circuit(cell, pins, arc, side, slew_ns), control=control, expect=names)
 
 
-def arc_figures(figures: dict, arc: logic.Arc, slew_index: int, vdd: float, load_indices, where: str) -> Tables:
-    """Delay, slew, internal energy and input charge of one slew's loads, from the printed figures."""
+def arc_figures(figures: dict, arc: logic.Arc, slew_index: int, vdd: float, load_indices, where: str,
+                leakage: dict | None = None) -> Tables:
+    """Delay, slew, internal energy and input charge of one slew's loads, from the printed figures.
+
+    leakage gives the supply current of the static state before and after each input edge
+    ({"rise": (before, after), "fall": (before, after)}, by input edge); without it the current
+    over the quiet interval at each end of the window stands in.
+    """
     tables = Tables()
     first, second = output_edges(arc.sense)
     for index in load_indices:
@@ -145,7 +153,8 @@ def arc_figures(figures: dict, arc: logic.Arc, slew_index: int, vdd: float, load
                                    f"is not a real transition")
             tables.delay[edge][point] = delay
             tables.slew[edge][point] = slew
-            tables.energy[edge][point] = internal_energy(figures, key, vdd, load, begin, end, ramp)
+            currents = leakage[input_edge] if leakage else None
+            tables.energy[edge][point] = internal_energy(figures, key, vdd, load, begin, end, ramp, currents)
             if index == min(load_indices):
                 # charge into the pin over its swing; the source's current is counted into its + node
                 charge = -figures[f"{key}.qi"]
@@ -154,25 +163,30 @@ def arc_figures(figures: dict, arc: logic.Arc, slew_index: int, vdd: float, load
 
 
 def internal_energy(figures: dict, key: str, vdd: float, load: float, begin: float, end: float,
-                    ramp: float) -> float:
+                    ramp: float, currents: tuple | None = None) -> float:
     """Supply energy of one output edge less leakage and less half of the load's CV2.
 
     The supply energy is VDD times the mean of the charge that enters at VDD and the charge that
     leaves at VSS, so each output edge, rising or falling, carries half of the load's CV2, and a
     rise and a fall together carry all of it, as signoff's arcs check counts them. Leakage before
-    and after the edge is split at the middle of the input ramp.
+    and after the edge is split at the middle of the input ramp. The leakage currents of the two
+    static states are best taken from their operating points: near the end of a window a slow
+    output still draws its charging current, which is no leakage.
     """
     drawn = -figures[f"{key}.qs"]
     returned = figures[f"{key}.qg"]
     middle = begin + ramp / 2
-    before = (-figures[f"{key}.isa"] + figures[f"{key}.iga"]) / 2
-    after = (-figures[f"{key}.isb"] + figures[f"{key}.igb"]) / 2
+    if currents is not None:
+        before, after = currents
+    else:
+        before = (-figures[f"{key}.isa"] + figures[f"{key}.iga"]) / 2
+        after = (-figures[f"{key}.isb"] + figures[f"{key}.igb"]) / 2
     leakage = vdd * (before * (middle - begin) + after * (end - middle)) * 1e-9
     return vdd * (drawn + returned) / 2 - leakage - 0.5 * load * vdd * vdd
 
 
 def leakage_job(cell: str, pins: dict, inputs: list[str], vdd: float, name: str = "leakage") -> tuple[Job, list]:
-    """One operating point for every state of the inputs, in one process."""
+    """One operating point for every state of the inputs, in one process, with the level of every output."""
     circuit, control, names = [], [], []
     for pin, direction in pins.items():
         if direction == "power":
@@ -181,7 +195,8 @@ def leakage_job(cell: str, pins: dict, inputs: list[str], vdd: float, name: str 
             circuit.append(f"v{pin} {pin} 0 0")
     circuit.append(f"x1 {' '.join(pins)} {cell}")
     states = list(logic.states(inputs))
-    sources = [pin for pin, direction in pins.items() if direction in ("power", "input")]
+    sources = [pin for pin, direction in pins.items() if direction in ("power", "ground", "input")]
+    outputs = [pin for pin, direction in pins.items() if direction == "output"]
     for number, state in enumerate(states):
         for pin in inputs:
             control.append(f"alter v{pin} dc={vdd if state[pin] else 0:g}")
@@ -190,8 +205,35 @@ def leakage_job(cell: str, pins: dict, inputs: list[str], vdd: float, name: str 
             control.append(f"let p{number}_{pin} = i(v{pin})")
             control.append(echo(f"{number}.{pin}", f"p{number}_{pin}"))
             names.append(f"{number}.{pin}")
+        for pin in outputs:
+            control.append(f"let o{number}_{pin} = v({pin})")
+            control.append(echo(f"{number}.{pin}.level", f"o{number}_{pin}"))
+            names.append(f"{number}.{pin}.level")
     return Job(name=name, title=f"* {cell}: leakage of {len(states)} states", circuit=circuit,
                control=control, expect=names), states
+
+
+def supply_current(figures: dict, number: int, pins: dict) -> float:
+    """Mean of the current entering at the supply and leaving at ground in one static state."""
+    power = [pin for pin, direction in pins.items() if direction == "power"]
+    ground = [pin for pin, direction in pins.items() if direction == "ground"]
+    drawn = -sum(figures[f"{number}.{pin}"] for pin in power)
+    returned = sum(figures[f"{number}.{pin}"] for pin in ground)
+    return (drawn + returned) / 2
+
+
+def check_levels(figures: dict, number: int, state: dict, functions: dict, vdd: float, where: str) -> dict:
+    """The outputs that the function gives in one state, which the netlist must drive within 10% of the rail."""
+    levels = {}
+    for output, function in functions.items():
+        level = int(function(state))
+        seen = figures[f"{number}.{output}.level"]
+        if abs(seen - level * vdd) > 0.1 * vdd:
+            condition = logic.condition(state) or "its only state"
+            raise MeasureError(f"{where}: in {condition} the function gives {output} = {level}, but the "
+                               f"netlist drives it to {seen:.3g} V")
+        levels[output] = level
+    return levels
 
 
 def leakage_power(figures: dict, number: int, pins: dict, state: dict, vdd: float) -> float:

@@ -67,6 +67,10 @@ def read(cell: str, path: Path | None = None) -> Netlist:
             if model is None or words.index(model) != 5:
                 raise NetlistError(f"{cell}: {path}:{number} is not a four-terminal "
                                    f"{' or '.join(DEVICES)}: {' '.join(words)}")
+            sizes = {word.split("=", 1)[0].lower() for word in words[6:] if "=" in word}
+            if not {"w", "l"} <= sizes:
+                raise NetlistError(f"{cell}: {path}:{number} gives no w or l for its device, and ngspice "
+                                   f"would take the model's default size: {' '.join(words)}")
             transistors += 1
         elif kind == "C":
             if len(words) < 4 or not VALUE.fullmatch(words[3]):
