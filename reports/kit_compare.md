@@ -48,4 +48,4 @@ Each ti cell is compared with its counterpart in the kit's sg13g2_stdcell librar
 |  |  | internal energy | fJ | 3.401 | 4.389 | 0.77 |
 |  |  | leakage | pW | 351.1 | 531.7 | 0.66 |
 
-Made by python -m tilesieve.char.compare on commit 69351d3 with uncommitted changes, 2026-12-20.
+Made by python -m tilesieve.char.compare on commit 32c02e6, 2026-12-20.
