@@ -65,6 +65,42 @@ Figures
 
 The supply energy of an edge is VDD times the mean of the charge that enters at VDD and the charge that leaves at VSS over the edge's window. A rising and a falling edge together then carry the whole CV² of the load, which is what signoff's arcs check removes from a rise and a fall, and each edge alone carries half of it, so the internal energy of either edge hardly moves with the load. Leakage is taken out with the supply currents of the static states before and after the edge, from their operating points, split at the middle of the input ramp. The current at the end of a window is no measure of leakage, because a slow output still draws its charging current there. The first paper's own definition of energy, which keeps the charge stored in the load, is used only in the energy study.
 
+Latches and flip-flops
+----------------------
+
+A latch or flip-flop has a ``[state]`` table in its datasheet, and its outputs have the function ``IQ`` or ``IQN``.
+
+.. code-block:: toml
+
+   [state]
+   kind = "flip_flop"   # or "latch"
+   clock = "CLK"        # GATE for a latch
+   data = "D"
+
+A flip-flop stores on the rising clock edge and a latch is transparent while its clock is high. Set, reset and scan inputs are refused, and so are inout pins. ``tilesieve.char.sequential`` runs these processes for each cell and corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - method
+   * - clock-to-Q
+     - one process for each clock slew sweeps the five loads. Each transient runs five clock cycles: the first stores a value, two later edges are timed with both output edges, and two store nothing and give the clock pin's energy. A latch also has its D to Q arc while open, taken with the combinational deck.
+   * - setup and hold
+     - a bisection of the data edge in one process for each point of a 3 × 3 grid of data slew by clock slew (0.01, 0.11 and 1.2 ns), for both data edges. A flip-flop's setup and hold and a latch's setup hold while the delay to the output stays within 1.1 times its value with a data edge 2 ns away. A latch's hold holds while the stored value stays within 10% of its rail when the data changes after the closing edge.
+   * - minimum pulse width
+     - the same bisection over the clock pulse (high for a latch, high and low for a flip-flop) at the three clock slews: the narrowest pulse that still stores both data values
+   * - pin capacitance
+     - the charge into the clock and data pins over their swing
+   * - internal energy
+     - the clock pin's energy from the edges that store nothing, and each output edge's energy less that of a quiet clock edge, so that a clock edge that switches the output is not counted twice
+   * - leakage
+     - every input vector with each stored value, set by the clock in one transient, then averaged over 500 µs after 500 µs of settling, because the floating nodes of a clocked stack settle over microseconds
+
+Each search takes at most ``MAX_STEPS`` (10) steps inside its process. The window runs from −0.5 to 1.0 ns around the clock edge, widened on each side by half of both ramps, so that it takes in negative setup and hold values. Both ends of the window are simulated first, and a window whose ends do not bracket the boundary fails with the table point named, never giving an end of the window as the result. The value written is the passing end of the last bracket. The Liberty has ``ff`` or ``latch`` groups, ``setup_rising`` and ``hold_rising`` (flip-flop) or ``setup_falling`` and ``hold_falling`` (latch) groups with rise and fall constraints, and ``min_pulse_width`` groups on the clock pin. Searches do not yet start from the neighbouring table point, and the data pin has no internal_power group.
+
+``tests/test_sequential.py`` characterises a latch and a flip-flop written for the tests (``tests/cases/sequential``) on a reduced grid, reads their Liberty in OpenSTA and Yosys, checks that setup and hold lie inside the window with the delay at the setup within 1.1 times its reference, and refuses a window that does not bracket its boundary, one step past ``MAX_STEPS`` and a garbled ``[state]`` table.
+
 Cells without logic
 -------------------
 

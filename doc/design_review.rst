@@ -59,7 +59,7 @@ First round
      - Release 2 characterisation counted 38 minutes on 2 cores against a 15-minute line.
      - blocks
      - 5 × 5 delay tables, 3 × 3 constraint tables, 10 search steps in one process per point, stage times printed.
-     - ``tools/stage`` prints every stage's wall and CPU time, the characterisation stage among them; the constraint tables and searches come with the first sequential cell (``library:cell:ti_dlhq_ppc_1``)
+     - ``tools/stage`` prints every stage's wall and CPU time, the characterisation stage among them; ``tests/test_sequential.py`` (a search one step past ``MAX_STEPS`` refused, a window that does not bracket its boundary refused)
    * - R10
      - Monte Carlo with a setup search in each sample costs 100 to 170 minutes on 2 cores.
      - blocks

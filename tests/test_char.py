@@ -153,8 +153,8 @@ def figures_of(key, **values):
 
 def test_internal_energy_against_a_hand_calculation():
     # 8 fC enter at VDD and 6 fC leave at VSS while a 4 fF load rises to 1.2 V; 10 nA before, 20 nA after
-    figures = figures_of("0.rise", qs=-8e-15, qg=6e-15, isa=-10e-9, iga=10e-9, isb=-20e-9, igb=20e-9)
-    energy = combinational.internal_energy(figures, "0.rise", 1.2, 4e-15, 0.2, 2.2, 0.4)
+    figures = figures_of("0.rise", qs=-8e-15, qg=6e-15)
+    energy = combinational.internal_energy(figures, "0.rise", 1.2, 4e-15, 0.2, 2.2, 0.4, (10e-9, 20e-9))
     supply = 1.2 * (8e-15 + 6e-15) / 2  # 8.4 fJ
     leak = 1.2 * (10e-9 * 0.2 + 20e-9 * 1.8) * 1e-9  # 0.0456 fJ
     load = 0.5 * 4e-15 * 1.2 ** 2  # 2.88 fJ
@@ -162,30 +162,33 @@ def test_internal_energy_against_a_hand_calculation():
     assert energy == pytest.approx(5.4744e-15, rel=1e-4)
 
 
+NO_LEAKAGE = {"rise": (0.0, 0.0), "fall": (0.0, 0.0)}
+
+
 def arc_point(final_rise, final_fall):
     arc = logic.Arc("A", "Y", "negative_unate", ((),))
     figures = {}
     for edge, final in (("fall", final_fall), ("rise", final_rise)):
         figures.update(figures_of(f"0.{edge}", d=20e-12, s=15e-12, qs=-1e-15, qg=1e-15, qi=-2e-15 if edge == "fall"
-                                  else 2e-15, isa=0, iga=0, isb=0, igb=0, v=final))
+                                  else 2e-15, v=final))
     return arc, figures
 
 
 def test_settled_output_just_inside_passes_and_just_outside_fails():
     limit = combinational.SETTLED_SHARE * 1.2
     arc, figures = arc_point(1.2 - limit * 0.99, limit * 0.99)
-    combinational.arc_figures(figures, arc, 0, 1.2, [0], "run")
+    combinational.arc_figures(figures, arc, 0, 1.2, [0], "run", NO_LEAKAGE)
     arc, figures = arc_point(1.2 - limit * 1.01, 0.0)
     with pytest.raises(combinational.MeasureError, match="not settled"):
-        combinational.arc_figures(figures, arc, 0, 1.2, [0], "run")
+        combinational.arc_figures(figures, arc, 0, 1.2, [0], "run", NO_LEAKAGE)
     arc, figures = arc_point(1.2, limit * 1.01)
     with pytest.raises(combinational.MeasureError, match="not settled"):
-        combinational.arc_figures(figures, arc, 0, 1.2, [0], "run")
+        combinational.arc_figures(figures, arc, 0, 1.2, [0], "run", NO_LEAKAGE)
 
 
 def test_input_capacitance_sign_of_each_edge():
     arc, figures = arc_point(1.2, 0.0)
-    tables = combinational.arc_figures(figures, arc, 0, 1.2, [0], "run")
+    tables = combinational.arc_figures(figures, arc, 0, 1.2, [0], "run", NO_LEAKAGE)
     # the source's current is negative while it pushes charge into a rising pin
     assert tables.capacitance["rise"] == pytest.approx(2e-15 / 1.2)
     assert tables.capacitance["fall"] == pytest.approx(2e-15 / 1.2)
@@ -211,7 +214,7 @@ def test_inverter_input_capacitance_against_its_gate_area(tmp_path):
     arc = logic.arcs(logic.parse("!A"), "Y", ["A"])[0]
     job = combinational.arc_job("inv", pins, arc, {}, combinational.CAPACITANCE_SLEW, 1.2, [0])
     figures = spice.run(job, TT, netlist, tmp_path / job.name)
-    tables = combinational.arc_figures(figures, arc, combinational.CAPACITANCE_SLEW, 1.2, [0], "run")
+    tables = combinational.arc_figures(figures, arc, combinational.CAPACITANCE_SLEW, 1.2, [0], "run", NO_LEAKAGE)
     for edge in ("rise", "fall"):
         assert 0.5 * hand < tables.capacitance[edge] < 1.0 * hand
 
@@ -223,7 +226,7 @@ def test_internal_energy_hardly_moves_with_the_load(tmp_path):
     loads = [0, len(LOADS_FF) - 1]
     job = combinational.arc_job("inv", pins, arc, {}, 1, 1.2, loads)
     figures = spice.run(job, TT, CASES / "extracted" / "inv.spice", tmp_path / job.name)
-    tables = combinational.arc_figures(figures, arc, 1, 1.2, loads, "run")
+    tables = combinational.arc_figures(figures, arc, 1, 1.2, loads, "run", NO_LEAKAGE)
     half_cv2 = 0.5 * (LOADS_FF[-1] - LOADS_FF[0]) * 1e-15 * 1.2 ** 2
     assert half_cv2 == pytest.approx(22.68e-15)
     for edge in ("rise", "fall"):
@@ -318,7 +321,7 @@ def test_slow_output_energy_does_not_hang_on_the_window(tmp_path, monkeypatch):
 def test_output_too_slow_for_its_window_fails(tmp_path, monkeypatch):
     # C1: at 22 kohm the output is still 0.1% off its rail when the window ends
     with pytest.raises(combinational.MeasureError, match="not settled"):
-        slow_energy(tmp_path, "inv_slower", 0.0, monkeypatch, None)
+        slow_energy(tmp_path, "inv_slower", 0.0, monkeypatch, NO_LEAKAGE)
 
 
 def test_device_without_its_size_fails(tmp_path):

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from tilesieve.char import logic
-from tilesieve.char.spice import Job, echo
+from tilesieve.char.spice import STOP_OFFSET_NS, Job, echo, seconds
 
 SLEWS_NS = (0.01, 0.035, 0.11, 0.36, 1.2)
 LOADS_FF = (0.5, 1.5, 4.0, 11.0, 32.0)
@@ -55,7 +55,7 @@ def output_edges(sense: str) -> tuple[str, str]:
 def arc_circuit(cell: str, pins: dict, arc: logic.Arc, side: dict, slew_ns: float) -> list[str]:
     """Sources, load and instance of one arc's deck; cload, t1 and t2 are parameters of each table point."""
     ramp, _, second, _ = windows(slew_ns, LOADS_FF[0])
-    lines = [f".param ramp={ramp:.6g}n cload={LOADS_FF[0]:g}f t1={START_NS}n t2={second:.6g}n"]
+    lines = [f".param ramp={seconds(ramp)} cload={LOADS_FF[0]:g}f t1={seconds(START_NS)} t2={seconds(second)}"]
     for pin, direction in pins.items():
         if direction == "power":
             lines.append(f"v{pin} {pin} 0 {{vdd}}")
@@ -85,9 +85,9 @@ def arc_control(pins: dict, arc: logic.Arc, slew_ns: float, load_indices, vdd: f
         step = min(5.0, ramp * 1000 / 10)
         # the run goes a little past the last window, so that every measurement lies inside it
         lines += [f"alterparam cload={load:g}f",
-                  f"alterparam t2={t2:.6g}n",
+                  f"alterparam t2={seconds(t2)}",
                   "reset",
-                  f"tran 1p {stop + QUIET_NS:.6g}n 0 {step:.4g}p"]
+                  f"tran 1p {seconds(stop + QUIET_NS + STOP_OFFSET_NS)} 0 {step:.4g}p"]
         for edge, (begin, end), cross in ((first, (t1, t2), "rise"), (second, (t2, stop), "fall")):
             key = f"{index}.{edge}"
             out_cross = "rise" if edge == "rise" else "fall"
@@ -98,21 +98,15 @@ def arc_control(pins: dict, arc: logic.Arc, slew_ns: float, load_indices, vdd: f
                 f"targ v({arc.output}) val={half:g} {out_cross}=1",
                 f"meas tran s{index}{edge[0]} trig v({arc.output}) val={low:g} {out_cross}=1 "
                 f"targ v({arc.output}) val={high:g} {out_cross}=1",
-                f"meas tran qs{index}{edge[0]} integ i({supply}) from={begin:.6g}n to={end:.6g}n",
-                f"meas tran qg{index}{edge[0]} integ i({sink}) from={begin:.6g}n to={end:.6g}n",
-                f"meas tran qi{index}{edge[0]} integ i(v{arc.related}) from={begin:.6g}n to={end:.6g}n",
-                f"meas tran is{index}{edge[0]}a avg i({supply}) from={begin - QUIET_NS:.6g}n to={begin:.6g}n",
-                f"meas tran ig{index}{edge[0]}a avg i({sink}) from={begin - QUIET_NS:.6g}n to={begin:.6g}n",
-                f"meas tran is{index}{edge[0]}b avg i({supply}) from={end - QUIET_NS:.6g}n to={end:.6g}n",
-                f"meas tran ig{index}{edge[0]}b avg i({sink}) from={end - QUIET_NS:.6g}n to={end:.6g}n",
-                f"meas tran v{index}{edge[0]} find v({arc.output}) at={end:.6g}n",
+                f"meas tran qs{index}{edge[0]} integ i({supply}) from={seconds(begin)} to={seconds(end)}",
+                f"meas tran qg{index}{edge[0]} integ i({sink}) from={seconds(begin)} to={seconds(end)}",
+                f"meas tran qi{index}{edge[0]} integ i(v{arc.related}) from={seconds(begin)} to={seconds(end)}",
+                f"meas tran v{index}{edge[0]} find v({arc.output}) at={seconds(end)}",
             ]
-            for kind in ("d", "s", "qs", "qg", "qi", "is", "ig", "v"):
-                suffixes = ("a", "b") if kind in ("is", "ig") else ("",)
-                for suffix in suffixes:
-                    vector = f"{kind}{index}{edge[0]}{suffix}"
-                    lines.append(echo(f"{key}.{kind}{suffix}", vector))
-                    names.append(f"{key}.{kind}{suffix}")
+            for kind in ("d", "s", "qs", "qg", "qi", "v"):
+                vector = f"{kind}{index}{edge[0]}"
+                lines.append(echo(f"{key}.{kind}", vector))
+                names.append(f"{key}.{kind}")
     return lines, names
 
 
@@ -127,12 +121,11 @@ def arc_job(cell: str, pins: dict, arc: logic.Arc, side: dict, slew_index: int, 
 
 
 def arc_figures(figures: dict, arc: logic.Arc, slew_index: int, vdd: float, load_indices, where: str,
-                leakage: dict | None = None) -> Tables:
+                leakage: dict) -> Tables:
     """Delay, slew, internal energy and input charge of one slew's loads, from the printed figures.
 
     leakage gives the supply current of the static state before and after each input edge
-    ({"rise": (before, after), "fall": (before, after)}, by input edge); without it the current
-    over the quiet interval at each end of the window stands in.
+    ({"rise": (before, after), "fall": (before, after)}, by input edge), from their operating points.
     """
     tables = Tables()
     first, second = output_edges(arc.sense)
@@ -153,8 +146,8 @@ def arc_figures(figures: dict, arc: logic.Arc, slew_index: int, vdd: float, load
                                    f"is not a real transition")
             tables.delay[edge][point] = delay
             tables.slew[edge][point] = slew
-            currents = leakage[input_edge] if leakage else None
-            tables.energy[edge][point] = internal_energy(figures, key, vdd, load, begin, end, ramp, currents)
+            tables.energy[edge][point] = internal_energy(figures, key, vdd, load, begin, end, ramp,
+                                                         leakage[input_edge])
             if index == min(load_indices):
                 # charge into the pin over its swing; the source's current is counted into its + node
                 charge = -figures[f"{key}.qi"]
@@ -163,7 +156,7 @@ def arc_figures(figures: dict, arc: logic.Arc, slew_index: int, vdd: float, load
 
 
 def internal_energy(figures: dict, key: str, vdd: float, load: float, begin: float, end: float,
-                    ramp: float, currents: tuple | None = None) -> float:
+                    ramp: float, currents: tuple) -> float:
     """Supply energy of one output edge less leakage and less half of the load's CV2.
 
     The supply energy is VDD times the mean of the charge that enters at VDD and the charge that
@@ -176,11 +169,7 @@ def internal_energy(figures: dict, key: str, vdd: float, load: float, begin: flo
     drawn = -figures[f"{key}.qs"]
     returned = figures[f"{key}.qg"]
     middle = begin + ramp / 2
-    if currents is not None:
-        before, after = currents
-    else:
-        before = (-figures[f"{key}.isa"] + figures[f"{key}.iga"]) / 2
-        after = (-figures[f"{key}.isb"] + figures[f"{key}.igb"]) / 2
+    before, after = currents
     leakage = vdd * (before * (middle - begin) + after * (end - middle)) * 1e-9
     return vdd * (drawn + returned) / 2 - leakage - 0.5 * load * vdd * vdd
 

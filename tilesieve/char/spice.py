@@ -16,8 +16,22 @@ ERROR = re.compile(r"^(Error|ERROR)\b|\bfatal\b|doAnalyses: |simulation\(s\) abo
                    r"Timestep too small|no such vector|Singular matrix", re.IGNORECASE)
 
 
+# every run stops a third of a picosecond off the grid of whole steps from a breakpoint, because ngspice
+# stops with "Timestep too small" when such steps reach the stop time to within rounding
+STOP_OFFSET_NS = 1e-3 / 3
+
+
 class SpiceError(RuntimeError):
     pass
+
+
+def seconds(value_ns: float) -> str:
+    """A time in ns as ngspice reads it in seconds, on a grid of whole femtoseconds.
+
+    Times that should coincide then do so to within rounding, which ngspice treats as equal: a time
+    step that ends a few zeptoseconds short of a breakpoint leaves a sliver that it cannot converge on.
+    """
+    return f"{round(value_ns * 1e6) / 1e15:.15g}"
 
 
 @dataclass
