@@ -12,7 +12,7 @@ Each ti cell is compared with its counterpart in the kit's sg13g2_stdcell librar
 |  |  | delay fall | ps | 57.94 | 50.76 | 1.14 |
 |  |  | output slew rise | ps | 42.82 | 40.75 | 1.05 |
 |  |  | output slew fall | ps | 36.16 | 34.18 | 1.06 |
-|  |  | input capacitance | fF | 2.49 | 2.867 | 0.87 |
+|  |  | input capacitance | fF | 2.492 | 2.867 | 0.87 |
 |  |  | internal energy | fJ | 1.303 | 1.514 | 0.86 |
 |  |  | leakage | pW | 46.48 | 63 | 0.74 |
 | ti_buf_1 | sg13g2_buf_1 | area | µm² | 7.056 | 7.258 | 0.97 |
@@ -21,7 +21,7 @@ Each ti cell is compared with its counterpart in the kit's sg13g2_stdcell librar
 |  |  | delay fall | ps | 106.1 | 93.95 | 1.13 |
 |  |  | output slew rise | ps | 32.01 | 29.83 | 1.07 |
 |  |  | output slew fall | ps | 29 | 25.7 | 1.13 |
-|  |  | input capacitance | fF | 1.658 | 2.263 | 0.73 |
+|  |  | input capacitance | fF | 1.659 | 2.263 | 0.73 |
 |  |  | internal energy | fJ | 4.136 | 5.462 | 0.76 |
 |  |  | leakage | pW | 68.42 | 110.3 | 0.62 |
 
@@ -35,7 +35,7 @@ Each ti cell is compared with its counterpart in the kit's sg13g2_stdcell librar
 |  |  | delay fall | ps | 76.79 | 70.02 | 1.10 |
 |  |  | output slew rise | ps | 51.41 | 52.41 | 0.98 |
 |  |  | output slew fall | ps | 44.08 | 45.58 | 0.97 |
-|  |  | input capacitance | fF | 2.396 | 2.703 | 0.89 |
+|  |  | input capacitance | fF | 2.398 | 2.703 | 0.89 |
 |  |  | internal energy | fJ | 1.092 | 1.216 | 0.90 |
 |  |  | leakage | pW | 240.8 | 306.5 | 0.79 |
 | ti_buf_1 | sg13g2_buf_1 | area | µm² | 7.056 | 7.258 | 0.97 |
@@ -44,8 +44,8 @@ Each ti cell is compared with its counterpart in the kit's sg13g2_stdcell librar
 |  |  | delay fall | ps | 147.9 | 130.6 | 1.13 |
 |  |  | output slew rise | ps | 49.37 | 43.94 | 1.12 |
 |  |  | output slew fall | ps | 46.37 | 39.08 | 1.19 |
-|  |  | input capacitance | fF | 1.609 | 2.115 | 0.76 |
+|  |  | input capacitance | fF | 1.61 | 2.115 | 0.76 |
 |  |  | internal energy | fJ | 3.401 | 4.389 | 0.77 |
 |  |  | leakage | pW | 351.1 | 531.7 | 0.66 |
 
-Made by python -m tilesieve.char.compare on commit 32c02e6, 2026-12-20.
+Made by python -m tilesieve.char.compare on commit 440eaa6, 2026-12-20.
