@@ -77,7 +77,7 @@ A latch or flip-flop has a ``[state]`` table in its datasheet, and its outputs h
    clock = "CLK"        # GATE for a latch
    data = "D"
 
-A flip-flop stores on the rising clock edge and a latch is transparent while its clock is high. Set, reset and scan inputs are refused, and so are inout pins. ``tilesieve.char.sequential`` runs these processes for each cell and corner.
+A flip-flop stores on the rising clock edge and a latch is transparent while its clock is high. Set, reset and scan inputs are refused, and so are inout pins. A latch with more than one output is refused, because the energy of a data edge would be counted once on each output's data arc. ``tilesieve.char.sequential`` runs these processes for each cell and corner.
 
 .. list-table::
    :header-rows: 1
@@ -85,21 +85,21 @@ A flip-flop stores on the rising clock edge and a latch is transparent while its
    * - figure
      - method
    * - clock-to-Q
-     - one process for each clock slew sweeps the five loads. Each transient runs five clock cycles: the first stores a value, two later edges are timed with both output edges, and two store nothing and give the clock pin's energy. A latch also has its D to Q arc while open, taken with the combinational deck.
+     - one process for each clock slew sweeps the five loads. Each transient runs five clock cycles: the first stores a value, two later edges are timed with both output edges, and two store nothing and give the clock pin's energy. The data edges between them have the clock's slew and give the data pin's energy. The longest time step is a tenth of the ramp, at most 5 ps. A latch also has its D to Q arc while open, taken with the combinational deck.
    * - setup and hold
      - a bisection of the data edge in one process for each point of a 3 × 3 grid of data slew by clock slew (0.01, 0.11 and 1.2 ns), for both data edges. A flip-flop's setup and hold and a latch's setup hold while the delay to the output stays within 1.1 times its value with a data edge 2 ns away. A latch's hold holds while the stored value stays within 10% of its rail when the data changes after the closing edge.
    * - minimum pulse width
-     - the same bisection over the clock pulse (high for a latch, high and low for a flip-flop) at the three clock slews: the narrowest pulse that still stores both data values
+     - the same bisection over the clock pulse (high for a latch, high and low for a flip-flop) at the three clock slews: the narrowest pulse that stores both data values with the delay from the pulse's rising clock edge to the output within 1.1 times that of the widest pulse
    * - pin capacitance
      - the charge into the clock and data pins over their swing
    * - internal energy
-     - the clock pin's energy from the edges that store nothing, and each output edge's energy less that of a quiet clock edge, so that a clock edge that switches the output is not counted twice
+     - the clock pin's energy from the clock edges that store nothing, the data pin's energy from the data edges while the clock is low (``when : "!CLK"``), and each output edge's energy less that of a quiet clock edge, so that a clock edge that switches the output is not counted twice
    * - leakage
      - every input vector with each stored value, set by the clock in one transient, then averaged over 500 µs after 500 µs of settling, because the floating nodes of a clocked stack settle over microseconds
 
-Each search takes at most ``MAX_STEPS`` (10) steps inside its process. The window runs from −0.5 to 1.0 ns around the clock edge, widened on each side by half of both ramps, so that it takes in negative setup and hold values. Both ends of the window are simulated first, and a window whose ends do not bracket the boundary fails with the table point named, never giving an end of the window as the result. The value written is the passing end of the last bracket. The Liberty has ``ff`` or ``latch`` groups, ``setup_rising`` and ``hold_rising`` (flip-flop) or ``setup_falling`` and ``hold_falling`` (latch) groups with rise and fall constraints, and ``min_pulse_width`` groups on the clock pin. Searches do not yet start from the neighbouring table point, and the data pin has no internal_power group.
+Each search takes at most ``MAX_STEPS`` (10) steps inside its process. The window runs from −0.5 to 1.0 ns around the clock edge, widened on each side by half of both ramps, so that it takes in negative setup and hold values. Both ends of the window are simulated first, and a window whose ends do not bracket the boundary fails with the table point named, never giving an end of the window as the result. The value written is the passing end of the last bracket. The Liberty has ``ff`` or ``latch`` groups, ``setup_rising`` and ``hold_rising`` (flip-flop) or ``setup_falling`` and ``hold_falling`` (latch) groups with rise and fall constraints, and ``min_pulse_width`` groups on the clock pin. Searches do not yet start from the neighbouring table point (``library:budget:characterisation`` on the pending list).
 
-``tests/test_sequential.py`` characterises a latch and a flip-flop written for the tests (``tests/cases/sequential``) on a reduced grid, reads their Liberty in OpenSTA and Yosys, checks that setup and hold lie inside the window with the delay at the setup within 1.1 times its reference, and refuses a window that does not bracket its boundary, one step past ``MAX_STEPS`` and a garbled ``[state]`` table.
+``tests/test_sequential.py`` characterises a latch and a flip-flop written for the tests (``tests/cases/sequential``) on a reduced grid, reads their Liberty in OpenSTA and Yosys, checks that setup and hold lie inside the window with the delay at the setup within 1.1 times its reference, checks the data pin's energy, the time step of the clock-to-Q runs and that the pulse-width limit on delay makes the pulse wider than storing alone does, and refuses a window that does not bracket its boundary, one step past ``MAX_STEPS``, a latch with two outputs and a garbled ``[state]`` table.
 
 Cells without logic
 -------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was tested against concrete failing cases in four rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. The fifth (C1 to C8) was made on the characteriser of the combinational cells, again by a reviewer that had no part in it, on ngspice runs of edited netlists and datasheets in a copy of the project. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was tested against concrete failing cases in four rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. The fifth (C1 to C8) was made on the characteriser of the combinational cells, and the sixth (D1 to D7) on its latches and flip-flops, each by a reviewer that had no part in it, on ngspice runs of edited netlists and datasheets in a copy of the project. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 First round
 -----------
@@ -273,3 +273,54 @@ Fifth round: the characteriser
      - ``reports/kit_compare.md``
 
 The fifth round found the Liberty and Verilog files of the six cells of the first slice clean in OpenSTA, Yosys and Icarus Verilog. On a three-input cell with three side states for one input, the side state picked at the middle of the grid was the slowest at all 25 points at tt and ss. The comparison with the kit reproduced from the Liberty files with the same tables.
+
+Sixth round: latches and flip-flops in the characteriser
+--------------------------------------------------------
+
+The cases were run on the latch and flip-flop written for the tests (``tests/cases/sequential``) at tt and ss, and on variants of their datasheets and netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - D1
+     - The flip-flop's data pin had no internal energy, although its data edges while the clock is low draw 11.7 fJ rise plus fall at tt, more than the clock pin's 4.3 fJ.
+     - wrong result
+     - The clock-to-Q runs give their data edges the clock's slew, and the data pin has an internal_power group with ``when : "!CLK"`` (``"!GATE"`` for a latch) over the slews.
+     - ``tests/test_sequential.py``
+   * - D2
+     - A latch with Q and QN counted each data edge's energy once on each output, 16.1 fJ against 8.1 fJ.
+     - wrong result
+     - A latch with more than one output is refused, as a combinational input that switches two outputs is (C4).
+     - ``tests/test_sequential.py``
+   * - D3
+     - Clock-to-Q runs stepped by up to 10 ps, which put the output slew 1.9 ps off at 0.5 fF, just inside signoff's 2 ps.
+     - degrades
+     - The longest step is a tenth of the ramp, at most 5 ps, as in the combinational decks.
+     - ``tests/test_sequential.py``
+   * - D4
+     - The minimum pulse width was the narrowest pulse that stored, where clock-to-Q was 47% to 93% longer than with a wide pulse.
+     - wrong result
+     - A pulse must also keep the delay from its rising clock edge to the output within 1.1 times that of the widest pulse, for both stores. At 0.11 ns and tt, the test latch's high pulse went from 143 to 170 ps.
+     - ``tests/test_sequential.py`` (the limit on delay gives a wider pulse than storing alone)
+   * - D5
+     - Setup and hold values within a few ps of zero are finer than the last bracket of a 10-step search over a window of up to 5.5 ns, so a value 30% short of them can still pass, which signoff's arcs check would fail.
+     - degrades
+     - None yet. A search started from the neighbouring table point has a narrow window and a fine last bracket, and comes with the first sequential cell. The step bound stays at 10.
+     - ``library:budget:characterisation``
+   * - D6
+     - Each constraint point runs 13 transients from the full window, and the flip-flop's 36 constraint processes are 330 of its 434 s of CPU at tt.
+     - degrades
+     - As for D5.
+     - ``library:budget:characterisation``
+   * - D7
+     - A falling-edge flip-flop, a low-transparent latch, an inverting output given as IQ or a latch given as a flip-flop fail with an ngspice measurement error rather than a statement of what is wrong.
+     - cosmetic
+     - None yet. Each is refused, and the error names the run and its log.
+     - the reviewer's runs
+
+The sixth round found OpenSTA reading the constraint tables as intended (``rise_constraint`` is the rising data edge, a latch's checks are ``setup_falling`` and ``hold_falling``, and a high pulse is ``rise_constraint`` of ``min_pulse_width``), the search writing the passing end, a capture 30% short of the flip-flop's setup failing, the latch's hold steep, and the leakage of a stored state equal to an operating point with node sets.

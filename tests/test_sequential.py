@@ -236,3 +236,50 @@ def test_the_case_datasheets_give_a_latch_and_a_flip_flop():
     assert plan(LATCH).state == {"kind": "latch", "clock": "GATE", "data": "D", "outputs": {"Q": True}}
     assert plan(FLIP_FLOP).state == {"kind": "flip_flop", "clock": "CLK", "data": "D", "outputs": {"Q": True}}
     assert plan(FLIP_FLOP).netlist.transistors == 24 and plan(LATCH).netlist.transistors == 14
+
+
+# cases of the sixth design review (doc/design_review.rst, D1 to D4)
+
+def test_the_data_pin_carries_its_own_energy_while_the_clock_is_low(characterised):
+    # D1: data edges that store nothing draw energy, which the data pin's internal_power holds
+    results, path = characterised
+    text = path.read_text()
+    for cell, clock in ((LATCH, "GATE"), (FLIP_FLOP, "CLK")):
+        energy = results[cell].data_energy
+        for edge in ("rise", "fall"):
+            assert all(0 < value < 50e-15 for value in energy[edge].values())
+        cell_text = text.split(f"cell ({cell})")[1].split("\n  cell (")[0]
+        data_pin = cell_text.split("pin (D)")[1].split("\n    pin (")[0]
+        assert f'when : "!{clock}";' in data_pin and "rise_power" in data_pin and "fall_power" in data_pin
+
+
+def test_a_latch_with_two_outputs_is_refused():
+    # D2: each output's data arc would carry the whole energy of the data edge
+    sheet = plan(LATCH).sheet
+    pins = {"D": "input", "GATE": "input", "Q": "output", "QN": "output", "VDD": "power", "VSS": "ground"}
+    both = dataclasses.replace(sheet, pins=pins, function={"Q": "IQ", "QN": "IQN"})
+    with pytest.raises(SequentialError, match="more than one output"):
+        sequential.check_state({"kind": "latch", "clock": "GATE", "data": "D"}, both)
+
+
+def test_clock_to_q_runs_limit_their_step_to_the_ramp():
+    # D3: steps of 10 ps put the output slew 2 ps off at the fastest clock
+    job = sequential.clock_q_job(plan(FLIP_FLOP), tt(), 0)
+    trans = [line for line in job.control if line.startswith("tran ")]
+    ramp_ps = combinational.SLEWS_NS[0] * combinational.RAMP_PER_SLEW * 1000
+    assert trans and all(float(line.split()[-1].rstrip("p")) <= ramp_ps / 10 + 1e-9 for line in trans)
+
+
+def test_pulse_width_holds_clock_to_q_within_the_pushout(tmp_path, monkeypatch):
+    # D4: the narrowest pulse that merely stores leaves Q near metastable, so the width must also keep both
+    # stores within PUSHOUT of the widest pulse's delay, which makes it wider
+    latch = plan(LATCH)
+
+    def width(pushout, name):
+        monkeypatch.setattr(sequential, "PUSHOUT", pushout)
+        job = sequential.pulse_job(latch, tt(), "high", 0)
+        return sequential.read_search(spice.run(job, tt(), latch.netlist.path, tmp_path / name), name).value
+
+    stored_only = width(1e6, "stored")
+    held = width(PUSHOUT, "held")
+    assert held > stored_only + 5e-12

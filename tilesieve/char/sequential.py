@@ -70,6 +70,10 @@ def check_state(state: dict, sheet) -> dict:
         outputs[pin] = _polarity(pin, sheet.function[pin])
     if not outputs:
         raise SequentialError("a latch or flip-flop needs an output pin")
+    if kind == "latch" and len(outputs) > 1:
+        # each output's data arc would carry the whole energy of the data edge that switches both
+        raise SequentialError(f"a latch with more than one output ({', '.join(outputs)}) is not built; the "
+                              f"energy of a data edge would be counted once on each output")
     stray = [pin for pin in sheet.function if pin not in outputs]
     if stray:
         raise SequentialError(f"[function] names {', '.join(stray)}, which is not an output pin")
@@ -120,6 +124,7 @@ class SequentialResult:
     clock_q: dict = field(default_factory=dict)  # output: combinational.Tables over Point(clock slew, load)
     data_q: dict = field(default_factory=dict)  # output: combinational.Tables of a latch's data arc
     clock_energy: dict = field(default_factory=lambda: {"rise": {}, "fall": {}})  # clock slew index: joules
+    data_energy: dict = field(default_factory=lambda: {"rise": {}, "fall": {}})  # data slew index: joules
     constraints: dict = field(default_factory=dict)  # (check, data edge): {(data slew, clock slew): SearchResult}
     pulses: dict = field(default_factory=dict)  # "high" or "low": {clock slew index: SearchResult}
     capacitance: dict = field(default_factory=dict)  # input pin: {"rise": F, "fall": F}
@@ -245,15 +250,16 @@ WINDOWS = {"q1": ("c2r", "c2f"), "q2": ("c4r", "c4f"), "h1r": ("c3r", "c3f"), "h
            "h2r": ("c5r", "c5f"), "h2f": ("c5f", "stop"), "d1": ("d1", "c2r"), "d2": ("d2", "c4r")}
 # the static states (clock, data, stored value) at both ends of each clock edge's window
 WINDOW_STATES = {"q1": ((0, 1, 0), (1, 1, 1)), "h1r": ((0, 1, 1), (1, 1, 1)), "h1f": ((1, 1, 1), (0, 1, 1)),
-                 "q2": ((0, 0, 1), (1, 0, 0)), "h2r": ((0, 0, 0), (1, 0, 0)), "h2f": ((1, 0, 0), (0, 0, 0))}
+                 "q2": ((0, 0, 1), (1, 0, 0)), "h2r": ((0, 0, 0), (1, 0, 0)), "h2f": ((1, 0, 0), (0, 0, 0)),
+                 "d1": ((0, 0, 0), (0, 1, 0)), "d2": ((0, 1, 1), (0, 0, 1))}
 
 
 def clock_q_job(plan, corner, clock_index: int) -> Job:
     slews, loads = _grids()
     state = plan.state
     clock, data = state["clock"], state["data"]
-    clock_ramp = slews[clock_index] * RAMP_PER_SLEW
-    data_ramp = slews[_middle(slews)] * RAMP_PER_SLEW
+    # the data edges, which store nothing, share the clock's slew and give the data pin's energy at it
+    clock_ramp = data_ramp = slews[clock_index] * RAMP_PER_SLEW
     first = cycle_times(clock_ramp, data_ramp, loads[0])
     circuit = [f".param rc={_time(clock_ramp)} rd={_time(data_ramp)} cload={loads[0]:g}f "
                + " ".join(f"{name}={_time(first[name])}" for name in CYCLE)]
@@ -266,7 +272,8 @@ def clock_q_job(plan, corner, clock_index: int) -> Job:
         times = cycle_times(clock_ramp, data_ramp, loads[index])
         control += [f"alterparam cload={loads[index]:g}f"]
         control += [f"alterparam {name}={_time(times[name])}" for name in CYCLE]
-        control += ["reset", _tran(times["stop"] + QUIET_NS)]
+        # the longest step follows the ramps, as in the combinational decks, so that fast slews keep 2 ps
+        control += ["reset", _tran(times["stop"] + QUIET_NS, f"{min(5.0, clock_ramp * 1000 / 10):.4g}p")]
         figures = _Figures()
         for output, polarity in state["outputs"].items():
             for window, event, stored in (("q1", "c2r", 1), ("q2", "c4r", 0)):
@@ -297,8 +304,7 @@ def _read_clock_q(result, plan, corner, clock_index: int, figures: dict, current
     slews, loads = _grids()
     vdd = corner.vdd
     outputs = plan.state["outputs"]
-    clock_ramp = slews[clock_index] * RAMP_PER_SLEW
-    data_ramp = slews[_middle(slews)] * RAMP_PER_SLEW
+    clock_ramp = data_ramp = slews[clock_index] * RAMP_PER_SLEW
     held = {}
     for index in range(len(loads)):
         times = cycle_times(clock_ramp, data_ramp, loads[index])
@@ -310,10 +316,12 @@ def _read_clock_q(result, plan, corner, clock_index: int, figures: dict, current
                                                  clock_ramp, (currents[before], currents[after]))
 
         if index == 0:
-            for window in ("h1r", "h1f", "h2r", "h2f"):
+            for window in ("h1r", "h1f", "h2r", "h2f", "d1", "d2"):
                 held[window] = energy(window, 0.0)
             result.clock_energy["rise"][clock_index] = (held["h1r"] + held["h2r"]) / 2
             result.clock_energy["fall"][clock_index] = (held["h1f"] + held["h2f"]) / 2
+            result.data_energy["rise"][clock_index] = held["d1"]
+            result.data_energy["fall"][clock_index] = held["d2"]
             if clock_index == _middle(slews):
                 _read_capacitance(result, plan, figures, vdd)
         load = loads[index] * 1e-15
@@ -578,16 +586,33 @@ def pulse_job(plan, corner, level: str, clock_index: int, window_ns: tuple | Non
     one, zero = (1, 0) if polarity else (0, 1)
     conditions = [f"(qc {'>' if one else '<'} {((1 - STORED_SHARE) if one else STORED_SHARE) * vdd:g})",
                   f"(qe {'>' if zero else '<'} {((1 - STORED_SHARE) if zero else STORED_SHARE) * vdd:g})"]
-    trial = ["setplot const",
-             f"if value < {ramp}", f"let pa = ({ramp} + value) / 2", f"let ph = {TINY_S:g}",
-             "else", f"let pa = {ramp}", f"let ph = value - {ramp} + {TINY_S:g}", "end",
-             f"let pv = {vdd:g} * pa / {ramp}",
-             "alterparam pa = $&pa", "alterparam ph = $&ph", "alterparam pv = $&pv",
-             "reset", _tran(end_at + QUIET_NS),
-             f"meas tran qc find v({output}) at={_time(data_fall)}",
-             f"meas tran qe find v({output}) at={_time(end_at)}",
-             "set passed = 0", f"if {' & '.join(conditions)}", "set passed = 1", "end"] + _close_trial(False)
-    control, names = _search_control(window_ns, steps, trial, [], False)
+    run = ["setplot const",
+           f"if value < {ramp}", f"let pa = ({ramp} + value) / 2", f"let ph = {TINY_S:g}",
+           "else", f"let pa = {ramp}", f"let ph = value - {ramp} + {TINY_S:g}", "end",
+           f"let pv = {vdd:g} * pa / {ramp}",
+           "alterparam pa = $&pa", "alterparam ph = $&ph", "alterparam pv = $&pv",
+           "reset", _tran(end_at + QUIET_NS)]
+    # both stores are timed from the rising clock edge of the pulse, the opening one of a high pulse and the
+    # closing one of a low pulse, and a narrow pulse must not push either beyond PUSHOUT of the widest pulse's
+    half = 0.5 * vdd
+    delays = []
+    for number, (start, shown) in enumerate(((first_pulse, one), (second_pulse, zero)), 1):
+        edge = "rise" if shown else "fall"
+        delays.append(f"trig v({clock}) val={half:g} td={_time(start)} rise=1 "
+                      f"targ v({output}) val={half:g} td={_time(start)} {edge}=1")
+    reference = ["let value = high", *run,
+                 f"meas tran r1 {delays[0]}", f"meas tran r2 {delays[1]}",
+                 'set r1text = "$&r1"', 'set r2text = "$&r2"', "setplot const", "destroy all",
+                 "let reference = $r1text", "let reference2 = $r2text"]
+    trial = run + [f"meas tran qc find v({output}) at={_time(data_fall)}",
+                   f"meas tran qe find v({output}) at={_time(end_at)}",
+                   "set passed = 0", f"if {' & '.join(conditions)}",
+                   f"meas tran p1 {delays[0]}", f"meas tran p2 {delays[1]}",
+                   f"if (p1 <= {PUSHOUT:g} * reference) & (p2 <= {PUSHOUT:g} * reference2)",
+                   "set passed = 1", "end", "end"] + _close_trial(False)
+    control, names = _search_control(window_ns, steps, trial, reference, False)
+    control += [echo("reference2", "reference2")]
+    names.append("reference2")
     return Job(name=f"pulse_{level}_slew{clock_index}",
                title=f"* {plan.cell}: {level} pulse of {clock} at clock slew {slews[clock_index]:g} ns",
                circuit=circuit, control=control, expect=names)
@@ -875,6 +900,12 @@ def cell_lines(result) -> list[str]:
     for pin, direction in result.pins.items():
         if pin == data:
             lines += [f"    pin ({pin}) {{", '      direction : "input";'] + _capacitance_lines(result, pin)
+            # the data edges while the clock is low store nothing; an open latch's are its data arc's
+            lines += ["      internal_power () {", f'        when : "!{clock}";']
+            for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+                values = [result.data_energy[edge][index] * 1e12 for index in range(len(slews))]
+                lines += _table(name, energy, [values], slews)
+            lines.append("      }")
             closing = "falling" if latch else "rising"
             for check in CHECKS:
                 lines += ["      timing () {", f'        related_pin : "{clock}";',
