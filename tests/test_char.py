@@ -61,6 +61,9 @@ def test_missing_netlist_names_signoff_extract(tmp_path):
     ("Cw0 A VDD\n", "capacitor"),
     ("Cw0 A VDD lots\n", "capacitor"),
     ("L1 A Y 1n\n", "does not expect"),
+    # C2: ngspice would take the model's default W and L
+    ("X1 VDD A Y VDD sg13_lv_pmos\n", "no w or l"),
+    ("X1 VDD A Y VDD sg13_lv_pmos w=0.9u\n", "no w or l"),
 ])
 def test_garbled_netlist_fails(tmp_path, body, message):
     path = tmp_path / "ti_inv_1.spice"
@@ -324,17 +327,6 @@ def test_output_too_slow_for_its_window_fails(tmp_path, monkeypatch):
         slow_energy(tmp_path, "inv_slower", 0.0, monkeypatch, NO_LEAKAGE)
 
 
-def test_device_without_its_size_fails(tmp_path):
-    # C2: ngspice would take the model's default W and L
-    path = tmp_path / "ti_inv_1.spice"
-    path.write_text(".subckt ti_inv_1 A Y VDD VSS\nX1 VDD A Y VDD sg13_lv_pmos\n.ends ti_inv_1\n")
-    with pytest.raises(extracted.NetlistError, match="no w or l"):
-        extracted.read("ti_inv_1", path)
-    path.write_text(".subckt ti_inv_1 A Y VDD VSS\nX1 VDD A Y VDD sg13_lv_pmos w=0.9u\n.ends ti_inv_1\n")
-    with pytest.raises(extracted.NetlistError, match="no w or l"):
-        extracted.read("ti_inv_1", path)
-
-
 def test_function_that_the_netlist_does_not_do_fails(tmp_path):
     # C3: the operating point of every state must agree with the stated function
     with pytest.raises(cells.CharError, match="netlist drives it"):
@@ -395,3 +387,21 @@ def test_part_of_the_library_leaves_the_library_files_alone(tmp_path, monkeypatc
     assert calls[0][1]["out"] == ROOT / "build" / "char" / "partial"
     assert cli.main(["char", "--corner", "tt"]) == 0
     assert calls[1][1]["out"] == ROOT / "build" / "char" / "partial"
+
+
+def test_views_copy_every_rebuilt_view_or_nothing(tmp_path, monkeypatch, capsys):
+    from tilesieve import cli
+    pairs = [(built.relative_to(ROOT), committed.relative_to(ROOT)) for built, committed in cli.views()]
+    names = {str(committed) for _, committed in pairs}
+    assert {"lef/ti.lef", "lib/ti_typ_1p20V_25C.lib", "lib/ti_slow_1p08V_125C.lib", "cells/ti_inv_1/ti_inv_1.v",
+            "cells/ti_fill_1/ti_fill_1.v"} <= names
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    for built, _ in pairs[:-1]:
+        (tmp_path / built).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / built).write_text(str(built))
+    assert cli.main(["views"]) == 1
+    assert str(pairs[-1][0]) in capsys.readouterr().err
+    assert not any((tmp_path / committed).exists() for _, committed in pairs)
+    (tmp_path / pairs[-1][0]).write_text("last")
+    assert cli.main(["views"]) == 0
+    assert all((tmp_path / committed).read_text() == (tmp_path / built).read_text() for built, committed in pairs)

@@ -10,7 +10,6 @@ from tilesieve.char import combinational, extracted, logic, spice
 from tilesieve.char.combinational import LOADS_FF, SLEWS_NS, Point
 from tilesieve.char.corners import Corner
 
-ROOT = Path(__file__).resolve().parent.parent.parent
 NO_LOGIC = ("tap", "fill")
 TIES = {"tiehi": "1", "tielo": "0"}
 
@@ -36,7 +35,6 @@ class CellResult:
     arcs: list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)  # input pin: {"rise": F, "fall": F}
     leakage: list = field(default_factory=list)  # (state with outputs, watts)
-    description: str = ""
 
 
 @dataclass
@@ -139,8 +137,8 @@ def slowest(candidates: list) -> dict:
 def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_dir: Path, base: Path,
                  workers: int, areas: dict) -> list[CellResult]:
     plans = [plan(cell, cells_dir, extracted_dir) for cell in cells]
-    results = [CellResult(plan_.cell, plan_.sheet.kind, areas[plan_.cell], plan_.sheet.pins, plan_.sheet.function,
-                          description=plan_.sheet.layout.get("description", "")) for plan_ in plans]
+    results = [CellResult(plan_.cell, plan_.sheet.kind, areas[plan_.cell], plan_.sheet.pins, plan_.sheet.function)
+               for plan_ in plans]
     logical = [(plan_, result) for plan_, result in zip(plans, results)
                if plan_.sheet.kind not in NO_LOGIC and plan_.state is None]
 

@@ -119,7 +119,6 @@ class SequentialResult:
     area_um2: float
     pins: dict
     function: dict
-    description: str
     state: dict
     clock_q: dict = field(default_factory=dict)  # output: combinational.Tables over Point(clock slew, load)
     data_q: dict = field(default_factory=dict)  # output: combinational.Tables of a latch's data arc
@@ -730,8 +729,7 @@ def jobs(plan, corner) -> list[Job]:
 def assemble(plan, corner, figures_by_job: dict, result) -> SequentialResult:
     slews, loads = _grids()
     state, vdd = plan.state, corner.vdd
-    made = SequentialResult(result.cell, result.kind, result.area_um2, result.pins, result.function,
-                            result.description, state)
+    made = SequentialResult(result.cell, result.kind, result.area_um2, result.pins, result.function, state)
 
     def figures_of(name: str) -> dict:
         if name not in figures_by_job:
