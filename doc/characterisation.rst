@@ -77,7 +77,29 @@ A latch or flip-flop has a ``[state]`` table in its datasheet, and its outputs h
    clock = "CLK"        # GATE for a latch
    data = "D"
 
-A flip-flop stores on the rising clock edge and a latch is transparent while its clock is high. Set, reset and scan inputs are refused, and so are inout pins. A latch with more than one output is refused, because the energy of a data edge would be counted once on each output's data arc. ``tilesieve.char.sequential`` runs these processes for each cell and corner.
+A flip-flop stores on the rising clock edge and a latch is transparent while its clock is high. Set, reset and scan inputs are refused, and so are inout pins. A latch with more than one output is refused, because the energy of a data edge would be counted once on each output's data arc.
+
+The datasheet is checked against the netlist before any arc, in the same first batch as the operating points of the combinational cells. One transient takes the clock and data pins through eleven edges (``EVENTS``), one every nanosecond at the middle slew, and reads each output at the end of every interval. Each output must lie within 10% of the rail that the stored value and the output's function give, where the stored value is that of a flip-flop storing on the rising edge or of a latch transparent while its clock is high. Otherwise the cell is refused, and the error names what the netlist does follow.
+
+The edges of ``EVENTS`` are: clock rises, clock falls, data rises, clock rises, data falls, clock falls, data rises, clock rises, clock falls, data falls, clock rises.
+
+.. list-table:: Stored value after each edge of ``EVENTS``, starting with clock and data low
+   :header-rows: 1
+
+   * - model
+     - stored value (``-`` where it is not yet known)
+   * - flip-flop, rising edge
+     - 0 0 0 1 1 1 1 1 1 1 0
+   * - flip-flop, falling edge
+     - ``-`` 0 0 0 0 0 0 0 1 1 1
+   * - latch, transparent while the clock is high
+     - 0 0 0 1 0 0 0 1 1 1 0
+   * - latch, transparent while the clock is low
+     - ``-`` 0 1 1 1 0 1 1 1 0 0
+
+The four models, each with the output following ``IQ`` or ``IQN``, give eight different sequences, and an output stuck at either rail follows none of them. A falling-edge flip-flop, a latch transparent while its clock is low, an output that follows ``IQN`` but is written as ``IQ``, and a latch written as a flip-flop are each refused with a statement of the model that the netlist follows.
+
+``tilesieve.char.sequential`` then runs these processes for each cell and corner.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +109,7 @@ A flip-flop stores on the rising clock edge and a latch is transparent while its
    * - clock-to-Q
      - one process for each clock slew sweeps the five loads. Each transient runs five clock cycles: the first stores a value, two later edges are timed with both output edges, and two store nothing and give the clock pin's energy. The data edges between them have the clock's slew and give the data pin's energy. The longest time step is a tenth of the ramp, at most 5 ps. A latch also has its D to Q arc while open, taken with the combinational deck.
    * - setup and hold
-     - a bisection of the data edge in one process for each point of a 3 × 3 grid of data slew by clock slew (0.01, 0.11 and 1.2 ns), for both data edges. A flip-flop's setup and hold and a latch's setup hold while the delay to the output stays within 1.1 times its value with a data edge 2 ns away. A latch's hold holds while the stored value stays within 10% of its rail when the data changes after the closing edge.
+     - a search of the data edge in one process for each point of a 3 × 3 grid of data slew by clock slew (0.01, 0.11 and 1.2 ns), for both data edges, the centre over the whole window and every other point from its neighbours (see below). A flip-flop's setup and hold and a latch's setup hold while the delay to the output stays within 1.1 times its value with a data edge 2 ns away. A latch's hold holds while the stored value stays within 10% of its rail when the data changes after the closing edge.
    * - minimum pulse width
      - the same bisection over the clock pulse (high for a latch, high and low for a flip-flop) at the three clock slews: the narrowest pulse that stores both data values with the delay from the pulse's rising clock edge to the output within 1.1 times that of the widest pulse
    * - pin capacitance
@@ -97,9 +119,80 @@ A flip-flop stores on the rising clock edge and a latch is transparent while its
    * - leakage
      - every input vector with each stored value, set by the clock in one transient, then averaged over 500 µs after 500 µs of settling, because the floating nodes of a clocked stack settle over microseconds
 
-Each search takes at most ``MAX_STEPS`` (10) steps inside its process. The window runs from −0.5 to 1.0 ns around the clock edge, widened on each side by half of both ramps, so that it takes in negative setup and hold values. Both ends of the window are simulated first, and a window whose ends do not bracket the boundary fails with the table point named, never giving an end of the window as the result. The value written is the passing end of the last bracket. The Liberty has ``ff`` or ``latch`` groups, ``setup_rising`` and ``hold_rising`` (flip-flop) or ``setup_falling`` and ``hold_falling`` (latch) groups with rise and fall constraints, and ``min_pulse_width`` groups on the clock pin. Searches do not yet start from the neighbouring table point (``library:budget:characterisation`` on the pending list).
+The Liberty has ``ff`` or ``latch`` groups, ``setup_rising`` and ``hold_rising`` (flip-flop) or ``setup_falling`` and ``hold_falling`` (latch) groups with rise and fall constraints, and ``min_pulse_width`` groups on the clock pin.
 
-``tests/test_sequential.py`` characterises a latch and a flip-flop written for the tests (``tests/cases/sequential``) on a reduced grid, reads their Liberty in OpenSTA and Yosys, checks that setup and hold lie inside the window with the delay at the setup within 1.1 times its reference, checks the data pin's energy, the time step of the clock-to-Q runs and that the pulse-width limit on delay makes the pulse wider than storing alone does, and refuses a window that does not bracket its boundary, one step past ``MAX_STEPS``, a latch with two outputs and a garbled ``[state]`` table.
+Searches
+~~~~~~~~
+
+A search moves the data edge (or the clock pulse's width), where the larger values pass, and keeps a bracket with one passing and one failing end, both simulated. The value written is the passing end of the last bracket, never an end that was not simulated. After its first two trials a search takes at most ``MAX_STEPS`` steps inside its process, and it stops as soon as its bracket is no wider than its resolution. The window of a constraint runs from −0.5 to 1.0 ns around the clock edge, widened on each side by half of both ramps, so that it takes in negative setup and hold values. The window of a pulse runs from 0 to 2 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - ``MAX_STEPS``
+     - 10 steps after the first two trials
+   * - resolution
+     - 1 ps, or a thousandth of the longer ramp where that is more (2 ps at a slew of 1.2 ns)
+   * - margin of a start bracket
+     - a quarter of the change in ramp between the point and its neighbour, plus 10 ps
+
+The centre of each constraint table (0.11 ns on both pins) and every pulse are searched over the whole window. Both ends of the window are simulated first, and a window whose ends do not bracket the boundary fails with the table point named. Every other point of a constraint table starts from a prediction taken from its neighbours.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - prediction
+   * - centre
+     - none, the whole window
+   * - on the centre's row or column
+     - the value of its neighbour toward the centre
+   * - corner
+     - the value of its neighbour of the same clock slew, plus the change that the same step of data slew makes on the centre's row
+
+A point that starts from others first simulates its prediction, then the point one margin away on the side of the boundary that the first trial shows. These two trials form the start bracket. When both give the same verdict the start bracket does not hold, and it is widened to the window's end on that side. That end is simulated only when no later trial lands on its side, and then as the last step, so that the widened search still ends within ``MAX_STEPS``. A window end that gives the same verdict fails the search with the table point named. A prediction outside the point's window leaves the point to a search over the whole window. A held start bracket is far narrower than the window, so its search ends on a finer bracket in fewer steps. A widened search ends on a bracket no wider than that of a search over the whole window, except when its window end had to be simulated as the last step, which happens only when the boundary lies within a few picoseconds of that end. That bracket is then at most twice as wide.
+
+A point's process starts once the processes of the points that it starts from have given their figures, and a failed source stops the point with both named. The pool takes the ready process with the longest chain of processes after it first, so each table's centre runs before the other runs of the cell, and no process waits for another that is not its source. A table of 3 × 3 points is three processes deep.
+
+.. list-table:: Transients of one constraint point
+   :header-rows: 1
+
+   * - point
+     - transients
+   * - centre
+     - 13: the delay with a relaxed data edge (none for a latch's hold), the two window ends and 10 steps
+   * - start bracket held
+     - 8 to 11: the relaxed delay, the two trials of the start bracket and 5 to 8 steps
+   * - start bracket widened
+     - up to 13
+
+On the test flip-flop and latch of ``tests/cases/sequential`` at tt, with four workers, the constraint processes took 232 s and 146 s of CPU, against 311 s and 194 s when every point was searched over its whole window. Both cells together took 610 s of CPU against 750 s. The pool's schedule of the measured runs takes 308 s on 2 workers and 84 s on 8 (377 s and 99 s before). The last bracket is 0.8 to 1.8 ps at every point, where it was 1.5 to 5.4 ps. One start bracket of 72 did not hold: the latch's rising setup at a clock slew of 1.2 ns lies 711 ps from that of its neighbour, beyond the margin of 464 ps, and its widened search ended on a bracket of 1.4 ps.
+
+``tests/test_sequential.py`` characterises a latch and a flip-flop written for the tests (``tests/cases/sequential``) on a reduced grid and checks the figures as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - test
+   * - Liberty
+     - OpenSTA reads it with no warning or error line and names the register and latch arcs (``Reg Clk to Q``, ``Latch En to Q``, ``Latch D to Q``) with their setup and hold checks, and Yosys reads it with no warning. A missing ``sta`` or ``yosys`` fails the test.
+   * - clock-to-Q
+     - the flip-flop's entries at a clock slew of 0.11 ns and 4 fF lie within 1% of a plain transient written out in the test, whose rise and fall differ by more than 10%
+   * - setup and hold
+     - they lie inside the window with the delay at the setup within 1.1 times its reference. On ``ti_case_dfqd``, a flip-flop whose data input passes four inverters, the hold at 0.11 ns is about −250 ps (rising data) and −390 ps (falling data), and a plain transient keeps the stored value with the data edge 3 ps after it and loses it 3 ps before.
+   * - searches from neighbours
+     - the flip-flop's rising setup on a 2 × 2 grid: every point that starts from its neighbours holds its start bracket, ends within the resolution in fewer than ``MAX_STEPS`` steps, and brackets the same boundary as a search over its whole window, on a narrower bracket
+   * - widened searches
+     - a start bracket above and one below the boundary are widened and find it on a bracket no wider than the whole window's. A widened search whose window end does not bracket the boundary, and a margin that reaches past the window's end, fail.
+   * - limits
+     - one step past ``MAX_STEPS``, a search that stops early on a bracket just wider than its resolution, a start bracket that did not hold but was not widened, and a follower of a failed point are refused. The pool runs a follower after its sources and stops at the first fault.
+   * - datasheets
+     - a falling-edge flip-flop, a latch transparent while its clock is low, an output that follows ``IQN`` written as ``IQ`` and a latch written as a flip-flop (``tests/cases/sequential/behaviour``) are refused after the run through ``EVENTS`` and before any other run, as are a latch with two outputs and a garbled ``[state]`` table
+   * - energy and time step
+     - the data pin's energy, the time step of the clock-to-Q runs, and a pulse-width limit on delay that makes the pulse wider than storing alone does
 
 Cells without logic
 -------------------
@@ -114,7 +207,26 @@ Verilog models
 Comparison with the kit
 -----------------------
 
-``make compare`` writes ``reports/kit_compare.md`` with ``tilesieve.char.compare``. It reads each ti cell and its kit counterpart from both Liberty files and both LEF files at the same corner and gives area, delay and output slew at an input slew of 0.1 ns and a load of 4 fF, input capacitance, internal energy and leakage, with the ratio of ti to kit. The report names the run that made it.
+``make compare`` writes ``reports/kit_compare.md`` with ``tilesieve.char.compare``. It reads each ti cell and its kit counterpart from both Liberty files and both LEF files at the same corner, tt against the kit's typical 1.20 V 25 °C Liberty and ss against its slow 1.08 V 125 °C Liberty, and gives each figure with the ratio of ti to kit. Every interpolated figure is taken at an input slew of 0.1 ns and a load of 4 fF. The report names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ti cell
+     - kit cell
+     - figures
+   * - ``ti_inv_1``, ``ti_buf_1``
+     - ``sg13g2_inv_1``, ``sg13g2_buf_1``
+     - area, delay and output slew of each edge, input capacitance, internal energy, leakage
+   * - ``ti_dlhq_ppc_1``, ``ti_dfq_ppc_1``
+     - ``sg13g2_dlhq_1``, ``sg13g2_dfrbp_1``
+     - area, clock-to-Q and output slew of each edge, setup and hold of each data edge, data and clock pin capacitance, clock energy, leakage
+
+Clock-to-Q is the ``rising_edge`` arc from the clock pin to Q, which for a latch is the arc from its enable. Setup and hold are those of the data pin of the ``ff`` or ``latch`` group against its clock, at 0.1 ns on both pins. The clock energy is the clock pin's ``rise_power`` plus ``fall_power`` from its group without a ``when`` condition, or the mean of its conditional groups where it has none.
+
+The kit has no D flip-flop without a reset, so ``sg13g2_dfrbp_1`` is read as a plain D flip-flop with ``RESET_B`` high, the one level of its other inputs at which its ``clear`` is off. The arc from ``RESET_B`` and its recovery, removal and pulse-width checks are left out, and its leakage is the mean of the ``leakage_power`` groups with ``RESET_B`` high (606 pW at tt, where ``cell_leakage_power``, the mean over all twelve states, is 567 pW). The report states this. A cell with other inputs whose levels do not switch a clear or preset off, and a ``leakage_power`` group whose ``when`` does not fix those inputs, are refused.
+
+A pair whose cell or table is missing from either Liberty fails the report, so ``make compare`` fails until both PPC cells have their Liberty and LEF. ``tests/test_compare.py`` checks one figure of each kind against a hand calculation from the tables of ``tests/cases/compare`` and of the kit's Liberty, both corners of the report, and a missing cell, table or ``ff`` group in either Liberty.
 
 Tests
 -----

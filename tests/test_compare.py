@@ -79,8 +79,8 @@ def test_indices_from_the_template_give_the_same_point():
 def test_sequential_figures_by_hand():
     figures = values(TI_LIB, "ti_dff", CASES / "ti_case.lef")
     assert list(figures) == ["area", "LEF size", "clock-to-Q rise", "clock-to-Q fall", "output slew rise",
-                             "output slew fall", "setup", "hold", "input capacitance (D)", "clock capacitance",
-                             "clock energy", "leakage"]
+                             "output slew fall", "setup rise", "setup fall", "hold rise", "hold fall",
+                             "input capacitance (D)", "clock capacitance", "clock energy", "leakage"]
     # pin Q, not Q_N, whose arc has no tables
     assert figures["clock-to-Q rise"] == pytest.approx(117.5, rel=1e-9)
     assert figures["clock-to-Q fall"] == pytest.approx(105.0, rel=1e-9)
@@ -98,15 +98,16 @@ def test_the_kits_conditional_clock_groups_are_averaged():
     assert figures["clock energy"] == pytest.approx((18.0 + 38.0) / 2, rel=1e-9)
 
 
-def test_setup_and_hold_take_the_greater_constraint_in_either_order():
+def test_setup_and_hold_of_each_data_edge_by_hand():
     ti = values(TI_LIB, "ti_dff", CASES / "ti_case.lef")
     kit = values(KIT_LIB, "kit_dff", CASES / "kit_case.lef")
-    # ti: setup rise 85 ps over fall 45 ps, hold rise -20 ps over fall -60 ps
-    assert ti["setup"] == pytest.approx(85.0, rel=1e-9)
-    assert ti["hold"] == pytest.approx(-20.0, rel=1e-9)
-    # kit: setup fall 170 ps over rise 45 ps, hold fall 20 ps over rise -60 ps
-    assert kit["setup"] == pytest.approx(170.0, rel=1e-9)
-    assert kit["hold"] == pytest.approx(20.0, rel=1e-9)
+    # rise_constraint rows 0.080, 0.060 and 0.120, 0.100: 0.075 and 0.115, then 0.085 ns
+    assert quarter(0.080, 0.060, 0.120, 0.100) == pytest.approx(0.085)
+    assert (ti["setup rise"], ti["setup fall"]) == pytest.approx((85.0, 45.0), rel=1e-9)
+    assert (ti["hold rise"], ti["hold fall"]) == pytest.approx((-20.0, -60.0), rel=1e-9)
+    # the kit's case has the greater setup and hold on the other data edge
+    assert (kit["setup rise"], kit["setup fall"]) == pytest.approx((45.0, 170.0), rel=1e-9)
+    assert (kit["hold rise"], kit["hold fall"]) == pytest.approx((-60.0, 20.0), rel=1e-9)
 
 
 # the report
@@ -117,8 +118,10 @@ def test_the_report_gives_ti_over_kit(tmp_path):
     assert "|  |  | delay rise | ps | 37.5 | 75 | 0.50 |" in text
     assert "|  |  | leakage | pW | 50 | 200 | 0.25 |" in text
     assert "|  |  | LEF size | µm | 1.44 × 3 | 1.92 × 4.5 | 0.50 |" in text
-    assert "|  |  | setup | ps | 85 | 170 | 0.50 |" in text
-    assert "|  |  | hold | ps | -20 | 20 | n/a |" in text
+    assert "|  |  | setup rise | ps | 85 | 45 | 1.89 |" in text
+    assert "|  |  | setup fall | ps | 45 | 170 | 0.26 |" in text
+    assert "|  |  | hold rise | ps | -20 | -60 | 0.33 |" in text
+    assert "|  |  | hold fall | ps | -60 | 20 | n/a |" in text
     assert "input slew of 0.1 ns and a load of 0.004 pF (4 fF)" in text
     assert text.count("## ") == 2 and "## tt (ti_case.lib against kit_case.lib)" in text
     assert text.rstrip().splitlines()[-1] == f"Made by {LABEL}."
@@ -178,7 +181,7 @@ def test_a_missing_table_pin_or_figure_fails(tmp_path, old, new, message):
 
 def test_a_missing_constraint_fails(tmp_path):
     path = edited(tmp_path, "timing_type : hold_rising;", "timing_type : removal_rising;")
-    with pytest.raises(CompareError, match="ti_dff has 0 hold timing groups related to CLK"):
+    with pytest.raises(CompareError, match="ti_dff has 0 hold timing groups of pin D related to CLK"):
         make_report(tmp_path, ti_lib=path)
 
 
@@ -203,3 +206,119 @@ def test_main_writes_the_report_and_fails_without_the_ti_libraries(tmp_path, mon
     assert compare.main(["--ti-lib", str(empty), "--out", str(tmp_path / "other.md"), *common]) == 1
     assert "ti_typ_1p20V_25C.lib: the Liberty file is missing" in capsys.readouterr().err
     assert not (tmp_path / "other.md").exists()
+
+
+# the PPC latch and flip-flop against the kit's sg13g2_dlhq_1 and sg13g2_dfrbp_1
+
+PPC_LIB, PPC_LEF = CASES / "ti_ppc_case.lib", CASES / "ti_ppc_case.lef"
+PPC_PAIRS = (("ti_dlhq_ppc_1", "sg13g2_dlhq_1"), ("ti_dfq_ppc_1", "sg13g2_dfrbp_1"))
+
+
+def kit_libs():
+    return {corner: compare.kit_lib_dir() / theirs for corner, _, theirs in compare.CORNERS}
+
+
+def ppc_report(tmp_path, ti_lib=PPC_LIB, kits=None):
+    out = tmp_path / "kit_compare.md"
+    compare.write_report(PPC_PAIRS, {"tt": ti_lib, "ss": ti_lib}, kits or kit_libs(), PPC_LEF, compare.kit_lef_path(),
+                         out, LABEL)
+    return out.read_text()
+
+
+def kit_edited(tmp_path, cell, old, new, corner="tt"):
+    """A copy of the kit's Liberty of a corner with the first old after the start of cell replaced."""
+    path = kit_libs()[corner]
+    text = path.read_text()
+    begin = text.index(f"cell ({cell})")
+    at = text.index(old, begin)
+    changed = tmp_path / path.name
+    changed.write_text(text[:at] + new + text[at + len(old):])
+    return {**kit_libs(), corner: changed}
+
+
+def test_the_ppc_cells_are_paired_with_the_kits_latch_and_reset_flip_flop():
+    assert set(PPC_PAIRS) <= set(compare.PAIRS)
+
+
+def test_ppc_flip_flop_and_latch_figures_by_hand():
+    flip_flop = values(PPC_LIB, "ti_dfq_ppc_1", PPC_LEF)
+    # the constraint grid is 0.01, 0.11, 1.2 ns, so 0.1 ns lies 0.9 of the way along its first segment on both
+    # pins: setup rise rows 0.050, 0.060 and 0.070, 0.080 give 0.059 and 0.079, then 0.077 ns
+    assert flip_flop["setup rise"] == pytest.approx(77.0, rel=1e-9)
+    assert flip_flop["setup fall"] == pytest.approx(154.0, rel=1e-9)
+    # hold rise rows -0.010, -0.030 and 0.010, -0.010 give -0.028 and -0.008, then -0.010 ns
+    assert flip_flop["hold rise"] == pytest.approx(-10.0, rel=1e-9)
+    assert flip_flop["hold fall"] == pytest.approx(-50.0, rel=1e-9)
+    # cell_rise rows 0.200, 0.240 and 0.220, 0.300 a quarter of the way: 0.2175 ns
+    assert flip_flop["clock-to-Q rise"] == pytest.approx(217.5, rel=1e-9)
+    assert flip_flop["clock-to-Q fall"] == pytest.approx(165.0, rel=1e-9)
+    # rise_power 0.0045 pJ plus fall_power 0.0025 pJ at 0.1 ns
+    assert flip_flop["clock energy"] == pytest.approx(7.0, rel=1e-9)
+    assert (flip_flop["clock capacitance"], flip_flop["leakage"]) == pytest.approx((2.1, 250.0), rel=1e-9)
+
+    latch = values(PPC_LIB, "ti_dlhq_ppc_1", PPC_LEF)
+    # the arc from GATE, not the one from D
+    assert latch["clock-to-Q rise"] == pytest.approx(quarter(0.120, 0.160, 0.140, 0.220) * 1000, rel=1e-9)
+    assert latch["clock-to-Q fall"] == pytest.approx(115.0, rel=1e-9)
+    # setup_falling rise rows 0.090, 0.100 and 0.110, 0.120 give 0.099 and 0.119, then 0.117 ns
+    assert (latch["setup rise"], latch["setup fall"]) == pytest.approx((117.0, 96.0), rel=1e-9)
+    assert (latch["hold rise"], latch["hold fall"]) == pytest.approx((-40.0, -11.0), rel=1e-9)
+    assert latch["clock energy"] == pytest.approx(5.0, rel=1e-9)
+
+
+def test_the_kits_reset_flip_flop_is_read_as_a_plain_d_flip_flop():
+    library = compare.read_library(kit_libs()["tt"])
+    kit = {figure.label: figure.value for figure in
+           compare.figures(library, "sg13g2_dfrbp_1", compare.lef_sizes(compare.kit_lef_path()))}
+    # setup_rising rise_constraint of D at 0.1 ns on both pins, from its first two rows and columns over
+    # 0.0186 and 0.51636 ns: 0.16353 of the way along both
+    u = (0.1 - 0.0186) / (0.51636 - 0.0186)
+    first = 0.112479 + u * (0.0401797 - 0.112479)
+    second = 0.271798 + u * (0.185892 - 0.271798)
+    assert kit["setup rise"] == pytest.approx((first + u * (second - first)) * 1000, rel=1e-6)
+    # the eight states with RESET_B high, not cell_leakage_power's mean of all twelve, 567.01 pW
+    high = (652.115, 517.585, 630.512, 637.229, 638.576, 522.0, 649.088, 603.053)
+    assert kit["leakage"] == pytest.approx(sum(high) / len(high), rel=1e-9)
+    assert compare.storage(compare.cell_of(library, "sg13g2_dfrbp_1")) == ("ff", "CLK", "D", {"RESET_B": 1})
+    assert compare.storage(compare.cell_of(library, "sg13g2_dlhq_1")) == ("latch", "GATE", "D", {})
+
+
+def test_the_ppc_report_at_both_corners(tmp_path):
+    text = ppc_report(tmp_path)
+    assert "## tt (ti_ppc_case.lib against sg13g2_stdcell_typ_1p20V_25C.lib)" in text
+    assert "## ss (ti_ppc_case.lib against sg13g2_stdcell_slow_1p08V_125C.lib)" in text
+    assert "| ti_dfq_ppc_1 | sg13g2_dfrbp_1 | area | µm² | 29.03 | 52.62 | 0.55 |" in text
+    assert "| ti_dlhq_ppc_1 | sg13g2_dlhq_1 | area | µm² | 18.14 | 30.84 | 0.59 |" in text
+    assert text.count("| setup rise |") == 4 and text.count("| hold fall |") == 4
+    assert ("sg13g2_dfrbp_1 has inputs besides its clock and data, so ti_dfq_ppc_1 is compared with it as a plain "
+            "D flip-flop or latch with RESET_B high") in text
+    assert "sg13g2_dlhq_1 has inputs" not in text
+    # the slow corner's own figures
+    slow = compare.read_library(kit_libs()["ss"])
+    reference = compare.figures(slow, "sg13g2_dfrbp_1", compare.lef_sizes(compare.kit_lef_path()))
+    setup = next(figure for figure in reference if figure.label == "setup rise")
+    ss = text.split("## ss")[1]
+    assert f"|  |  | setup rise | ps | 77 | {compare.number(setup.value)} |" in ss
+
+
+@pytest.mark.parametrize("side, cell, old, new, message", [
+    ("ti", "ti_dfq_ppc_1", "cell (ti_dfq_ppc_1)", "cell (ti_dfq_other)", "the library has no cell ti_dfq_ppc_1"),
+    ("kit", "sg13g2_dfrbp_1", "cell (sg13g2_dfrbp_1)", "cell (sg13g2_dfrbp_x)",
+     "sg13g2_stdcell_typ_1p20V_25C.lib: the library has no cell sg13g2_dfrbp_1"),
+    ("ti", "ti_dfq_ppc_1", "fall_constraint (constraint_template_3x3) {\n          values (\"-0.050",
+     "fall_gone (constraint_template_3x3) {\n          values (\"-0.050", r"timing \(\) has no fall_constraint"),
+    ("kit", "sg13g2_dfrbp_1", "fall_constraint (CONSTRAINT_4x4)", "fall_gone (CONSTRAINT_4x4)",
+     r"timing \(\) has no fall_constraint"),
+    ("ti", "ti_dlhq_ppc_1", 'enable : "GATE";', 'enable : "GATE&D";', "is 'GATE&D', not a single pin"),
+    ("kit", "sg13g2_dfrbp_1", 'clear : "!RESET_B";', 'clear : "0";', "no single level of them that sets no"),
+    ("kit", "sg13g2_dfrbp_1", 'when : "!CLK&!D&RESET_B&Q&!Q_N";', 'when : "!CLK&!D&Q&!Q_N";',
+     "leakage_power when '!CLK&!D&Q&!Q_N' does not fix RESET_B"),
+])
+def test_a_missing_cell_or_table_of_the_ppc_pairs_fails_in_either_liberty(tmp_path, side, cell, old, new, message):
+    if side == "ti":
+        with pytest.raises((CompareError, LibertyError), match=message):
+            ppc_report(tmp_path, ti_lib=edited(tmp_path, old, new, PPC_LIB))
+    else:
+        with pytest.raises((CompareError, LibertyError), match=message):
+            ppc_report(tmp_path, kits=kit_edited(tmp_path, cell, old, new))
+    assert not (tmp_path / "kit_compare.md").exists()

@@ -1,5 +1,8 @@
 import dataclasses
+import math
+import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -10,11 +13,14 @@ from tilesieve.char.sequential import MAX_STEPS, PUSHOUT, WINDOW_NS, SequentialE
 
 CASES = Path(__file__).resolve().parent / "cases" / "sequential"
 LATCH, FLIP_FLOP = "ti_case_dlhq", "ti_case_dfq"
+# a flip-flop whose data input passes four inverters before the master latch
+DELAYED = "ti_case_dfqd"
 AREAS = {LATCH: 10.0, FLIP_FLOP: 15.0}
 # two clock slews and one load keep the run to a few seconds; the middle slew, 0.11 ns, is the data slew
 SLEWS_NS = (0.035, 0.11)
 LOADS_FF = (4.0,)
 POINT = (1, 1)
+FULL_SLEWS_NS = combinational.SLEWS_NS
 
 
 def tt():
@@ -48,15 +54,33 @@ def characterised(small_grid, tmp_path_factory):
 
 # end to end at tt
 
-def test_liberty_of_the_latch_and_flip_flop_reads_in_opensta_and_yosys_without_a_warning(characterised, tmp_path):
+def test_opensta_reads_the_ff_and_latch_groups_without_a_warning(characterised, tmp_path):
     _, path = characterised
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH, so the Liberty of the latch and flip-flop cannot be read"
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\n")
-    sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
-    assert sta.returncode == 0 and sta.stdout + sta.stderr == ""
+    script.write_text(f"read_liberty {path}\n"
+                      f"foreach cell {{{LATCH} {FLIP_FLOP}}} {{ report_lib_cell ti_typ_1p20V_25C/$cell }}\n")
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    lines = (run.stdout + run.stderr).splitlines()
+    warnings = [line for line in lines if "warning" in line.lower() or "error" in line.lower()]
+    assert run.returncode == 0 and not warnings, "\n".join(lines)
+    # OpenSTA names the arcs of its register and latch models only when it took in the ff and latch groups
+    reports = {part.split()[0]: part for part in "\n".join(lines).split("Cell ")[1:]}
+    assert set(reports) == {LATCH, FLIP_FLOP}, "\n".join(lines)
+    for cell, roles in ((FLIP_FLOP, ("CLK -> Q\n  Reg Clk to Q", "CLK -> D\n  setup", "CLK -> D\n  hold")),
+                        (LATCH, ("GATE -> Q\n  Latch En to Q", "D -> Q\n  Latch D to Q", "GATE -> D\n  setup\n  v -> ^",
+                                 "GATE -> D\n  hold\n  v -> ^"))):
+        for role in roles:
+            assert role in reports[cell], f"{cell}: no {role!r} in\n{reports[cell]}"
 
-    yosys = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
-    assert yosys.returncode == 0 and "warning" not in (yosys.stdout + yosys.stderr).lower()
+
+def test_yosys_reads_the_liberty_without_a_warning(characterised):
+    _, path = characterised
+    yosys = shutil.which("yosys")
+    assert yosys, "Yosys is not on PATH, so the Liberty of the latch and flip-flop cannot be read"
+    run = subprocess.run([yosys, "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    assert run.returncode == 0 and "warning" not in (run.stdout + run.stderr).lower()
 
 
 def test_liberty_groups_and_units(characterised):
@@ -154,21 +178,33 @@ def test_a_window_that_does_not_bracket_the_boundary_fails_and_the_tightest_one_
     assert tight.steps == 1 and found.low <= tight.low < tight.value <= found.value
 
 
+def printed(**changes):
+    """The figures of a search over the whole window that brackets its boundary after MAX_STEPS steps."""
+    figures = {"window_low": -5e-10, "window_high": 1e-9, "start_low": -5e-10, "start_high": 1e-9, "high_end": 1,
+               "low_end": 0, "missed": 0, "checked": -1, "low": 1e-10, "high": 1.0015e-10, "low_known": 1,
+               "high_known": 1, "steps": MAX_STEPS, "limit": MAX_STEPS, "resolution": 1e-12}
+    figures.update(changes)
+    return figures
+
+
 def test_one_step_past_the_bound_is_refused(small_grid):
     flip_flop, corner = plan(FLIP_FLOP), tt()
     job = sequential.constraint_job(flip_flop, corner, "hold", "fall", *POINT, steps=MAX_STEPS)
-    assert f"while step < {MAX_STEPS}" in job.control
+    assert f"while (step < {MAX_STEPS}) & (done = 0)" in job.control
     for build in (lambda steps: sequential.constraint_job(flip_flop, corner, "hold", "fall", *POINT, steps=steps),
+                  lambda steps: sequential.constraint_job(flip_flop, corner, "hold", "fall", *POINT, steps=steps,
+                                                          start=(-0.1, 0.02)),
                   lambda steps: sequential.pulse_job(flip_flop, corner, "low", 1, steps=steps)):
         with pytest.raises(SequentialError, match=rf"a search takes 1 to {MAX_STEPS} steps, not {MAX_STEPS + 1}"):
             build(MAX_STEPS + 1)
         with pytest.raises(SequentialError, match="not 0"):
             build(0)
 
-    printed = {"high_end": 1, "low_end": 0, "low": 1e-10, "high": 1.01e-10, "steps": MAX_STEPS + 1,
-               "limit": MAX_STEPS + 1, "window_low": -5e-10, "window_high": 1e-9}
+    sequential.read_search(printed(), "here")
     with pytest.raises(SequentialError, match=rf"took {MAX_STEPS + 1} of {MAX_STEPS + 1} steps"):
-        sequential.read_search(printed, "here")
+        sequential.read_search(printed(steps=MAX_STEPS + 1, limit=MAX_STEPS + 1), "here")
+    with pytest.raises(SequentialError, match=rf"took {MAX_STEPS + 1} of {MAX_STEPS} steps"):
+        sequential.read_search(printed(steps=MAX_STEPS + 1), "here")
 
 
 def test_a_window_past_the_relaxed_data_edge_is_refused(small_grid):
@@ -176,6 +212,200 @@ def test_a_window_past_the_relaxed_data_edge_is_refused(small_grid):
     with pytest.raises(SequentialError, match=f"must lie within the relaxed data edge, {relaxed:g} ns"):
         sequential.constraint_job(plan(FLIP_FLOP), tt(), "setup", "rise", *POINT, window_ns=(-0.5, relaxed + 0.005))
     sequential.constraint_job(plan(FLIP_FLOP), tt(), "setup", "rise", *POINT, window_ns=(-0.5, relaxed))
+
+
+# searches started from neighbouring table points (doc/design_review.rst D5 and D6)
+
+@pytest.fixture
+def full_grid(monkeypatch):
+    monkeypatch.setattr(combinational, "SLEWS_NS", FULL_SLEWS_NS)
+    monkeypatch.setattr(sequential, "CONSTRAINT_SLEWS", (0, 2, 4))
+
+
+def test_the_centre_comes_first_and_every_point_follows_the_points_it_starts_from(full_grid):
+    order = sequential.constraint_points()
+    assert order[0] == (2, 2) and sorted(order) == [(d, c) for d in (0, 2, 4) for c in (0, 2, 4)]
+    for position, point in enumerate(order):
+        assert all(order.index(source) < position for source in sequential.constraint_sources(*point)), point
+    assert sequential.constraint_sources(2, 2) == []
+    assert sequential.constraint_sources(2, 0) == [(2, 2)] and sequential.constraint_sources(4, 2) == [(2, 2)]
+    assert sequential.constraint_sources(0, 4) == [(2, 4), (0, 2), (2, 2)]
+
+
+def test_a_start_is_the_neighbour_shifted_as_the_centre_row_shifts(full_grid):
+    ps = 1e-12
+
+    def found(*values_ps):
+        return [sequential.SearchResult(value * ps, value * ps - ps, 5) for value in values_ps]
+
+    # (0, 0) from (2, 0) at 130 ps, shifted by (0, 2) at 59 ps less (2, 2) at 97 ps: 92 ps, and the data
+    # slew steps from 0.11 to 0.01 ns, so the ramp by 1/6 ns and the margin by a quarter of it and 10 ps
+    prediction, margin = sequential.constraint_start(0, 0, found(130, 59, 97))
+    assert prediction == pytest.approx(0.092) and margin == pytest.approx(0.25 / 6 + 0.01)
+    # on the centre's column the neighbour alone: clock slew 0.11 to 1.2 ns
+    prediction, margin = sequential.constraint_start(2, 4, found(97))
+    assert prediction == pytest.approx(0.097) and margin == pytest.approx(0.25 * 1.09 / 0.6 + 0.01)
+    with pytest.raises(SequentialError, match="starts from 3 points, not 1"):
+        sequential.constraint_start(0, 0, found(130))
+
+
+def test_a_prediction_outside_the_window_leaves_the_search_to_the_whole_window(small_grid):
+    flip_flop, corner = plan(FLIP_FLOP), tt()
+    low, high = sequential.constraint_window(*POINT)
+    whole = sequential.constraint_job(flip_flop, corner, "setup", "rise", *POINT).control
+    for prediction in (low, high, high + 0.1):
+        assert sequential.constraint_job(flip_flop, corner, "setup", "rise", *POINT,
+                                         start=(prediction, 0.02)).control == whole
+    assert sequential.constraint_job(flip_flop, corner, "setup", "rise", *POINT, start=(0.1, 0.02)).control != whole
+    with pytest.raises(SequentialError, match="the margin of a start bracket must be positive, not 0 ns"):
+        sequential.constraint_job(flip_flop, corner, "setup", "rise", *POINT, start=(0.1, 0.0))
+
+
+def test_the_last_bracket_stops_at_the_resolution_and_not_before():
+    assert sequential.resolution(0.0167, 0.183) == 0.001 and sequential.resolution(2.0, 0.0167) == 0.002
+    width = 1e-12
+    sequential.read_search(printed(steps=6, low=1e-10, high=1e-10 + width), "here")
+    with pytest.raises(SequentialError, match=r"here: the search stopped after 6 of 10 steps on a bracket of "
+                                              r"1.01e-12 s, wider than 1e-12 s"):
+        sequential.read_search(printed(steps=6, low=1e-10, high=1e-10 + 1.01 * width), "here")
+    # after every step, a wider bracket is the search's last
+    sequential.read_search(printed(low=1e-10, high=1e-10 + 2 * width), "here")
+
+
+def test_a_start_bracket_that_did_not_hold_must_have_been_widened_to_a_window_end_that_brackets():
+    start = {"start_low": 2e-10, "start_high": 2.2e-10}
+    downward = printed(**start, low_end=1, missed=1, low=1e-10, high=1.001e-10)
+    assert sequential.read_search(downward, "here").missed
+    upward = printed(**start, high_end=0, missed=1, low=3e-10, high=3.001e-10)
+    assert sequential.read_search(upward, "here").missed
+    with pytest.raises(SequentialError, match="did not hold, but the search did not widen it"):
+        sequential.read_search({**downward, "missed": 0}, "here")
+    for figures, verdict in ((downward, "both ends pass"), (upward, "both ends fail")):
+        with pytest.raises(SequentialError, match=r"here: the start bracket 0.2 to 0.22 ns did not hold, and the "
+                                                  rf"window -0.5 to 1 ns does not bracket the boundary either; {verdict}"):
+            sequential.read_search({**figures, "checked": figures["high_end"]}, "here")
+    with pytest.raises(SequentialError, match="an end that was never simulated"):
+        sequential.read_search({**downward, "low_known": 0}, "here")
+    with pytest.raises(SequentialError, match="the low end passes and the high end fails"):
+        sequential.read_search(printed(**start, high_end=0, low_end=1), "here")
+
+
+def test_a_follower_of_a_failed_point_names_it(full_grid):
+    follow = sequential.constraint_follow(plan(FLIP_FLOP), tt(), "setup", "rise", 0, 2)
+    assert follow.name == "setup_rise_data0_clock2" and follow.after == ("setup_rise_data2_clock2",)
+    with pytest.raises(SequentialError, match=r"ti_case_dfq: setup of D rise at data slew 0.01 ns and clock slew "
+                                              r"0.11 ns starts from setup of D rise at data slew 0.11 ns and clock "
+                                              r"slew 0.11 ns, which failed: .* does not bracket the boundary; "
+                                              r"both ends pass"):
+        follow.build([printed(low_end=1)])
+
+
+def test_the_pool_runs_followers_after_their_sources_and_stops_at_the_first_fault(monkeypatch, tmp_path):
+    started = []
+
+    def fake(job, corner, netlist, folder):
+        started.append(job.name)
+        if job.name == "bad":
+            raise spice.SpiceError("bad: no figures")
+        return {"value": float(len(job.name))}
+
+    monkeypatch.setattr(spice, "run", fake)
+    job = lambda name: spice.Job(name, [], [])
+    follow = spice.Follow("sum", (0, 1), lambda figures: job("x" * int(sum(f["value"] for f in figures))))
+    entries = [(job("ab"), None, None, tmp_path), (job("abc"), None, None, tmp_path),
+               (follow, None, None, tmp_path), (job("d"), None, None, tmp_path)]
+    figures = spice.run_all(entries, 1)
+    assert [found["value"] for found in figures] == [2, 3, 5, 1]
+    # the sources of a follower go first, because their chain is longer, and the follower after both
+    assert started == ["ab", "abc", "xxxxx", "d"]
+    # a longer chain goes first though it comes later in the batch, and equal chains go in batch order
+    started.clear()
+    later = [(job("d"), None, None, tmp_path), (job("ab"), None, None, tmp_path),
+             (spice.Follow("next", (1,), lambda figures: job("x" * int(figures[0]["value"]))), None, None, tmp_path)]
+    assert [found["value"] for found in spice.run_all(later, 1)] == [1, 2, 2]
+    assert started == ["ab", "d", "xx"]
+
+    started.clear()
+    failing = [(job("bad"), None, None, tmp_path), (spice.Follow("next", (0,), lambda _: job("never")), None, None,
+                                                     tmp_path), (job("later"), None, None, tmp_path)]
+    with pytest.raises(spice.SpiceError, match="bad: no figures"):
+        spice.run_all(failing, 1)
+    assert started == ["bad"]
+    with pytest.raises(spice.SpiceError, match="a follower must name earlier entries of the batch, not \\(2,\\)"):
+        spice.run_all([(spice.Follow("early", (2,), lambda _: job("x")), None, None, tmp_path)] + entries[:2], 1)
+
+
+@pytest.fixture(scope="module")
+def neighbour_table(small_grid, tmp_path_factory):
+    """The flip-flop's rising setup on a 2 by 2 grid, each point also searched over its whole window."""
+    patch = pytest.MonkeyPatch()
+    patch.setattr(sequential, "CONSTRAINT_SLEWS", (0, 1))
+    flip_flop, corner, base = plan(FLIP_FLOP), tt(), tmp_path_factory.mktemp("neighbours")
+    entries, indices = [], {}
+    for point in sequential.constraint_points():
+        if sequential.constraint_sources(*point):
+            job = sequential.constraint_follow(flip_flop, corner, "setup", "rise", *point)
+            job = dataclasses.replace(job, after=tuple(indices[name] for name in job.after))
+        else:
+            job = sequential.constraint_job(flip_flop, corner, "setup", "rise", *point)
+        indices[job.name] = len(entries)
+        entries.append((job, corner, flip_flop.netlist.path, base / job.name))
+    for point in sequential.constraint_points():
+        job = sequential.constraint_job(flip_flop, corner, "setup", "rise", *point)
+        entries.append((job, corner, flip_flop.netlist.path, base / f"whole_{job.name}"))
+    figures = spice.run_all(entries, cells.workers())
+    count = len(indices)
+    found = {}
+    for point, started, whole in zip(sequential.constraint_points(), figures[:count], figures[count:]):
+        where = sequential._describe(flip_flop, "setup", "rise", *point)
+        found[point] = (sequential.read_search(started, where), sequential.read_search(whole, where))
+    patch.undo()
+    return found
+
+
+def test_searches_from_neighbours_hold_their_start_and_end_finer_in_fewer_steps(neighbour_table):
+    centre, _ = neighbour_table[(1, 1)]
+    assert centre.start is None and centre.steps == MAX_STEPS
+    for point in ((0, 1), (1, 0), (0, 0)):
+        started, whole = neighbour_table[point]
+        assert started.start is not None and not started.missed, point
+        assert started.start[0] <= started.low < started.value <= started.start[1], point
+        # never worse than the whole window, and the same boundary
+        assert started.value - started.low <= sequential.RESOLUTION_NS * 1e-9 * (1 + 1e-6), point
+        assert started.value - started.low < whole.value - whole.low, point
+        assert started.low < whole.value and whole.low < started.value, point
+        assert started.steps < MAX_STEPS and whole.steps == MAX_STEPS, point
+
+
+def test_a_start_bracket_that_does_not_hold_is_widened_and_finds_the_boundary(characterised, tmp_path):
+    results, _ = characterised
+    whole = results[FLIP_FLOP].constraints[("setup", "rise")][POINT]
+    passing, failing = whole.value * 1e9, whole.low * 1e9
+    window = sequential.constraint_window(*POINT)
+    flip_flop, corner = plan(FLIP_FLOP), tt()
+    cases = {"above": dict(start=(passing + 0.3, 0.02)), "below": dict(start=(failing - 0.3, 0.02)),
+             # the start holds no boundary, and the window's low end, simulated last, none either
+             "short": dict(start=(passing + 0.3, 0.02), window_ns=(passing + 0.01, window[1])),
+             # the margin reaches past the window's low end, which passes
+             "edge": dict(start=(passing + 0.02, 0.05), window_ns=(passing + 0.01, window[1]))}
+    jobs = {name: sequential.constraint_job(flip_flop, corner, "setup", "rise", *POINT, **case)
+            for name, case in cases.items()}
+    runs = spice.run_all([(job, corner, flip_flop.netlist.path, tmp_path / name) for name, job in jobs.items()],
+                         cells.workers())
+    figures = dict(zip(jobs, runs))
+
+    for name in ("above", "below"):
+        found = sequential.read_search(figures[name], name)
+        assert found.missed and found.steps <= MAX_STEPS, name
+        assert found.value - found.low <= whole.value - whole.low, name
+        assert found.low < whole.value and whole.low < found.value, name
+    assert figures["above"]["checked"] == -1 and figures["below"]["checked"] == -1
+    for name in ("short", "edge"):
+        with pytest.raises(SequentialError, match=r"did not hold, and the window .* does not bracket the boundary "
+                                                  r"either; both ends pass"):
+            sequential.read_search(figures[name], name)
+    assert figures["short"]["checked"] == 1 and figures["short"]["steps"] == MAX_STEPS
+    assert figures["edge"]["steps"] == 0
 
 
 # garbled and missing inputs
@@ -283,3 +513,138 @@ def test_pulse_width_holds_clock_to_q_within_the_pushout(tmp_path, monkeypatch):
     stored_only = width(1e6, "stored")
     held = width(PUSHOUT, "held")
     assert held > stored_only + 5e-12
+
+
+# figures checked against a plain transient written out here
+
+def plain_transient(tmp_path, name, cell, sources, control, corner=None):
+    """Runs a deck of the cell with the given sources and control lines, and returns its @@ figures."""
+    corner = corner or tt()
+    library, section, osdi = corner.models()
+    netlist = (CASES / "extracted" / f"{cell}.spice").resolve()
+    deck = [f"* {cell}: {name}, a plain transient of the tests", f".lib {library} {section}", f".include {netlist}",
+            f".temp {corner.temp:g}", f"vVDD VDD 0 {corner.vdd:g}", "vVSS VSS 0 0", *sources, "cQ Q 0 4f",
+            f"x1 D CLK Q VDD VSS {cell}", ".control", f"pre_osdi {osdi}", "set num_threads=1", *control, "quit",
+            ".endc", ".end", ""]
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "deck.sp").write_text("\n".join(deck))
+    run = subprocess.run(["ngspice", "-n", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return {line.split()[1]: float(line.split()[2]) for line in run.stdout.splitlines()
+            if line.startswith("@@ ") and len(line.split()) == 3}
+
+
+def test_one_clock_to_q_entry_against_a_plain_transient(characterised, tmp_path):
+    # clock slew 0.11 ns and 4 fF: the clock rises at 3 ns to store 1 and at 6 ns to store 0
+    results, _ = characterised
+    vdd, ramp = tt().vdd, 0.11 / 0.6
+    clock = " ".join(f"{time:g}n {level:g}" for start in (0.5, 3, 6) for time, level in
+                     ((start, 0), (start + ramp, vdd), (start + 1, vdd), (start + 1 + ramp, 0)))
+    sources = [f"vCLK CLK 0 pwl(0 0 {clock})", f"vD D 0 pwl(0 0 2n 0 2.1n {vdd:g} 5n {vdd:g} 5.1n 0)"]
+    control = ["tran 1p 8n 0 1p",
+               f"meas tran rise trig v(CLK) val={vdd / 2:g} td=2.9n rise=1 targ v(Q) val={vdd / 2:g} td=2.9n rise=1",
+               f"meas tran fall trig v(CLK) val={vdd / 2:g} td=5.9n rise=1 targ v(Q) val={vdd / 2:g} td=5.9n fall=1",
+               'echo "@@ rise $&rise"', 'echo "@@ fall $&fall"']
+    plain = plain_transient(tmp_path, "clock_to_q", FLIP_FLOP, sources, control)
+    table = results[FLIP_FLOP].clock_q["Q"].delay
+    point = combinational.Point(1, 0)
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        assert table[edge][point] == pytest.approx(plain[edge], rel=0.01), edge
+        # the edges differ by far more than the tolerance, so swapped edges would fail
+        assert abs(table[edge][point] - plain[other]) > 0.1 * plain[other], edge
+
+
+def capture_deck(edge, data_at_ns):
+    """Sources and control of the delayed flip-flop with a data edge at data_at_ns from the clock edge (between
+    50% points, slews 0.11 ns, 4 fF) that changes the value stored before it."""
+    vdd, ramp, clock_at = tt().vdd, 0.11 / 0.6, 4.0
+    new = vdd if edge == "rise" else 0.0
+    old = vdd - new
+    clock = (f"vCLK CLK 0 pwl(0 0 0.2n 0 {0.2 + ramp:g}n {vdd:g} 1.2n {vdd:g} {1.2 + ramp:g}n 0 "
+             f"{clock_at - ramp / 2:g}n 0 {clock_at + ramp / 2:g}n {vdd:g})")
+    data = (f"vD D 0 pwl(0 {new:g} 2n {new:g} {2 + ramp:g}n {old:g} {clock_at + data_at_ns - ramp / 2:.6f}n {old:g} "
+            f"{clock_at + data_at_ns + ramp / 2:.6f}n {new:g})")
+    output = "rise" if old else "fall"
+    control = ["tran 1p 7n 0 2p",
+               f"meas tran dq trig v(CLK) val={vdd / 2:g} td=3.5n rise=1 targ v(Q) val={vdd / 2:g} td=3.5n {output}=1",
+               "meas tran qend find v(Q) at=6.9n", 'echo "@@ qend $&qend"', 'echo "@@ dq $&dq"']
+    return [clock, data], control, old
+
+
+def test_a_delayed_data_input_gives_a_negative_hold_that_a_plain_transient_confirms(small_grid, tmp_path):
+    delayed, corner = plan(DELAYED), tt()
+    jobs = {edge: sequential.constraint_job(delayed, corner, "hold", edge, *POINT) for edge in ("rise", "fall")}
+    runs = spice.run_all([(job, corner, delayed.netlist.path, tmp_path / edge) for edge, job in jobs.items()],
+                         cells.workers())
+    found = {edge: sequential.read_search(figures, f"hold {edge}") for edge, figures in zip(jobs, runs)}
+    for edge, search in found.items():
+        assert search.value < -100e-12, edge
+        assert search.value - search.low < 3e-12, edge
+
+    # near the boundary the delay grows by about 1.2 ps for each ps that the data edge comes earlier, and the
+    # plain deck's delay differs from the search's by about 1 ps at the same edge, so the verdict is taken
+    # 3 ps either side of the hold, with the data edge 2 ns after the clock edge as the reference
+    trials = {(edge, label): found[edge].value * 1e9 + shift
+              for edge in found for label, shift in (("relaxed", 2.0), ("after", 0.003), ("before", -0.003))}
+    with ThreadPoolExecutor(max_workers=cells.workers()) as pool:
+        plain = dict(zip(trials, pool.map(
+            lambda key: plain_transient(tmp_path, f"{key[0]}_{key[1]}", DELAYED, *capture_deck(key[0], trials[key])[:2]),
+            trials)))
+    for edge, search in found.items():
+        old = capture_deck(edge, 0.0)[2]
+        reference = plain[(edge, "relaxed")]["dq"]
+        assert reference == pytest.approx(search.reference, rel=0.01), edge
+        for label, kept in (("after", True), ("before", False)):
+            figures = plain[(edge, label)]
+            keeps = abs(figures["qend"] - old) < 0.1 * tt().vdd and figures.get("dq", math.inf) <= PUSHOUT * reference
+            assert keeps == kept, (edge, label, figures, reference)
+
+
+# datasheets that do not match their netlists (doc/design_review.rst D7)
+
+BEHAVIOUR = CASES / "behaviour"
+
+
+def test_every_model_of_the_event_run_reads_differently():
+    patterns = [tuple(value if follows or value is None else 1 - value for value in sequential.stored_values(*model))
+                for model in sequential.MODELS for follows in (True, False)]
+    assert len(set(patterns)) == 8
+    # an output stuck at either rail follows none of them
+    for stuck in (0, 1):
+        assert all(any(value not in (None, stuck) for value in pattern) for pattern in patterns)
+
+
+@pytest.mark.parametrize("cell, cells_dir, extracted_dir, message", [
+    ("ti_case_dfn", BEHAVIOUR / "cells", BEHAVIOUR / "extracted",
+     "the datasheet gives a flip-flop that stores on the rising edge of CLK with Q = IQ, but the netlist behaves "
+     "as a flip-flop that stores on the falling edge of CLK with Q following IQ"),
+    ("ti_case_dllq", BEHAVIOUR / "cells", BEHAVIOUR / "extracted",
+     "the datasheet gives a latch that is transparent while GATE is high with Q = IQ, but the netlist behaves as "
+     "a latch that is transparent while GATE is low with Q following IQ"),
+    ("ti_case_dfqn", BEHAVIOUR / "cells", BEHAVIOUR / "extracted",
+     "the datasheet gives a flip-flop that stores on the rising edge of CLK with Q = IQ, but the netlist behaves "
+     "as a flip-flop that stores on the rising edge of CLK with Q following IQN"),
+    (LATCH, BEHAVIOUR / "latch_as_flip_flop", CASES / "extracted",
+     "the datasheet gives a flip-flop that stores on the rising edge of GATE with Q = IQ, but the netlist behaves "
+     "as a latch that is transparent while GATE is high with Q following IQ"),
+])
+def test_a_datasheet_that_does_not_match_its_netlist_stops_before_any_arc(small_grid, tmp_path, cell, cells_dir,
+                                                                          extracted_dir, message):
+    with pytest.raises(CharError, match=rf"{cell}: {message}: Q reads .* after the events CLK rises|"
+                                        rf"{cell}: {message}: Q reads .* after the events GATE rises"):
+        cells.characterise([cell], tt(), cells_dir, extracted_dir, tmp_path, cells.workers(), {cell: 10.0})
+    assert [path.name for path in (tmp_path / "tt" / cell).iterdir()] == ["behaviour"]
+
+
+def test_an_output_that_follows_no_latch_or_flip_flop_is_named(small_grid):
+    flip_flop = plan(FLIP_FLOP)
+    # Q stuck low
+    figures = {f"{number}.Q": 0.0 for number in range(len(sequential.EVENTS))}
+    with pytest.raises(SequentialError, match="the netlist follows no latch or flip-flop of CLK and D: Q reads "
+                                              "0 0 0 0 0 0 0 0 0 0 0 after the events CLK rises, CLK falls"):
+        sequential.check_behaviour(flip_flop, tt(), figures, "here")
+    # a level between the thresholds reads as neither value
+    middle = dict(figures, **{"0.Q": 0.6})
+    with pytest.raises(SequentialError, match="Q reads - 0 0"):
+        sequential.check_behaviour(flip_flop, tt(), middle, "here")

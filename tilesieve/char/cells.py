@@ -1,12 +1,13 @@
 """Characterisation of whole cells at every corner: which runs to make, and what they give."""
 
+import dataclasses
 import os
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from tilesieve import datasheet
-from tilesieve.char import combinational, extracted, logic, spice
+from tilesieve.char import combinational, extracted, logic, sequential, spice
 from tilesieve.char.combinational import LOADS_FF, SLEWS_NS, Point
 from tilesieve.char.corners import Corner
 
@@ -60,7 +61,6 @@ def plan(cell: str, cells_dir: Path, extracted_dir: Path) -> Plan:
     inputs = [pin for pin, direction in sheet.pins.items() if direction == "input"]
     state = _state(cells_dir, cell)
     if state is not None:
-        from tilesieve.char import sequential
         try:
             state = sequential.check_state(state, sheet)
         except sequential.SequentialError as error:
@@ -142,14 +142,26 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
     logical = [(plan_, result) for plan_, result in zip(plans, results)
                if plan_.sheet.kind not in NO_LOGIC and plan_.state is None]
 
-    # the operating points come first: they check the function against the netlist before any arc is run
+    # the operating points, and a latch or flip-flop's run through its events, come first: they check the
+    # datasheet against the netlist before any arc is run
     entries, owners = [], []
     for plan_, result in logical:
         job, states = combinational.leakage_job(plan_.cell, plan_.sheet.pins, plan_.inputs, corner.vdd)
         entries.append((job, corner, plan_.netlist.path, base / corner.name / plan_.cell / job.name))
         owners.append((plan_, result, states))
+    for plan_, result in zip(plans, results):
+        if plan_.state is not None:
+            job = sequential.behaviour_job(plan_, corner)
+            entries.append((job, corner, plan_.netlist.path, base / corner.name / plan_.cell / job.name))
+            owners.append((plan_, result, None))
     currents = {}
     for (plan_, result, states), figures, entry in zip(owners, _run(entries, workers), entries):
+        if states is None:
+            try:
+                sequential.check_behaviour(plan_, corner, figures, str(entry[3] / "run.log"))
+            except sequential.SequentialError as error:
+                raise CharError(f"{result.cell}: {error}") from None
+            continue
         functions = {output: logic.parse(text) for output, text in plan_.sheet.function.items()}
         for number, state in enumerate(states):
             try:
@@ -166,8 +178,11 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
         if plan_.sheet.kind in NO_LOGIC:
             continue
         if plan_.state is not None:
-            from tilesieve.char import sequential
+            indices = {}
             for job in sequential.jobs(plan_, corner):
+                if isinstance(job, spice.Follow):
+                    job = dataclasses.replace(job, after=tuple(indices[name] for name in job.after))
+                indices[job.name] = len(entries)
                 entries.append((job, corner, plan_.netlist.path, folder / job.name))
                 owners.append(("sequential", result, plan_, job.name, None))
             continue
@@ -214,7 +229,6 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
             result.capacitance[related] = dict(tables.capacitance)
 
     if sequential_figures:
-        from tilesieve.char import sequential
         for number, result in enumerate(results):
             if result.cell in sequential_figures:
                 plan_, by_job = sequential_figures[result.cell]
@@ -238,7 +252,7 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
 def _run(entries: list, workers: int) -> list:
     try:
         return spice.run_all(entries, workers)
-    except spice.SpiceError as error:
+    except (spice.SpiceError, sequential.SequentialError) as error:
         raise CharError(str(error)) from None
 
 

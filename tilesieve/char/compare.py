@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tilesieve import kit
-from tilesieve.char import libread
+from tilesieve.char import libread, logic
 from tilesieve.char.libread import LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -19,6 +19,9 @@ LOAD = 0.004
 PAIRS = (
     ("ti_inv_1", "sg13g2_inv_1"),
     ("ti_buf_1", "sg13g2_buf_1"),
+    ("ti_dlhq_ppc_1", "sg13g2_dlhq_1"),
+    # the kit has no D flip-flop without a reset, so sg13g2_dfrbp_1 is compared as one with RESET_B high
+    ("ti_dfq_ppc_1", "sg13g2_dfrbp_1"),
 )
 
 # corner, ti Liberty, kit Liberty
@@ -168,17 +171,70 @@ def combinational(cell: libread.Group, library: libread.Group, slew: float, load
     ]
 
 
-def constraint(cell: libread.Group, library: libread.Group, clock: str, check: str, slew: float) -> tuple[str, float]:
-    """The data pin checked against the clock and the greater of its rise and fall constraints, in ps."""
-    found = [(pin, timing) for pin in pins(cell, "input") for timing in pin.find("timing")
+def storage(cell: libread.Group) -> tuple[str, str, str, dict]:
+    """The ff or latch group of a cell: its kind, clock pin, data pin and the levels of its other inputs that
+    leave it a plain D flip-flop or latch (a clear or preset off)."""
+    groups = cell.find("ff") + cell.find("latch")
+    group = one_of(groups, "ff or latch groups", cell)
+    clock_key, data_key = ("clocked_on", "next_state") if group.kind == "ff" else ("enable", "data_in")
+    names = {}
+    for key in (clock_key, data_key):
+        text = group.attrs.get(key, "").strip()
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", text):
+            raise CompareError(f"{group.where()}: {group.kind} {key} of cell {cell.args[0]} is {text!r}, not a "
+                               "single pin, so the cell is not a plain D flip-flop or latch")
+        names[key] = text
+    clock, data = names[clock_key], names[data_key]
+    others = [pin.args[0] for pin in pins(cell, "input") if pin.args[0] not in (clock, data)]
+    controls = []
+    for key in ("clear", "preset"):
+        if key in group.attrs:
+            try:
+                controls.append(logic.parse_over(group.attrs[key], others))
+            except logic.FunctionError as error:
+                raise CompareError(f"{group.where()}: {key} of cell {cell.args[0]}: {error}") from None
+    idle = [state for state in logic.states(others) if not any(control(state) for control in controls)]
+    if len(idle) != 1 or (others and not controls):
+        raise CompareError(f"{cell.where()}: cell {cell.args[0]} has inputs {', '.join(others)} besides the clock "
+                           f"and data pins, and no single level of them that sets no clear or preset")
+    return group.kind, clock, data, idle[0]
+
+
+def constraints(cell: libread.Group, library: libread.Group, clock: str, data: str, check: str,
+                slew: float) -> dict[str, float]:
+    """The data pin's rise and fall constraints of one check against the clock, in ps."""
+    pin = cell.one("pin", data)
+    found = [timing for timing in pin.find("timing")
              if timing.attrs.get("timing_type", "").startswith(f"{check}_") and timing.attrs.get("related_pin") == clock]
-    pin, timing = one_of(found, f"{check} timing groups related to {clock}", cell)
-    values = [at(timing, kind, library, slew, slew) for kind in ("rise_constraint", "fall_constraint")
-              if timing.find(kind)]
+    timing = one_of(found, f"{check} timing groups of pin {data} related to {clock}", cell)
+    return {edge: at(timing, f"{edge}_constraint", library, slew, slew) * PICO for edge in ("rise", "fall")}
+
+
+def leakage(cell: libread.Group, idle: dict) -> float:
+    """cell_leakage_power, or with other inputs the mean of the leakage_power groups whose when holds them
+    at their idle levels, in pW."""
+    if not idle:
+        return cell.number("cell_leakage_power")
+    values = []
+    for group in cell.find("leakage_power"):
+        try:
+            when = logic.parse(group.attrs.get("when", "1"))
+        except logic.FunctionError as error:
+            raise CompareError(f"{group.where()}: cell {cell.args[0]}: leakage_power when: {error}") from None
+        rest = [name for name in when.variables if name not in idle]
+        holds = set()
+        for state in logic.states(rest + list(idle)):
+            if when(state):
+                holds.add(all(state[name] == level for name, level in idle.items()))
+        if holds != {True} and holds != {False}:
+            raise CompareError(f"{group.where()}: cell {cell.args[0]}: leakage_power when "
+                               f"{group.attrs.get('when', '')!r} does not fix {', '.join(idle)}")
+        if holds == {True}:
+            values.append(group.number("value"))
     if not values:
-        raise LibertyError(f"{timing.where()}: the {check} group of pin {pin.args[0]} has no rise_constraint "
-                           "or fall_constraint")
-    return pin.args[0], max(values) * PICO
+        raise CompareError(f"{cell.where()}: cell {cell.args[0]} has no leakage_power group with "
+                           + ", ".join(f"{name}={level}" for name, level in idle.items()))
+    return sum(values) / len(values)
 
 
 def clock_energy(pin: libread.Group, library: libread.Group, slew: float, load: float) -> float:
@@ -200,19 +256,25 @@ def clock_energy(pin: libread.Group, library: libread.Group, slew: float, load: 
 def sequential(cell: libread.Group, library: libread.Group, clock: libread.Group,
                slew: float, load: float) -> list[Figure]:
     name = clock.args[0]
+    _, clocked, data, idle = storage(cell)
+    if clocked != name:
+        raise CompareError(f"{cell.where()}: cell {cell.args[0]} is clocked on {clocked}, but its clock pin is {name}")
     launches = [(pin, timing) for pin in pins(cell, "output") for timing in pin.find("timing")
                 if timing.attrs.get("timing_type") == "rising_edge" and timing.attrs.get("related_pin") == name]
     if len(launches) > 1:
         launches = [launch for launch in launches if launch[0].args[0] == "Q"] or launches
     output, timing = one_of(launches, f"rising_edge arcs from {name} on pin Q or a single output", cell)
-    data, setup = constraint(cell, library, name, "setup", slew)
-    _, hold = constraint(cell, library, name, "hold", slew)
+    setup = constraints(cell, library, name, data, "setup", slew)
+    hold = constraints(cell, library, name, data, "hold", slew)
     return arc_figures(timing, library, "clock-to-Q", slew, load) + [
-        Figure("setup", "ps", setup),
-        Figure("hold", "ps", hold),
+        Figure("setup rise", "ps", setup["rise"]),
+        Figure("setup fall", "ps", setup["fall"]),
+        Figure("hold rise", "ps", hold["rise"]),
+        Figure("hold fall", "ps", hold["fall"]),
         Figure(f"input capacitance ({data})", "fF", cell.one("pin", data).number("capacitance") * PICO),
         Figure("clock capacitance", "fF", clock.number("capacitance") * PICO),
         Figure("clock energy", "fJ", clock_energy(clock, library, slew, load)),
+        Figure("leakage", "pW", leakage(cell, idle)),
     ]
 
 
@@ -229,11 +291,11 @@ def figures(library: libread.Group, name: str, sizes: dict, slew: float = SLEW, 
         timing = sequential(cell, library, clocks[0], slew, load)
     else:
         timing = combinational(cell, library, slew, load)
+        timing.append(Figure("leakage", "pW", cell.number("cell_leakage_power")))
     return [
         Figure("area", "µm²", cell.number("area")),
         Figure("LEF size", "µm", width * height, f"{width:g} × {height:g}"),
         *timing,
-        Figure("leakage", "pW", cell.number("cell_leakage_power")),
     ]
 
 
@@ -263,10 +325,16 @@ def report(pairs, ti_libs: dict, kit_libs: dict, ti_lef: Path, kit_lef: Path, ru
         raise CompareError(f"the ti and kit corners differ: {list(ti_libs)} against {list(kit_libs)}")
     if not run_label.strip():
         raise CompareError("the report needs the label of the run that makes it")
-    tables = []
+    tables, held = [], []
     for corner in ti_libs:
         ti_library = read_library(Path(ti_libs[corner]))
         kit_library = read_library(Path(kit_libs[corner]))
+        for ti_name, kit_name in pairs:
+            kit_cell = cell_of(kit_library, kit_name)
+            if kit_cell.find("ff") or kit_cell.find("latch"):
+                idle = storage(kit_cell)[3]
+                if idle and (ti_name, kit_name, idle) not in held:
+                    held.append((ti_name, kit_name, idle))
         rows = corner_table(pairs, ti_library, kit_library, ti_lef, kit_lef, slew, load)
         tables += ["", f"## {corner} ({Path(ti_libs[corner]).name} against {Path(kit_libs[corner]).name})", "", *rows]
         if any(row.endswith("| n/a |") for row in rows):
@@ -277,11 +345,19 @@ def report(pairs, ti_libs: dict, kit_libs: dict, ti_lef: Path, kit_lef: Path, ru
             "Delays, output slews and energies are interpolated from the tables at an input slew of "
             f"{slew:g} ns and a load of {load:g} pF ({load * PICO:g} fF). "
             "The internal energy is the mean of rise_power and fall_power. ")
-    if any("| setup |" in row for row in tables):
-        text += ("Clock-to-Q is the rising_edge arc from the clock pin. Setup and hold are taken at that slew on "
-                 "both the data and the clock pin, as the greater of the rise and fall constraints. "
+    if any("| setup rise |" in row for row in tables):
+        text += ("Clock-to-Q is the rising_edge arc from the clock pin to Q, which for a latch is the arc from its "
+                 "enable. Setup and hold are those of the data pin of the ff or latch group against the clock, "
+                 "taken at that slew on both pins, and rise and fall name the data edge. "
                  "The clock energy is the clock pin's rise_power plus fall_power, from its internal_power "
-                 "group without a when condition, or the mean of its conditional groups where it has none. ")
+                 "group without a when condition, or the mean of its conditional groups where it has none. "
+                 "The leakage is cell_leakage_power. ")
+    for ti_name, kit_name, idle in held:
+        levels = " and ".join(f"{name} {'high' if level else 'low'}" for name, level in idle.items())
+        text += (f"{kit_name} has inputs besides its clock and data, so {ti_name} is compared with it as a plain "
+                 f"D flip-flop or latch with {levels}, where no clear or preset acts: the arcs from those inputs "
+                 "and their recovery, removal and pulse-width checks are left out, and its leakage is the mean "
+                 f"of the leakage_power groups with {levels}. ")
     text += "The LEF size is compared by its area."
     lines = ["# Comparison with the kit's cells", "", text, *tables]
     lines += ["", f"Made by {run_label}.", ""]

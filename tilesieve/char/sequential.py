@@ -5,12 +5,19 @@ from dataclasses import dataclass, field
 from tilesieve.char import combinational, logic
 from tilesieve.char.combinational import (QUIET_NS, RAMP_PER_SLEW, SETTLE_NS, SETTLE_NS_PER_FF, SETTLED_SHARE,
                                           START_NS, Point)
-from tilesieve.char.spice import STOP_OFFSET_NS, Job, echo
+from tilesieve.char.spice import STOP_OFFSET_NS, Follow, Job, echo
 from tilesieve.char.spice import seconds as _time
 
 KINDS = ("flip_flop", "latch")
 CONSTRAINT_SLEWS = (0, 2, 4)  # indices of SLEWS_NS on both axes of the setup, hold and pulse width tables
 MAX_STEPS = 10
+# a search stops once its bracket is this narrow, or this share of the longer ramp where that is more
+RESOLUTION_NS = 0.001
+RESOLUTION_SHARE = 0.001
+# a search started from neighbouring table points first tries this far beyond the predicted value: a share
+# of the change in ramp between the points, plus a constant
+MARGIN_SHARE = 0.25
+MARGIN_NS = 0.01
 # data edge before (setup) or after (hold) the clock edge, between 50% points, at the fastest slews
 WINDOW_NS = (-0.5, 1.0)
 PULSE_WINDOW_NS = (0.0, 2.0)
@@ -110,6 +117,8 @@ class SearchResult:
     steps: int
     reference: float | None = None  # seconds: delay with a relaxed data edge
     delay: float | None = None  # seconds: delay at value
+    start: tuple | None = None  # seconds: the start bracket of a search from neighbouring points
+    missed: bool = False  # the start bracket did not hold, so the search went on to the window's end
 
 
 @dataclass
@@ -219,6 +228,84 @@ def _check_window(window_ns: tuple, what: str) -> None:
     low, high = window_ns
     if not low < high:
         raise SequentialError(f"the {what} window {low:g} to {high:g} ns is empty")
+
+
+# behaviour: the datasheet's kind, clock and outputs against the netlist, before any other run
+
+# each event moves the clock or the data pin; the outputs are read at the end of the interval after it
+EVENTS = (("clock", 1), ("clock", 0), ("data", 1), ("clock", 1), ("data", 0), ("clock", 0), ("data", 1),
+          ("clock", 1), ("clock", 0), ("data", 0), ("clock", 1))
+EVENT_NS = 1.0
+MODELS = {("flip_flop", 1): "a flip-flop that stores on the rising edge of {clock}",
+          ("flip_flop", 0): "a flip-flop that stores on the falling edge of {clock}",
+          ("latch", 1): "a latch that is transparent while {clock} is high",
+          ("latch", 0): "a latch that is transparent while {clock} is low"}
+
+
+def stored_values(kind: str, active: int) -> list:
+    """The value that a model stores after each of EVENTS, None while it is not yet known."""
+    clock = data = 0
+    value, found = None, []
+    for role, level in EVENTS:
+        before = clock
+        if role == "clock":
+            clock = level
+        else:
+            data = level
+        if clock == active and (kind == "latch" or before != active):
+            value = data
+        found.append(value)
+    return found
+
+
+def behaviour_job(plan, corner) -> Job:
+    """One transient through EVENTS with the middle slew, reading every output after each event."""
+    slews, _ = _grids()
+    ramp = slews[_middle(slews)] * RAMP_PER_SLEW
+    pins = {"clock": plan.state["clock"], "data": plan.state["data"]}
+    waves = {role: [("0", "0")] for role in pins}
+    levels = {role: 0 for role in pins}
+    figures = _Figures()
+    for number, (role, level) in enumerate(EVENTS):
+        time = START_NS + number * EVENT_NS
+        waves[role] += [(_time(time), _level(levels[role])), (_time(time + ramp), _level(level))]
+        levels[role] = level
+        for output in plan.state["outputs"]:
+            figures.measure(f"{number}.{output}", f"find v({output}) at={_time(time + EVENT_NS - QUIET_NS)}")
+    circuit = [f".param cload={combinational.LOADS_FF[0]:g}f"]
+    circuit += _circuit(plan, {pins[role]: _pwl(points) for role, points in waves.items()})
+    control = [_tran(START_NS + len(EVENTS) * EVENT_NS, f"{min(5.0, ramp * 1000 / 10):.4g}p")] + figures.lines
+    return Job(name="behaviour", title=f"* {plan.cell}: {pins['clock']} and {pins['data']} through "
+                                       f"{len(EVENTS)} events", circuit=circuit, control=control,
+               expect=figures.names)
+
+
+def check_behaviour(plan, corner, figures: dict, where: str) -> None:
+    """Refuses a netlist whose outputs do not follow the datasheet's kind, clock edge and output functions,
+    and names the latch or flip-flop that they do follow, if any."""
+    state, vdd = plan.state, corner.vdd
+    names = {"clock": state["clock"], "data": state["data"]}
+    steps = ", ".join(f"{names[role]} {'rises' if level else 'falls'}" for role, level in EVENTS)
+    for output, polarity in state["outputs"].items():
+        seen = []
+        for number in range(len(EVENTS)):
+            volts = figures[f"{number}.{output}"]
+            seen.append(1 if volts > (1 - STORED_SHARE) * vdd else 0 if volts < STORED_SHARE * vdd else None)
+
+        def fits(model, follows):
+            return all(value is None or seen[number] == (value if follows else 1 - value)
+                       for number, value in enumerate(stored_values(*model)))
+
+        if fits((state["kind"], 1), polarity):
+            continue
+        claimed = MODELS[(state["kind"], 1)].format(clock=names["clock"])
+        found = [MODELS[model].format(clock=names["clock"]) + f" with {output} following {'IQ' if follows else 'IQN'}"
+                 for model in MODELS for follows in (True, False) if fits(model, follows)]
+        shown = " ".join("-" if value is None else str(value) for value in seen)
+        raise SequentialError(f"the datasheet gives {claimed} with {output} = {plan.sheet.function[output]}, but "
+                              + (f"the netlist behaves as {found[0]}" if found else
+                                 f"the netlist follows no latch or flip-flop of {names['clock']} and {names['data']}")
+                              + f": {output} reads {shown} after the events {steps} ({where})")
 
 
 # clock-to-Q, clock energy and pin charge
@@ -359,27 +446,72 @@ def _read_capacitance(result, plan, figures: dict, vdd: float) -> None:
 
 # searches: one ngspice process a table point, bisection in a control loop
 
-def _search_control(window_ns: tuple, steps: int, trial: list[str], reference: list[str],
-                    delay: bool) -> tuple[list[str], list[str]]:
-    """A bisection of the vector value between the window's ends; the larger end must pass."""
+def _search_control(window_ns: tuple, steps: int, trial: list[str], reference: list[str], delay: bool,
+                    resolution_ns: float, start: tuple | None = None) -> tuple[list[str], list[str]]:
+    """A bisection of the vector value, where the larger values pass, in at most steps trials.
+
+    Without start, both ends of the window are simulated first and must bracket the boundary. With start,
+    a (prediction, margin) pair in ns, the prediction is simulated first and then the point the margin
+    away on the side of the boundary, and these two ends form the start bracket. When the boundary lies
+    beyond both, the bracket runs on to the window's end, which is simulated only if no later trial
+    lands on that side, and then in place of the last step. The search stops once both ends are
+    simulated and lie at most resolution_ns apart.
+    """
     _check_steps(steps)
     low, high = window_ns
-    # delay is read only when the high end passed, which sets it
-    lines = [f"let low = {_time(low)}", f"let high = {_time(high)}", "let value = 0", "let step = 0",
-             "let ok = 0", "let delay = -1", "let reference = 0"]
+    lines = [f"let wlow = {_time(low)}", f"let whigh = {_time(high)}", "let value = 0", "let step = 0",
+             "let ok = 0", "let delay = -1", "let reference = 0", "let missed = 0", "let checked = -1",
+             "let done = 0", "let lowknown = 0", "let highknown = 0", "let low = wlow", "let high = whigh"]
     lines += reference
-    lines += ["let value = high", *trial, "let passhigh = ok",
-              "let value = low", *trial, "let passlow = ok",
-              "if (passhigh = 1) & (passlow = 0)",
-              f"while step < {steps}",
+    if start is None:
+        lines += ["let startlow = wlow", "let starthigh = whigh",
+                  "let value = whigh", *trial, "let passhigh = ok",
+                  "let value = wlow", *trial, "let passlow = ok",
+                  "if (passhigh = 1) & (passlow = 0)", "let lowknown = 1", "let highknown = 1", "else",
+                  "let done = 1", "end"]
+    else:
+        prediction, margin = start
+        below, above = max(low, prediction - margin), min(high, prediction + margin)
+        # a second end on the window's own end that gives the same verdict as the prediction leaves no
+        # boundary in the window
+        downward = ["let done = 1"] if below == low else ["let high = value", "let low = wlow", "let missed = 1"]
+        upward = ["let done = 1"] if above == high else ["let low = value", "let high = whigh", "let missed = 1"]
+        lines += [f"let value = {_time(prediction)}", *trial,
+                  "if ok = 1",
+                  "let high = value", "let highknown = 1", "let starthigh = value", "let passhigh = 1",
+                  f"let value = {_time(below)}", *trial,
+                  "let startlow = value", "let passlow = ok",
+                  "if ok = 1", *downward, "else", "let low = value", "let lowknown = 1", "end",
+                  "else",
+                  "let low = value", "let lowknown = 1", "let startlow = value", "let passlow = 0",
+                  f"let value = {_time(above)}", *trial,
+                  "let starthigh = value", "let passhigh = ok",
+                  "if ok = 1", "let high = value", "let highknown = 1", "else", *upward, "end",
+                  "end"]
+    resolution = _time(resolution_ns)
+    lines += [f"while (step < {steps}) & (done = 0)",
+              # the last step goes to a window end that no trial has yet shown to lie on its side
+              f"if (lowknown = 0) & (step = {steps - 1})",
+              "let value = low", *trial, "let checked = ok",
+              "if ok = 0", "let lowknown = 1", "else", "let done = 1", "end",
+              "else",
+              f"if (highknown = 0) & (step = {steps - 1})",
+              "let value = high", *trial, "let checked = ok",
+              "if ok = 1", "let highknown = 1", "else", "let done = 1", "end",
+              "else",
               "let value = (low + high) / 2", *trial,
-              "if ok = 1", "let high = value", "else", "let low = value", "end",
+              "if ok = 1", "let high = value", "let highknown = 1", "else", "let low = value", "let lowknown = 1",
+              "end",
+              "end",
+              "end",
               "let step = step + 1",
+              f"if (lowknown = 1) & (highknown = 1) & (high - low <= {resolution})", "let done = 1", "end",
               "end",
-              "end",
-              f"let window_low = {_time(low)}", f"let window_high = {_time(high)}", f"let limit = {steps}"]
-    names = ["high_end", "low_end", "low", "high", "steps", "window_low", "window_high", "limit"]
-    vectors = ["passhigh", "passlow", "low", "high", "step", "window_low", "window_high", "limit"]
+              f"let limit = {steps}", f"let resolution = {resolution}"]
+    names = ["window_low", "window_high", "start_low", "start_high", "high_end", "low_end", "missed", "checked",
+             "low", "high", "low_known", "high_known", "steps", "limit", "resolution"]
+    vectors = ["wlow", "whigh", "startlow", "starthigh", "passhigh", "passlow", "missed", "checked",
+               "low", "high", "lowknown", "highknown", "step", "limit", "resolution"]
     if reference:
         names.append("reference")
         vectors.append("reference")
@@ -388,6 +520,11 @@ def _search_control(window_ns: tuple, steps: int, trial: list[str], reference: l
         vectors.append("delay")
     lines += [echo(name, vector) for name, vector in zip(names, vectors)]
     return lines, names
+
+
+def resolution(*ramps_ns: float) -> float:
+    """The bracket, in ns, at which a search stops."""
+    return max(RESOLUTION_NS, RESOLUTION_SHARE * max(ramps_ns))
 
 
 def _judge(output: str, expected: int, check_at: str, end_at: float, vdd: float, delay_lines: list[str]) -> list[str]:
@@ -414,6 +551,78 @@ def _close_trial(delay: bool) -> list[str]:
     return lines
 
 
+def constraint_name(check: str, edge: str, data_index: int, clock_index: int) -> str:
+    return f"{check}_{edge}_data{data_index}_clock{clock_index}"
+
+
+def _toward(index: int, centre: int) -> int:
+    """The next index of CONSTRAINT_SLEWS from index toward centre."""
+    position, middle = CONSTRAINT_SLEWS.index(index), CONSTRAINT_SLEWS.index(centre)
+    return CONSTRAINT_SLEWS[position + (1 if middle > position else -1)]
+
+
+def constraint_points() -> list[tuple[int, int]]:
+    """The (data slew, clock slew) points of a constraint table, each after the points it starts from."""
+    _grids()
+    middle = _middle(CONSTRAINT_SLEWS)
+    points = [(data, clock) for data in CONSTRAINT_SLEWS for clock in CONSTRAINT_SLEWS]
+    return sorted(points, key=lambda point: abs(CONSTRAINT_SLEWS.index(point[0]) - middle)
+                  + abs(CONSTRAINT_SLEWS.index(point[1]) - middle))
+
+
+def constraint_sources(data_index: int, clock_index: int) -> list[tuple[int, int]]:
+    """The table points from which the search of a point starts, its neighbour toward the centre first.
+
+    The centre has none and is searched over the whole window. A point on the centre's row or column
+    starts from its neighbour there. Any other point starts from its neighbour of the same clock slew,
+    shifted by the change that the same step of data slew makes on the centre's row, so the two points
+    of that step follow the neighbour.
+    """
+    centre = CONSTRAINT_SLEWS[_middle(CONSTRAINT_SLEWS)]
+    if (data_index, clock_index) == (centre, centre):
+        return []
+    if data_index == centre:
+        return [(centre, _toward(clock_index, centre))]
+    nearer = _toward(data_index, centre)
+    if clock_index == centre:
+        return [(nearer, centre)]
+    return [(nearer, clock_index), (data_index, centre), (nearer, centre)]
+
+
+def constraint_start(data_index: int, clock_index: int, found: list) -> tuple[float, float]:
+    """(prediction, margin) in ns for a point, from the SearchResults of its constraint_sources."""
+    slews, _ = _grids()
+    sources = constraint_sources(data_index, clock_index)
+    if len(found) != len(sources) or not sources:
+        raise SequentialError(f"the point at data slew {slews[data_index]:g} ns and clock slew "
+                              f"{slews[clock_index]:g} ns starts from {len(sources)} points, not {len(found)}")
+    values = [result.value * 1e9 for result in found]
+    prediction = values[0] if len(values) == 1 else values[0] + values[1] - values[2]
+    data, clock = sources[0]
+    change = (abs(slews[data_index] - slews[data]) + abs(slews[clock_index] - slews[clock])) * RAMP_PER_SLEW
+    return prediction, MARGIN_SHARE * change + MARGIN_NS
+
+
+def constraint_follow(plan, corner, check: str, edge: str, data_index: int, clock_index: int) -> Follow:
+    """The search of a point that is not the centre, built once the points it starts from have run."""
+    sources = constraint_sources(data_index, clock_index)
+
+    def build(figures: list) -> Job:
+        found = []
+        for source, printed in zip(sources, figures):
+            where = _describe(plan, check, edge, *source)
+            try:
+                found.append(read_search(printed, where))
+            except SequentialError as error:
+                raise SequentialError(f"{plan.cell}: {_describe(plan, check, edge, data_index, clock_index)} "
+                                      f"starts from {where}, which failed: {error}") from None
+        start = constraint_start(data_index, clock_index, found)
+        return constraint_job(plan, corner, check, edge, data_index, clock_index, start=start)
+
+    return Follow(constraint_name(check, edge, data_index, clock_index),
+                  tuple(constraint_name(check, edge, *source) for source in sources), build)
+
+
 def _describe(plan, check: str, edge: str, data_index: int, clock_index: int) -> str:
     slews = combinational.SLEWS_NS
     return (f"{check} of {plan.state['data']} {edge} at data slew {slews[data_index]:g} ns and "
@@ -429,8 +638,11 @@ def constraint_window(data_index: int, clock_index: int) -> tuple[float, float]:
 
 
 def constraint_job(plan, corner, check: str, edge: str, data_index: int, clock_index: int,
-                   window_ns: tuple | None = None, steps: int = MAX_STEPS) -> Job:
+                   window_ns: tuple | None = None, steps: int = MAX_STEPS, start: tuple | None = None) -> Job:
     """Setup or hold of one data edge at one table point, found by bisection of the data edge.
+
+    start is a (prediction, margin) pair in ns taken from neighbouring table points; a prediction that
+    does not lie inside the window leaves the search to the whole window.
 
     A flip-flop and a latch's setup are judged by the delay to the watched output, from the clock edge
     (flip-flop) or the data edge (latch), which must stay within PUSHOUT of its value with a relaxed data
@@ -447,6 +659,12 @@ def constraint_job(plan, corner, check: str, edge: str, data_index: int, clock_i
     window_ns = constraint_window(data_index, clock_index) if window_ns is None else window_ns
     _check_window(window_ns, check)
     _check_steps(steps)
+    if start is not None:
+        prediction, margin = start
+        if not margin > 0:
+            raise SequentialError(f"the margin of a start bracket must be positive, not {margin:g} ns")
+        if not window_ns[0] < prediction < window_ns[1]:
+            start = None
     if not (-distance < window_ns[0] and window_ns[1] <= distance):
         raise SequentialError(f"the {check} window {window_ns[0]:g} to {window_ns[1]:g} ns must lie within "
                               f"the relaxed data edge, {distance:g} ns from the clock edge")
@@ -529,8 +747,9 @@ def constraint_job(plan, corner, check: str, edge: str, data_index: int, clock_i
         trial = place + [f"meas tran qx {extreme} v({output}) from={_time(begin)} to={_time(end_at)}",
                          "set passed = 0", f"if {condition}", "set passed = 1", "end"] + _close_trial(False)
         reference = []
-    control, names = _search_control(window_ns, steps, trial, reference, delay)
-    return Job(name=f"{check}_{edge}_data{data_index}_clock{clock_index}",
+    control, names = _search_control(window_ns, steps, trial, reference, delay,
+                                     resolution(clock_ramp, data_ramp), start)
+    return Job(name=constraint_name(check, edge, data_index, clock_index),
                title=f"* {plan.cell}: {_describe(plan, check, edge, data_index, clock_index)}",
                circuit=circuit, control=control, expect=names)
 
@@ -609,7 +828,7 @@ def pulse_job(plan, corner, level: str, clock_index: int, window_ns: tuple | Non
                    f"meas tran p1 {delays[0]}", f"meas tran p2 {delays[1]}",
                    f"if (p1 <= {PUSHOUT:g} * reference) & (p2 <= {PUSHOUT:g} * reference2)",
                    "set passed = 1", "end", "end"] + _close_trial(False)
-    control, names = _search_control(window_ns, steps, trial, reference, False)
+    control, names = _search_control(window_ns, steps, trial, reference, False, resolution(clock_ramp))
     control += [echo("reference2", "reference2")]
     names.append("reference2")
     return Job(name=f"pulse_{level}_slew{clock_index}",
@@ -618,17 +837,39 @@ def pulse_job(plan, corner, level: str, clock_index: int, window_ns: tuple | Non
 
 
 def read_search(figures: dict, where: str) -> SearchResult:
-    low, high = figures["window_low"] * 1e9, figures["window_high"] * 1e9
+    window = figures["window_low"] * 1e9, figures["window_high"] * 1e9
+    start = figures["start_low"] * 1e9, figures["start_high"] * 1e9
     ends = figures["high_end"], figures["low_end"]
-    if ends != (1, 0):
-        verdict = {(1, 1): "both ends pass", (0, 0): "both ends fail",
-                   (0, 1): "the low end passes and the high end fails"}.get(ends, f"the ends give {ends}")
-        raise SequentialError(f"{where}: the window {low:g} to {high:g} ns does not bracket the boundary; "
-                              f"{verdict}")
+    verdicts = {(1, 1): "both ends pass", (0, 0): "both ends fail", (0, 1): "the low end passes and the high end fails"}
+    from_window = start == window
+    if ends == (0, 1) or (from_window and ends != (1, 0)):
+        verdict = verdicts.get(ends, f"the ends give {ends}")
+        span = "window" if from_window else f"start bracket {start[0]:g} to {start[1]:g} ns in the window"
+        raise SequentialError(f"{where}: the {span} {window[0]:g} to {window[1]:g} ns does not bracket the "
+                              f"boundary; {verdict}")
+    missed = ends != (1, 0)
+    if missed:
+        # the start bracket lies on one side of the boundary, and the window's end on that side must not
+        side = "low" if ends == (1, 1) else "high"
+        reached = start[0] == window[0] if side == "low" else start[1] == window[1]
+        if reached or figures["checked"] == ends[0]:
+            verdict = "both ends pass" if side == "low" else "both ends fail"
+            raise SequentialError(f"{where}: the start bracket {start[0]:g} to {start[1]:g} ns did not hold, and "
+                                  f"the window {window[0]:g} to {window[1]:g} ns does not bracket the boundary "
+                                  f"either; {verdict}")
+        if figures["missed"] != 1:
+            raise SequentialError(f"{where}: the start bracket did not hold, but the search did not widen it")
     steps, limit = int(figures["steps"]), int(figures["limit"])
-    if steps != limit or limit > MAX_STEPS:
+    if steps > limit or limit > MAX_STEPS:
         raise SequentialError(f"{where}: the search took {steps} of {limit} steps (at most {MAX_STEPS})")
-    result = SearchResult(figures["high"], figures["low"], steps, figures.get("reference"))
+    if (figures["low_known"], figures["high_known"]) != (1, 1):
+        raise SequentialError(f"{where}: the search ended on a bracket with an end that was never simulated")
+    width = figures["high"] - figures["low"]
+    if steps < limit and width > figures["resolution"] * (1 + 1e-6):
+        raise SequentialError(f"{where}: the search stopped after {steps} of {limit} steps on a bracket of "
+                              f"{width:.4g} s, wider than {figures['resolution']:.4g} s")
+    result = SearchResult(figures["high"], figures["low"], steps, figures.get("reference"),
+                          start=None if from_window else (start[0] * 1e-9, start[1] * 1e-9), missed=missed)
     if "delay" in figures:
         result.delay = figures["delay"]
         if result.delay <= 0 or result.reference is None or result.reference <= 0:
@@ -709,7 +950,8 @@ def _levels(state: dict) -> tuple:
 
 # the hooks of cells.characterise
 
-def jobs(plan, corner) -> list[Job]:
+def jobs(plan, corner) -> list:
+    """The runs of one cell: Jobs, and a Follow for each constraint point that starts from others."""
     slews, _ = _grids()
     state = plan.state
     found = [clock_q_job(plan, corner, index) for index in range(len(slews))]
@@ -718,8 +960,11 @@ def jobs(plan, corner) -> list[Job]:
             found += [_data_job(plan, corner, output, index) for index in range(len(slews))]
     for check in CHECKS:
         for edge in EDGES:
-            found += [constraint_job(plan, corner, check, edge, data_index, clock_index)
-                      for data_index in CONSTRAINT_SLEWS for clock_index in CONSTRAINT_SLEWS]
+            for point in constraint_points():
+                if constraint_sources(*point):
+                    found.append(constraint_follow(plan, corner, check, edge, *point))
+                else:
+                    found.append(constraint_job(plan, corner, check, edge, *point))
     for level in _levels(state):
         found += [pulse_job(plan, corner, level, index) for index in CONSTRAINT_SLEWS]
     found.append(leakage_job(plan, corner))
@@ -784,7 +1029,7 @@ def assemble(plan, corner, figures_by_job: dict, result) -> SequentialResult:
             for data_index in CONSTRAINT_SLEWS:
                 for clock_index in CONSTRAINT_SLEWS:
                     where = _describe(plan, check, edge, data_index, clock_index)
-                    found = read_search(figures_of(f"{check}_{edge}_data{data_index}_clock{clock_index}"), where)
+                    found = read_search(figures_of(constraint_name(check, edge, data_index, clock_index)), where)
                     # the printed figures carry six digits
                     if found.delay is not None and found.delay > PUSHOUT * found.reference * (1 + 1e-5):
                         raise SequentialError(f"{where}: the delay at the boundary, {found.delay:.4g} s, is more "

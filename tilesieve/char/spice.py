@@ -1,11 +1,13 @@
 """ngspice runs of the characteriser: one process a folder, one thread a process, a pool of one worker a core."""
 
+import heapq
 import math
 import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -41,6 +43,14 @@ class Job:
     control: list  # control lines after the set-up
     expect: list = field(default_factory=list)  # figure names that must be printed
     title: str = ""
+
+
+@dataclass
+class Follow:
+    """A job that is built from the figures of earlier runs of the same batch, once those have run."""
+    name: str
+    after: tuple  # the earlier runs: entry indices for run_all, job names within a cell for the callers
+    build: Callable  # list of their figures, in the order of after -> Job
 
 
 def header(title: str, corner: Corner, netlist: Path) -> list[str]:
@@ -113,12 +123,74 @@ def run(job: Job, corner: Corner, netlist: Path, folder: Path) -> dict[str, floa
 
 
 def run_all(jobs: list, workers: int) -> list:
-    """Runs (job, corner, netlist, folder) tuples, one ngspice process each; the first fault stops the lot."""
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [pool.submit(run, *entry) for entry in jobs]
-        try:
-            return [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    """Runs (job, corner, netlist, folder) tuples, one ngspice process each, and returns their figures in order.
+
+    A job may be a Follow, which starts once the runs that it names have given their figures. The pool takes
+    the ready run with the longest chain of followers first, then the earliest. The first fault stops the
+    lot: no run starts after it, and the fault of the earliest entry that failed is raised.
+    """
+    count = len(jobs)
+    waiting = {}  # entry: indices of the runs it still waits for
+    followers = {index: [] for index in range(count)}
+    for index, entry in enumerate(jobs):
+        if isinstance(entry[0], Follow):
+            after = tuple(entry[0].after)
+            bad = [number for number in after if not (isinstance(number, int) and 0 <= number < index)]
+            if not after or bad:
+                raise SpiceError(f"{entry[3]}: a follower must name earlier entries of the batch, not {after}")
+            waiting[index] = set(after)
+            for number in set(after):
+                followers[number].append(index)
+    chain = [1] * count
+    for index in reversed(range(count)):
+        chain[index] += max((chain[number] for number in followers[index]), default=0)
+
+    results, faults = [None] * count, {}
+    ready = [(-chain[index], index) for index in range(count) if index not in waiting]
+    heapq.heapify(ready)
+    lock = threading.Condition()
+    state = {"running": 0, "left": count}
+
+    def work():
+        while True:
+            with lock:
+                while not ready and state["running"] and not faults:
+                    lock.wait()
+                if faults or not ready:
+                    lock.notify_all()
+                    return
+                _, index = heapq.heappop(ready)
+                state["running"] += 1
+            entry = jobs[index]
+            try:
+                job = entry[0]
+                if isinstance(job, Follow):
+                    job = job.build([results[number] for number in job.after])
+                figures = run(job, *entry[1:])
+            except Exception as error:  # the batch stops on any fault, and the caller sees it
+                with lock:
+                    faults[index] = error
+                    state["running"] -= 1
+                    lock.notify_all()
+                return
+            with lock:
+                results[index] = figures
+                state["running"] -= 1
+                state["left"] -= 1
+                for number in followers[index]:
+                    waiting[number].discard(index)
+                    if not waiting[number]:
+                        del waiting[number]
+                        heapq.heappush(ready, (-chain[number], number))
+                lock.notify_all()
+
+    threads = [threading.Thread(target=work) for _ in range(max(1, min(workers, count)))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if faults:
+        raise faults[min(faults)]
+    if state["left"]:
+        raise SpiceError(f"{state['left']} runs of the batch never started")
+    return results

@@ -1,0 +1,48 @@
+* ti_case_dfqd, a rising-edge flip-flop for the characteriser's tests of a negative hold: the data input passes four inverters before the master latch
+.subckt ti_case_dfqd D CLK Q VDD VSS
+X0 cn CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X1 cn CLK VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+X2 p1 dd VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+X3 m CLK p1 VDD sg13_lv_pmos w=0.45u l=0.13u
+X4 m cn n1 VSS sg13_lv_nmos w=0.3u l=0.13u
+X5 n1 dd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X6 mx m VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X7 mx m VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+X8 p2 mx VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+X9 m cn p2 VDD sg13_lv_pmos w=0.45u l=0.13u
+X10 m CLK n2 VSS sg13_lv_nmos w=0.3u l=0.13u
+X11 n2 mx VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X12 p3 m VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+X13 s cn p3 VDD sg13_lv_pmos w=0.45u l=0.13u
+X14 s CLK n3 VSS sg13_lv_nmos w=0.3u l=0.13u
+X15 n3 m VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X16 sx s VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X17 sx s VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+X18 p4 sx VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+X19 s CLK p4 VDD sg13_lv_pmos w=0.45u l=0.13u
+X20 s cn n4 VSS sg13_lv_nmos w=0.3u l=0.13u
+X21 n4 sx VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X22 Q sx VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X23 Q sx VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+X24 d1 D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X25 d1 D VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+X26 d2 d1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X27 d2 d1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+X28 d3 d2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X29 d3 d2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+X30 dd d3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X31 dd d3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+Cw0 CLK VSS 2.4e-16
+Cw1 cn VSS 2.6e-16
+Cw2 D VSS 1.2e-16
+Cw3 m VSS 1.6e-16
+Cw4 mx VSS 1.1e-16
+Cw5 s VSS 1.5e-16
+Cw6 sx VSS 1.3e-16
+Cw7 Q VSS 1.4e-16
+Cw8 VDD VSS 1.6e-16
+Cw9 d1 VSS 3e-15
+Cw10 d2 VSS 3e-15
+Cw11 d3 VSS 3e-15
+Cw12 dd VSS 1.2e-16
+.ends ti_case_dfqd
