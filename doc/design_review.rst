@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was tested against concrete failing cases in four rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. The fifth (C1 to C8) was made on the characteriser of the combinational cells, and the sixth (D1 to D7) on its latches and flip-flops, each by a reviewer that had no part in it, on ngspice runs of edited netlists and datasheets in a copy of the project. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was tested against concrete failing cases in four rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. The fifth (C1 to C8) was made on the characteriser of the combinational cells, and the sixth (D1 to D7) on its latches and flip-flops, each by a reviewer that had no part in it, on ngspice runs of edited netlists and datasheets in a copy of the project. The seventh (L1 to L10) was made on the layouts of ti_dlhq_ppc_1 and ti_dfq_ppc_1 by a reviewer that had no part in them, on the kit's DRC decks over every pair of cells side by side and above each other, three blocks routed by OpenROAD, and ngspice runs of the extracted netlists. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 First round
 -----------
@@ -310,17 +310,82 @@ The cases were run on the latch and flip-flop written for the tests (``tests/cas
    * - D5
      - Setup and hold values within a few ps of zero are finer than the last bracket of a 10-step search over a window of up to 5.5 ns, so a value 30% short of them can still pass, which signoff's arcs check would fail.
      - degrades
-     - None yet. A search started from the neighbouring table point has a narrow window and a fine last bracket, and comes with the first sequential cell. The step bound stays at 10.
-     - ``library:budget:characterisation``
+     - Only the centre of each constraint table is searched over the whole window. Every other point starts from its neighbour's value, simulates both ends of its start bracket, widens to the window's end on the side where the bracket did not hold, and stops at a bracket of 1 ps or a thousandth of the longer ramp. On the test flip-flop the last brackets away from the centre fell from 1.5 to 5.4 ps to 0.8 to 1.8 ps. A start bracket that misses and must end on a window end can still end up to twice as wide as a full-window search, within a few ps of that end.
+     - ``tests/test_sequential.py`` (searches from neighbours hold their start and end finer in fewer steps; a start bracket that does not hold is widened and finds the boundary; one step past ``MAX_STEPS`` refused)
    * - D6
      - Each constraint point runs 13 transients from the full window, and the flip-flop's 36 constraint processes are 330 of its 434 s of CPU at tt.
      - degrades
-     - As for D5.
-     - ``library:budget:characterisation``
+     - As for D5. The test flip-flop's constraint CPU at tt fell from 311 to 232 s and the test latch's from 194 to 146 s. The points of a table depend on each other, so the pool starts the longest chain of followers first.
+     - ``tests/test_sequential.py`` (followers wait for their sources, longer chains first); the characterisation stage time printed by CI; ``library:budget:characterisation``
    * - D7
      - A falling-edge flip-flop, a low-transparent latch, an inverting output given as IQ or a latch given as a flip-flop fail with an ngspice measurement error rather than a statement of what is wrong.
      - cosmetic
-     - None yet. Each is refused, and the error names the run and its log.
-     - the reviewer's runs
+     - One short transient drives clock and data through eleven edges before any arc and compares each output with the eight models (rising or falling flip-flop, high or low latch, following IQ or IQN). A datasheet that the netlist does not follow is refused with the model that it does follow.
+     - ``tests/test_sequential.py`` (each of the four wrong datasheets stops before any arc; an output that follows no model is named)
 
 The sixth round found OpenSTA reading the constraint tables as intended (``rise_constraint`` is the rising data edge, a latch's checks are ``setup_falling`` and ``hold_falling``, and a high pulse is ``rise_constraint`` of ``min_pulse_width``), the search writing the passing end, a capture 30% short of the flip-flop's setup failing, the latch's hold steep, and the leakage of a stored state equal to an operating point with node sets.
+
+Seventh round: the latch and flip-flop layouts
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The flip-flop's CLK pin takes 7.4 fF rising and 6.9 fF falling, 2.5 times the 2.80 fF of sg13g2_dfrbp_1. Of the 3.27 fF of wiring on CLK, 1.26 fF couples to CN, which switches the other way and so counts twice. Most of it lies between the two Metal2 clock wires, which run 3.65 µm side by side 0.28 µm apart.
+     - degrades
+     - None in this drive. The wires' heights are those of the clock contacts, and the flip-flop has no spare site. A drive with the clock inverter between master and slave shortens both nets.
+     - ``reports/kit_compare.md`` (clock pin capacitance); signoff arcs (pin capacitance against ngspice)
+   * - L2
+     - The DN and MB diffusions run on under the clock compartments, with drain areas of 0.140 and 0.247 µm² (NMOS) against 0.087 µm² for a compact drain. One rise and one fall of D with the clock low cost 14.19 fJ as drawn and 12.87 fJ with compact drains.
+     - degrades
+     - None in this drive. Breaking the Activ needs another contact column, and the flip-flop has no spare site.
+     - ``library:study:energy``
+   * - L3
+     - The flip-flop's two Metal2 clock wires are obstructions across 9 of its 20 vertical Metal2 tracks.
+     - degrades
+     - None in this drive (as for L1). Three blocks of the reviewer, placed by OpenROAD at 75% and 90% utilisation and by hand in every flip, routed with no violation and every pin reached.
+     - ``ti:routed``
+   * - L4
+     - The flip-flop's CLK and D share the Metal2 track at x = 0.96 µm, at y = 1.26 and 1.68 µm. With the Via1 variants that take the end enclosure across the track, their Metal2 pads are 0.13 µm apart, below M2.b. In a routed block the router placed D's via at (0.96, 1.89).
+     - note
+     - D's pin reaches up to y = 1.90 µm so that its via fits above CLK's, and ``cells/ti_dfq_ppc_1/draw.py`` says so.
+     - ``tests/test_stage_cells.py`` (every pin holds its access point); ``ti:routed``
+   * - L5
+     - Most gate contacts of the two cells lie outside the template's gate-contact band (1.16 to 1.50 µm), and no rule checks the band. A stage of wider devices cannot keep Cnt.e at those heights.
+     - note
+     - Gate contacts keep Cnt.e from the drawn Activ, and ``tilesieve.layout.draw.poly_contact`` refuses one that does not, so a wider drive fails when drawn. ``doc/layout.rst`` states the rule. The row table of the plan still gives the band.
+     - ``tests/test_stage_cells.py`` (Cnt.e from both rows, one grid step inside and outside)
+   * - L6
+     - The paper's circuits take both clock phases from clock buffers and treat PPCLA as an inverting latch. ti_dlhq_ppc_1 and ti_dfq_ppc_1 have a local clock inverter, and their Q follows D (input inverter, and on the flip-flop an output inverter).
+     - note
+     - The datasheets state both differences, so that energies are compared with the paper's tables as different circuits.
+     - the datasheets; ``library:study:energy``
+   * - L7
+     - At ss with 50 ps clock edges, CLK couples the slave's storage node 0.19 V below VSS (0.12 V at tt). The state holds.
+     - note
+     - None.
+     - signoff arcs (setup, hold and pulse width at ss, each also 30% short)
+   * - L8
+     - The new drawing helpers and the stage had no tests.
+     - note
+     - Tests of each helper's limits, the stage's offsets and both cells' pins.
+     - ``tests/test_stage_cells.py``
+   * - L9
+     - The datasheets' ``[[layout.tried]]`` entries hold the Python traceback of each failed lclayout run, with absolute paths.
+     - cosmetic
+     - A refused candidate is recorded by its exit code, its log and lclayout's last message.
+     - ``tests/test_candidate.py``
+   * - L10
+     - Found by signoff's abutment check when the flip-flop changed its sample of pairs above and below: two taps in rows that share a rail, offset by one or two sites, leave pSD strips that meet at a corner, below pSD.a and pSD.b.
+     - blocks
+     - ``ti_tap`` keeps a pSD bar of pSD.a along its top edge above its NWell tie.
+     - ``tests/test_stage_cells.py`` (taps stacked at offsets of −2 to 2 sites); signoff abutment; the reviewer's DRC of 2,816 stacked pairs
+
+The seventh round found both cells clean in the kit's main deck and in ``sg13g2_maximal.drc`` in every pair side by side (256 ordered pairs in every flip) and above each other (every cell pair, every site offset, rows sharing VDD or VSS), no race between master and slave at tt and ss with clock edges up to 1.2 ns (capture changes from new to old data 20 ps after CLK's 50% at tt and 40 ps at ss with 1.2 ns edges), CN trailing CLK by 56 to 359 ps with no effect on capture, the longest clock poly wire at about 135 Ω, and the clock gate counts of both extracted netlists equal to the datasheets'.

@@ -78,3 +78,63 @@ The figures below are those printed by ``tilesieve layout`` and measured by ``si
      - 1
      - 1.4112
      -
+   * - ti_dlhq_ppc_1
+     - klayout.db
+     - 10
+     - 14.1120
+     - 16.94
+   * - ti_dfq_ppc_1
+     - klayout.db
+     - 20
+     - 28.2240
+     - 28.23
+
+Latch and flip-flop
+-------------------
+
+ti_dlhq_ppc_1 and ti_dfq_ppc_1 are drawn gate by gate with klayout.db, because lclayout does not route them (their datasheets record each try). Every transistor is one unit finger at the rail side of its band, so the NMOS Activ runs from y = 0.30 to 0.60 µm and the PMOS Activ from 2.18 to 2.63 µm, and each row is one continuous Activ with shared diffusion contacts. Gate contacts lie anywhere between the rows where Cnt.e holds from that drawn Activ, which is wider than the template's gate-contact band. Between the rows there is room for four horizontal Metal1 wires, at y = 0.84, 1.26, 1.68 and 2.025 µm.
+
+Both cells are built from one PowerPC 603 style stage, ``tilesieve.layout.stage``, which draws the transmission gate, the clocked feedback inverter and the inverter from the stage's input column c2 to its output column c6.
+
+.. list-table:: Columns of a stage, from its input column
+   :header-rows: 1
+
+   * - column
+     - offset (µm)
+     - content
+   * - c2
+     - 0
+     - input, Metal1 from the NMOS to the PMOS contact
+   * - g2
+     - 0.255
+     - transmission gate: clock A on the NMOS, clock B on the PMOS
+   * - k1
+     - 0.34
+     - contact of clock A's poly wire
+   * - c3
+     - 0.68
+     - storage node
+   * - g3
+     - 0.935
+     - feedback clock devices: clock B on the NMOS, clock A on the PMOS
+   * - k2
+     - 1.33
+     - contact of clock A on the feedback PMOS's gate
+   * - g4
+     - 1.725
+     - feedback data gate, driven by the stage's output
+   * - c5
+     - 2.08
+     - VSS and VDD
+   * - g5
+     - 2.335
+     - inverter gate, the storage node
+   * - c6
+     - 2.59
+     - output
+
+The two clocks reach the stage as poly wires under c2 from a compartment left of it: clock A at y = 0.83 µm and clock B at 1.31 µm. Because the feedback inverter takes them the other way round from the transmission gate, they cross between g2 and g3. Clock B runs on in poly under c3 to the feedback NMOS, and clock A goes up through the Metal1 jumper from k1 to k2 over c3. For that jumper to pass, c3 has no Metal1 from row to row: the storage node's NMOS drain reaches the inverter's gate at y = 0.84 µm and its PMOS drain at 2.025 µm, and the gate's poly joins the two.
+
+In the latch, GATE is clock A and GN, from the local clock inverter, is clock B. The flip-flop's master takes CN as clock A and CLK as clock B. The master's output column is the slave's input column, and the slave takes CLK as clock A and CN as clock B. Both clocks cross the master on two horizontal Metal2 wires, at y = 0.83 µm (CN) and 1.31 µm (CLK), from the master's clock compartment to the slave's, where each comes down beside the other's contact and the two change order in Metal1. These wires are the flip-flop's only Metal2, and its LEF lists them as obstructions. The master's output climbs from y = 1.26 to 1.68 µm between the master's inverter gate and the slave's clock columns. The output inverter stands on its own Activ.
+
+ti_tap keeps a pSD bar of pSD.a along its top edge above its NWell tie. Taps in rows above and below each other, flipped about the shared rail and at any site offset, then meet in one band of pSD. Without the bar, two taps offset by one or two sites left pSD strips that met at a corner, below pSD.a and pSD.b, which signoff's abutment check found once the flip-flop changed its sample of stacked pairs.

@@ -402,10 +402,26 @@ def test_only_lclayouts_own_refusal_is_not_built(project, monkeypatch, returncod
     wanted = Candidate("ti_buf_1", column="two_site")
     if refused:
         verdict, _, _ = candidate.try_candidate(wanted, root=project)
-        assert (verdict.drawn, verdict.refused) == ("not built", "ti_buf_1: lclayout failed (exit 1)")
+        assert (verdict.drawn, verdict.refused) == ("not built", "ti_buf_1: lclayout failed (exit 1): "
+                                                                 "lclayout: no routing found for net N1")
     else:
         with pytest.raises(TryError, match="lclayout could not run"):
             candidate.try_candidate(wanted, root=project)
+
+
+@pytest.mark.parametrize("output, refused", [
+    ("", "ti_buf_1: lclayout failed (exit 1)"),
+    ("Traceback (most recent call last):\n  File \"/work/x/standalone.py\", line 836\n"
+     "    raise Exception(\"Failed to create layout\")\nException: Failed to create layout\n",
+     "ti_buf_1: lclayout failed (exit 1): Exception: Failed to create layout"),
+    ("2026-12-20 22:57:42       standalone    ERROR: Minimum area fixing failed!\n"
+     "2026-12-20 22:57:42       standalone    ERROR: LVS check failed!\n\n",
+     "ti_buf_1: lclayout failed (exit 1): ERROR: LVS check failed!"),
+])
+def test_a_refusal_keeps_the_first_line_and_lclayouts_last_message(output, refused):
+    message = "ti_buf_1: lclayout failed (exit 1); see build/lclayout/two_site/ti_buf_1/lclayout.out\nmore"
+    assert candidate.refusal(message, output) == refused.replace("(exit 1)", "(exit 1); see build/lclayout/"
+                                                                 "two_site/ti_buf_1/lclayout.out", 1)
 
 
 def test_a_second_try_of_the_same_candidate_is_refused(project):

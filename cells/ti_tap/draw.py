@@ -18,11 +18,14 @@ def draw(layout, template):
     cell = new_cell(layout, "ti_tap", sites, template)
     width = sites * template.site_width
 
-    # NWell tie, N+ Activ with no pSD over it; the pSD cut-out runs the full
-    # height, since a pSD bar above or below the tie would be narrower than pSD.a
-    ntap = db.DBox(tie_side, template.nwell_bottom + rule("NW.e"), width - tie_side, height - rule("NW.e"))
+    # NWell tie, N+ Activ with no pSD over it. A pSD bar of pSD.a stays along
+    # the top edge above the cut-out, so that taps in rows above and below each
+    # other, at any offset, meet in one band of pSD and not in two strips that
+    # touch at a corner.
     psd_gap = rule("pSD.d1")
-    cutout = db.DBox(ntap.left - psd_gap, template.psd_bottom, ntap.right + psd_gap, height)
+    top = min(height - rule("NW.e"), height - rule("pSD.a") - psd_gap)
+    ntap = db.DBox(tie_side, template.nwell_bottom + rule("NW.e"), width - tie_side, top)
+    cutout = db.DBox(ntap.left - psd_gap, template.psd_bottom, ntap.right + psd_gap, top + psd_gap)
     rails(cell, template)
     wells(cell, template, psd_cutouts=[cutout])
     wire(cell, template, "Activ", ntap)

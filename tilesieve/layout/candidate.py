@@ -107,6 +107,17 @@ def add_to_library(project: Path, cell: str) -> None:
     path.write_text(new)
 
 
+def refusal(message: str, output: str) -> str:
+    """lclayout's refusal as a datasheet records it: the first line of the error and lclayout's last message."""
+    head = message.strip().splitlines()[0] if message.strip() else "lclayout failed"
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    if not lines:
+        return head
+    # lclayout's log lines start with a time stamp and the logger's name
+    last = re.sub(r"^\d{4}-\d\d-\d\d \d\d:\d\d:\d\d\s+\S+\s+", "", lines[-1])
+    return f"{head}: {last}"
+
+
 def build_copy(candidate: Candidate, project: Path, jobs: int | None = None) -> Verdict | None:
     """Lay out the candidate and the rest of the library in the copy; a verdict only if the candidate is refused."""
     cells = library(project / CONFIG)["cells"]
@@ -119,7 +130,7 @@ def build_copy(candidate: Candidate, project: Path, jobs: int | None = None) -> 
         # a signal or a missing module is a fault of this machine, not of the candidate
         if error.returncode < 0 or re.search(r"\b(ModuleNotFoundError|ImportError)\b", error.output):
             raise TryError(f"lclayout could not run, so the candidate cannot be judged:\n{error}") from None
-        return Verdict("not built", refused=str(error).strip())
+        return Verdict("not built", refused=refusal(str(error), error.output))
     except (fit.FitError, draw.DrawError) as error:
         return Verdict("not built", refused=str(error).replace(f"{project}/", "").strip())
     except build.REFUSALS as error:

@@ -335,3 +335,138 @@ def build(cell_name: str, template: Template, out_dir, cells_dir=None) -> Path:
     path = out_dir / f"{cell_name}.gds"
     layout.write(str(path))
     return path
+
+
+# Cells drawn column by column. Each transistor is one finger of the unit
+# width at the rail side of its band; gates and diffusion contacts sit on
+# columns at given x, and gate contacts lie anywhere between the device rows
+# where Cnt.e holds from the drawn Activ.
+
+def unit_rows(template: Template, wn: float, wp: float) -> dict:
+    """Bottom and top of the NMOS and PMOS Activ of one-finger devices."""
+    low, high = template.nmos_band[0], template.pmos_band[1]
+    return {"nmos": (low, low + wn), "pmos": (high - wp, high)}
+
+
+def diffusion(cell: db.Cell, template: Template, rows: dict, kind: str, left: float, right: float) -> db.DBox:
+    """Activ of one device row from the left edge of its first contact column to the right edge of its last."""
+    bottom, top = rows[kind]
+    band = template.nmos_band if kind == "nmos" else template.pmos_band
+    if bottom < band[0] - 1e-9 or top > band[1] + 1e-9:
+        raise DrawError(f"{cell.name}: {kind} Activ from y = {bottom:.3f} to {top:.3f} µm leaves its band")
+    return wire(cell, template, "Activ", db.DBox(left, bottom, right, top))
+
+
+def diffusion_contact(cell: db.Cell, template: Template, rows: dict, kind: str, x: float) -> db.DBox:
+    """One Cont centred on x in a device row; its Metal1 pad takes the end enclosure along x."""
+    bottom, top = rows[kind]
+    enclosure = rule("Cnt.c")
+    extent = contacts(cell, template, db.DBox(x - rule("Cnt.a") / 2, bottom + enclosure,
+                                              x + rule("Cnt.a") / 2, top - enclosure))
+    return wire(cell, template, "Metal1", extent.enlarged(rule("M1.c1"), rule("M1.c")))
+
+
+def gate_poly(cell: db.Cell, template: Template, rows: dict, x: float, kinds=("nmos", "pmos"),
+              to: float | None = None) -> db.DBox:
+    """GatPoly on column x across the named rows with their end caps.
+
+    A gate of one row alone runs from its far end cap to the height `to`
+    between the rows, where it meets its contact or a poly wire.
+    """
+    half = rule("Gat.a") / 2
+    endcap = rule("Gat.c")
+    bottom = rows["nmos"][0] - endcap if "nmos" in kinds else to
+    top = rows["pmos"][1] + endcap if "pmos" in kinds else to
+    if bottom is None or top is None:
+        raise DrawError(f"{cell.name}: the gate at x = {x:.3f} µm of one row needs the height it runs to")
+    return wire(cell, template, "GatPoly", db.DBox(x - half, bottom, x + half, top))
+
+
+def poly_wire(cell: db.Cell, template: Template, x1: float, y1: float, x2: float, y2: float) -> db.DBox:
+    """A straight GatPoly wire of the gate length, centred on a horizontal or vertical line."""
+    half = rule("Gat.a") / 2
+    if x1 != x2 and y1 != y2:
+        raise DrawError(f"{cell.name}: a poly wire from ({x1}, {y1}) to ({x2}, {y2}) is not straight")
+    return wire(cell, template, "GatPoly", db.DBox(min(x1, x2) - half, min(y1, y2) - half,
+                                                    max(x1, x2) + half, max(y1, y2) + half))
+
+
+def poly_contact(cell: db.Cell, template: Template, rows: dict, x: float, y: float,
+                 along_x: bool = True) -> db.DBox:
+    """A Cont on a GatPoly pad centred at (x, y) between the device rows; returns its Metal1 pad.
+
+    The pad's Metal1 takes the end enclosure along x, or along y when along_x is false.
+    """
+    cont = rule("Cnt.a")
+    hole = db.DBox(x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2)
+    clear = rule("Cnt.e")
+    if hole.bottom < rows["nmos"][1] + clear - 1e-9 or hole.top > rows["pmos"][0] - clear + 1e-9:
+        raise DrawError(f"{cell.name}: gate Cont at ({x:.3f}, {y:.3f}) µm comes closer than Cnt.e "
+                        f"({clear} µm) to a device row")
+    cell.shapes(_layer(cell.layout(), "Cont")).insert(_box(template, hole, f"{cell.name}: gate Cont"))
+    poly = rule("Cnt.d")
+    wire(cell, template, "GatPoly", hole.enlarged(poly, poly))
+    end, side = rule("M1.c1"), rule("M1.c")
+    return wire(cell, template, "Metal1", hole.enlarged(end, side) if along_x else hole.enlarged(side, end))
+
+
+def metal1_wire(cell: db.Cell, template: Template, x1: float, y1: float, x2: float, y2: float,
+                width: float | None = None) -> db.DBox:
+    """A straight Metal1 wire, centred on a horizontal or vertical line, of M1.a unless a width is given."""
+    half = (width or rule("M1.a")) / 2
+    if x1 != x2 and y1 != y2:
+        raise DrawError(f"{cell.name}: a Metal1 wire from ({x1}, {y1}) to ({x2}, {y2}) is not straight")
+    return wire(cell, template, "Metal1", db.DBox(min(x1, x2) - half, min(y1, y2) - half,
+                                                   max(x1, x2) + half, max(y1, y2) + half))
+
+
+def to_rail(cell: db.Cell, template: Template, pad: db.DBox, kind: str) -> db.DBox:
+    """Metal1 from a diffusion contact's pad to its rail, VSS for NMOS and VDD for PMOS."""
+    x = pad.center().x
+    half = rule("M1.a") / 2
+    if kind == "nmos":
+        return wire(cell, template, "Metal1", db.DBox(x - half, 0, x + half, pad.top))
+    return wire(cell, template, "Metal1", db.DBox(x - half, pad.bottom, x + half, template.height))
+
+
+def pin_shape(cell: db.Cell, template: Template, name: str, boxes: list, at: tuple) -> db.Region:
+    """A signal pin on Metal1 made of several rectangles, labelled at the access point `at`.
+
+    The access point must be a Metal1 track crossing a Metal2 track whose Via1
+    landing lies inside the merged shape.
+    """
+    layout = cell.layout()
+    region = db.Region()
+    for box in boxes:
+        wire(cell, template, "Metal1", box)
+        region.insert(_box(template, box, f"{cell.name}: pin {name}"))
+    region.merge()
+    x, y = at
+    on_track = (any(abs(y - track) < 1e-9 for track in template.metal1_tracks)
+                and any(abs(x - track) < 1e-9 for track in template.metal2_tracks(cell_width(cell))))
+    if not on_track:
+        raise DrawError(f"{cell.name}: pin {name}: ({x}, {y}) is not a Metal1 track crossing a Metal2 track")
+    if not any((db.Region(_box(template, landing(template, x, y, vertical), f"{cell.name}: pin {name}"))
+                - region).is_empty() for vertical in (True, False)):
+        raise DrawError(f"{cell.name}: pin {name}: the Via1 landing at ({x}, {y}) does not lie inside the pin")
+    if region.count() != 1:
+        raise DrawError(f"{cell.name}: pin {name} is {region.count()} separate shapes")
+    cell.shapes(_layer(layout, "Metal1.pin")).insert(region)
+    point = db.Point(_nm(template, x, f"{cell.name}: label {name}"), _nm(template, y, f"{cell.name}: label {name}"))
+    cell.shapes(_layer(layout, "Metal1.text")).insert(db.Text(name, db.Trans(point)))
+    return region
+
+
+def via1(cell: db.Cell, template: Template, x: float, y: float, vertical: bool = True) -> db.DBox:
+    """A Via1 at (x, y) with its Metal1 landing (end enclosure along y if vertical, else along x); returns the landing."""
+    half = rule("V1.a") / 2
+    hole = db.DBox(x - half, y - half, x + half, y + half)
+    cell.shapes(_layer(cell.layout(), "Via1")).insert(_box(template, hole, f"{cell.name}: Via1"))
+    return wire(cell, template, "Metal1", landing(template, x, y, vertical))
+
+
+def metal2_wire(cell: db.Cell, template: Template, x1: float, y: float, x2: float) -> db.DBox:
+    """A horizontal Metal2 wire of Mn.a between two Via1 at (x1, y) and (x2, y), with the end enclosure past each."""
+    half = rule("Mn.a") / 2
+    end = rule("V1.a") / 2 + rule("V1.c1")
+    return wire(cell, template, "Metal2", db.DBox(min(x1, x2) - end, y - half, max(x1, x2) + end, y + half))
