@@ -350,7 +350,7 @@ Seventh round: the latch and flip-flop layouts
    * - L3
      - The flip-flop's two Metal2 clock wires are obstructions across 9 of its 20 vertical Metal2 tracks.
      - degrades
-     - None in this drive (as for L1). Three blocks of the reviewer, placed by OpenROAD at 75% and 90% utilisation and by hand in every flip, routed with no violation and every pin reached.
+     - None in this drive (as for L1). Three blocks of the reviewer, two placed by OpenROAD at 75% and 90% utilisation and one with a fixed placement of every flip, routed with no violation and every pin reached.
      - ``ti:routed``
    * - L4
      - The flip-flop's CLK and D share the Metal2 track at x = 0.96 µm, at y = 1.26 and 1.68 µm. With the Via1 variants that take the end enclosure across the track, their Metal2 pads are 0.13 µm apart, below M2.b. In a routed block the router placed D's via at (0.96, 1.89).

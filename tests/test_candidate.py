@@ -411,7 +411,7 @@ def test_only_lclayouts_own_refusal_is_not_built(project, monkeypatch, returncod
 
 @pytest.mark.parametrize("output, refused", [
     ("", "ti_buf_1: lclayout failed (exit 1)"),
-    ("Traceback (most recent call last):\n  File \"/work/x/standalone.py\", line 836\n"
+    ("Traceback (most recent call last):\n  File \"lclayout/standalone.py\", line 836\n"
      "    raise Exception(\"Failed to create layout\")\nException: Failed to create layout\n",
      "ti_buf_1: lclayout failed (exit 1): Exception: Failed to create layout"),
     ("2026-12-20 22:57:42       standalone    ERROR: Minimum area fixing failed!\n"
