@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was tested against concrete failing cases in four rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. The fifth (C1 to C8) was made on the characteriser of the combinational cells, and the sixth (D1 to D7) on its latches and flip-flops, each by a reviewer that had no part in it, on ngspice runs of edited netlists and datasheets in a copy of the project. The seventh (L1 to L10) was made on the layouts of ti_dlhq_ppc_1 and ti_dfq_ppc_1 by a reviewer that had no part in them, on the kit's DRC decks over every pair of cells side by side and above each other, three blocks routed by OpenROAD, and ngspice runs of the extracted netlists. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was tested against concrete failing cases in seven rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. The fifth (C1 to C8) was made on the characteriser of the combinational cells, and the sixth (D1 to D7) on its latches and flip-flops, each by a reviewer that had no part in it, on ngspice runs of edited netlists and datasheets in a copy of the project. The seventh (L1 to L11) was made on the layouts of ti_dlhq_ppc_1 and ti_dfq_ppc_1 by a reviewer that had no part in them, on the kit's DRC decks over every pair of cells side by side and above each other, three blocks routed by OpenROAD, and ngspice runs of the extracted netlists. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 First round
 -----------
@@ -378,14 +378,19 @@ Seventh round: the latch and flip-flop layouts
      - Tests of each helper's limits, the stage's offsets and both cells' pins.
      - ``tests/test_stage_cells.py``
    * - L9
-     - The datasheets' ``[[layout.tried]]`` entries hold the Python traceback of each failed lclayout run, with absolute paths.
+     - The datasheets' ``[[layout.tried]]`` entries hold the Python traceback of each failed lclayout run, with absolute paths, and a log path that lies in the try's copy of the project. The cause of a failed route, about 20 lines above, is not recorded.
      - cosmetic
-     - A refused candidate is recorded by its exit code, its log and lclayout's last message.
-     - ``tests/test_candidate.py``
+     - A refused candidate is recorded by the error's first line and lclayout's cause: its first error, or, where that error only says that no layout was made, the warning before it (``Failed to route: reached maximum iterations (1000)``).
+     - ``tests/test_candidate.py`` (a route failure, an unsatisfiable minimum-area step, a bare traceback, no output)
    * - L10
      - Found by signoff's abutment check when the flip-flop changed its sample of pairs above and below: two taps in rows that share a rail, offset by one or two sites, leave pSD strips that meet at a corner, below pSD.a and pSD.b.
      - blocks
      - ``ti_tap`` keeps a pSD bar of pSD.a along its top edge above its NWell tie.
      - ``tests/test_stage_cells.py`` (taps stacked at offsets of −2 to 2 sites); signoff abutment; the reviewer's DRC of 2,816 stacked pairs
+   * - L11
+     - Found on ``tilesieve try`` while the cells were tried: recording a verdict left the datasheet readable by its owner alone (mode 0600), because it is written through a scratch file. The SMT placer has no bound and took 52 to 56 minutes of CPU to place the flip-flop, and the command prints that a candidate was built and judged when it was not built.
+     - cosmetic
+     - A recorded datasheet keeps its mode. The placer's time and the message are not changed.
+     - ``tests/test_candidate.py`` (a recorded datasheet keeps mode 0644)
 
 The seventh round found both cells clean in the kit's main deck and in ``sg13g2_maximal.drc`` in every pair side by side (256 ordered pairs in every flip) and above each other (every cell pair, every site offset, rows sharing VDD or VSS), no race between master and slave at tt and ss with clock edges up to 1.2 ns (capture changes from new to old data 20 ps after CLK's 50% at tt and 40 ps at ss with 1.2 ns edges), CN trailing CLK by 56 to 359 ps with no effect on capture, the longest clock poly wire at about 135 Ω, and the clock gate counts of both extracted netlists equal to the datasheets'.

@@ -409,19 +409,44 @@ def test_only_lclayouts_own_refusal_is_not_built(project, monkeypatch, returncod
             candidate.try_candidate(wanted, root=project)
 
 
-@pytest.mark.parametrize("output, refused", [
-    ("", "ti_buf_1: lclayout failed (exit 1)"),
+ROUTE_LOG = """2026-12-20 22:57:35       pathfinder  WARNING: Failed to route: reached maximum iterations (1000)
+2026-12-20 22:57:35           router  WARNING: Routing failed
+2026-12-20 22:57:35       standalone     INFO: Routing with current placement failed. Try next placement if any.
+2026-12-20 22:57:35       standalone    ERROR: failed to create layout: Failed to create layout
+Traceback (most recent call last):
+    raise Exception("Failed to create layout")
+Exception: Failed to create layout
+"""
+AREA_LOG = """2026-12-20 22:57:40       standalone  WARNING: Well-taps could not be routed.
+2026-12-20 22:57:42      drc_cleaner    ERROR: UNSAT: Constraints not satisfiable.
+2026-12-20 22:57:42       standalone    ERROR: Minimum area fixing failed!
+2026-12-20 22:57:42       standalone    ERROR: LVS check failed!
+"""
+
+
+@pytest.mark.parametrize("output, cause", [
+    ("", None),
     ("Traceback (most recent call last):\n  File \"lclayout/standalone.py\", line 836\n"
      "    raise Exception(\"Failed to create layout\")\nException: Failed to create layout\n",
-     "ti_buf_1: lclayout failed (exit 1): Exception: Failed to create layout"),
-    ("2026-12-20 22:57:42       standalone    ERROR: Minimum area fixing failed!\n"
-     "2026-12-20 22:57:42       standalone    ERROR: LVS check failed!\n\n",
-     "ti_buf_1: lclayout failed (exit 1): ERROR: LVS check failed!"),
+     "Exception: Failed to create layout"),
+    (ROUTE_LOG, "Failed to route: reached maximum iterations (1000)"),
+    (ROUTE_LOG.replace("WARNING: Failed to route", "INFO: Failed to route").replace("WARNING: Routing", "INFO: Routing"),
+     "failed to create layout: Failed to create layout"),
+    (AREA_LOG, "UNSAT: Constraints not satisfiable."),
 ])
-def test_a_refusal_keeps_the_first_line_and_lclayouts_last_message(output, refused):
+def test_a_refusal_keeps_the_first_line_and_lclayouts_cause(output, cause):
     message = "ti_buf_1: lclayout failed (exit 1); see build/lclayout/two_site/ti_buf_1/lclayout.out\nmore"
-    assert candidate.refusal(message, output) == refused.replace("(exit 1)", "(exit 1); see build/lclayout/"
-                                                                 "two_site/ti_buf_1/lclayout.out", 1)
+    expected = "ti_buf_1: lclayout failed (exit 1)" + (f": {cause}" if cause else "")
+    assert candidate.refusal(message, output) == expected
+
+
+def test_recording_keeps_the_datasheets_file_mode(tmp_path):
+    sheet = tmp_path / "ti_case.toml"
+    sheet.write_text('cell = "ti_case"\n\n[layout]\ngenerator = "lclayout"\n')
+    sheet.chmod(0o644)
+    candidate.record(sheet, {"column": "narrow", "placer": "meta", "drawn": "not built", "refused": "no route"})
+    assert sheet.stat().st_mode & 0o777 == 0o644
+    assert 'refused = "no route"' in sheet.read_text()
 
 
 def test_a_second_try_of_the_same_candidate_is_refused(project):

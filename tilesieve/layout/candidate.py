@@ -107,15 +107,35 @@ def add_to_library(project: Path, cell: str) -> None:
     path.write_text(new)
 
 
+# lclayout's log lines: time stamp, logger, level, message
+LOG_LINE = re.compile(r"^\d{4}-\d\d-\d\d \d\d:\d\d:\d\d\s+\S+\s+(ERROR|WARNING|INFO|DEBUG):\s*(.*)$")
+GENERIC = "failed to create layout"
+
+
 def refusal(message: str, output: str) -> str:
-    """lclayout's refusal as a datasheet records it: the first line of the error and lclayout's last message."""
+    """lclayout's refusal as a datasheet records it: the error's first line and lclayout's cause.
+
+    The cause is lclayout's first error, or, where that error only says that no
+    layout was made, the first warning of the three lines before it (a route
+    that ran out of iterations). Output with no log line gives its last line.
+    The log's path is left out, because it lies in the try's copy of the project.
+    """
     head = message.strip().splitlines()[0] if message.strip() else "lclayout failed"
+    head = head.split("; see ")[0]
     lines = [line.strip() for line in output.splitlines() if line.strip()]
-    if not lines:
+    logged = [(number, match.group(1), match.group(2)) for number, line in enumerate(lines)
+              if (match := LOG_LINE.match(line))]
+    errors = [entry for entry in logged if entry[1] == "ERROR"]
+    if errors:
+        number, _, cause = errors[0]
+        if GENERIC in cause.lower():
+            before = [text for line, level, text in logged if level == "WARNING" and number - 3 <= line < number]
+            cause = before[0] if before else cause
+    elif lines:
+        cause = lines[-1]
+    else:
         return head
-    # lclayout's log lines start with a time stamp and the logger's name
-    last = re.sub(r"^\d{4}-\d\d-\d\d \d\d:\d\d:\d\d\s+\S+\s+", "", lines[-1])
-    return f"{head}: {last}"
+    return f"{head}: {cause}"
 
 
 def build_copy(candidate: Candidate, project: Path, jobs: int | None = None) -> Verdict | None:
@@ -360,7 +380,10 @@ def _record(path: Path, found: dict) -> str:
     if after != before:
         raise TryError(f"recording into {path} would change more than the entry, so it is left as it was")
 
+    mode = path.stat().st_mode & 0o7777
     with tempfile.NamedTemporaryFile("wb", dir=path.parent, prefix=f".{path.name}.", delete=False) as scratch:
         scratch.write(new.encode())
+    # a scratch file is private, so the datasheet gets its own mode back
+    os.chmod(scratch.name, mode)
     os.replace(scratch.name, path)
     return action
