@@ -7,7 +7,10 @@ STAGE := tools/stage
 
 export PYTHONHASHSEED := 0
 
-.PHONY: all test venv layout extract char views compare check pytest signoff pending clean
+# the kit's counterparts of the ti cells, one folder each with its datasheet, for reports/kit_compare.md
+KIT_CELLS := $(patsubst kit/%/,%,$(wildcard kit/*/))
+
+.PHONY: all test venv layout extract char views compare compare-stages check pytest signoff pending clean
 
 all: venv
 	$(STAGE) layout $(BIN)/tilesieve layout
@@ -41,8 +44,17 @@ char: extract
 views: char
 	$(BIN)/tilesieve views
 
-compare: char
-	$(BIN)/python -m tilesieve.char.compare
+# the ti cells and their kit counterparts through the same extraction and characterisation, then the report
+compare: venv
+	$(STAGE) compare $(MAKE) --no-print-directory compare-stages
+
+compare-stages:
+	$(STAGE) layout $(BIN)/tilesieve layout
+	$(STAGE) extraction signoff extract signoff/ti.toml
+	$(STAGE) characterisation $(BIN)/tilesieve char
+	$(STAGE) kit-extraction signoff extract signoff/ti.toml $(KIT_CELLS) --to build/kit/extracted
+	$(STAGE) kit-characterisation $(BIN)/tilesieve char --kit
+	$(STAGE) report $(BIN)/python -m tilesieve.char.compare --made-by "make compare"
 
 check: venv
 	$(BIN)/tilesieve check

@@ -77,7 +77,14 @@ A latch or flip-flop has a ``[state]`` table in its datasheet, and its outputs h
    clock = "CLK"        # GATE for a latch
    data = "D"
 
-A flip-flop stores on the rising clock edge and a latch is transparent while its clock is high. Set, reset and scan inputs are refused, and so are inout pins. A latch with more than one output is refused, because the energy of a data edge would be counted once on each output's data arc.
+A flip-flop stores on the rising clock edge and a latch is transparent while its clock is high. Set, reset and scan inputs are refused, and so are inout pins, unless the datasheet holds such an input at a level in a ``[held]`` table. A held pin is driven at its level by a DC source in every deck, its level is part of every leakage state, and the Liberty gives it as an input pin with no arc and no capacitance, so the cell is characterised as a plain latch or flip-flop. Holding a reset at its active level leaves the outputs stuck, which the run through ``EVENTS`` below refuses. A held clock or data pin, a held pin that is not an input, a level other than 0 or 1, and ``[held]`` on a combinational cell are refused before any run.
+
+.. code-block:: toml
+
+   [held]
+   RESET_B = 1          # the reset of the kit's sg13g2_dfrbp_1, held off
+
+A flip-flop may have a second output that follows ``IQN``. Every output is loaded with the same capacitance at each table point, and the energy of a clock edge that switches both is shared equally between their ``internal_power`` groups. A latch with more than one output is refused, because the energy of a data edge would be counted once on each output's data arc.
 
 The datasheet is checked against the netlist before any arc, in the same first batch as the operating points of the combinational cells. One transient takes the clock and data pins through eleven edges (``EVENTS``), one every nanosecond at the middle slew, and reads each output at the end of every interval. Each output must lie within 10% of the rail that the stored value and the output's function give, where the stored value is that of a flip-flop storing on the rising edge or of a latch transparent while its clock is high. Otherwise the cell is refused, and the error names what the netlist does follow.
 
@@ -207,7 +214,9 @@ Verilog models
 Comparison with the kit
 -----------------------
 
-``make compare`` writes ``reports/kit_compare.md`` with ``tilesieve.char.compare``. It reads each ti cell and its kit counterpart from both Liberty files and both LEF files at the same corner, tt against the kit's typical 1.20 V 25 °C Liberty and ss against its slow 1.08 V 125 °C Liberty, and gives each figure with the ratio of ti to kit. Every interpolated figure is taken at an input slew of 0.1 ns and a load of 4 fF. The report names the run that made it.
+``make compare`` writes ``reports/kit_compare.md``. It compares each ti cell with its kit counterpart at the same corner, and both cells go through the same extraction and characterisation: ``signoff extract signoff/ti.toml`` writes the ti netlists and ``signoff extract signoff/ti.toml CELL ... --to build/kit/extracted`` the kit cells' netlists from the kit's layout, ``tilesieve char`` writes the ti Liberty, and ``tilesieve char --kit`` writes ``build/kit/lib/kit_typ_1p20V_25C.lib`` and ``kit_slow_1p08V_125C.lib`` from the same benches, corners and models. None of ``build/kit`` is committed. Each stage prints its wall and CPU time, and the report names the commit that made it. The kit's own Liberty is printed beside the project's figures of the kit cells for reference, with the ratio of the two, marked † where they differ by more than 10%, because the kit's Liberty differs from a simulation of the kit's own extracted cells by up to 45%.
+
+Each kit counterpart has a datasheet of the project's own in ``kit/CELL/CELL.toml``, written from the kit's netlist and Liberty: the pins in the order of the kit's ``.subckt`` line, the function, the ``[state]`` table of the latch and the flip-flop, and ``library = "sg13g2_stdcell"`` in place of a ``[layout]`` table, because the project does not lay these cells out. ``sg13g2_dfrbp_1`` has ``[held] RESET_B = 1``, and its second output ``Q_N`` is loaded as ``Q`` is.
 
 .. list-table::
    :header-rows: 1
@@ -220,13 +229,35 @@ Comparison with the kit
      - area, delay and output slew of each edge, input capacitance, internal energy, leakage
    * - ``ti_dlhq_ppc_1``, ``ti_dfq_ppc_1``
      - ``sg13g2_dlhq_1``, ``sg13g2_dfrbp_1``
-     - area, clock-to-Q and output slew of each edge, setup and hold of each data edge, data and clock pin capacitance, clock energy, leakage
+     - area, clock-to-Q and output slew of each edge, setup and hold of each data edge, data and clock pin capacitance, clock energy, clock cost per cycle, internal energy per cycle, leakage
 
-Clock-to-Q is the ``rising_edge`` arc from the clock pin to Q, which for a latch is the arc from its enable. Setup and hold are those of the data pin of the ``ff`` or ``latch`` group against its clock, at 0.1 ns on both pins. The clock energy is the clock pin's ``rise_power`` plus ``fall_power`` from its group without a ``when`` condition, or the mean of its conditional groups where it has none.
+Every figure is read from the Liberty files in the same way for the three libraries, and every interpolated figure is taken at an input slew of 0.1 ns and a load of 4 fF.
 
-The kit has no D flip-flop without a reset, so ``sg13g2_dfrbp_1`` is read as a plain D flip-flop with ``RESET_B`` high, the one level of its other inputs at which its ``clear`` is off. The arc from ``RESET_B`` and its recovery, removal and pulse-width checks are left out, and its leakage is the mean of the ``leakage_power`` groups with ``RESET_B`` high (606 pW at tt, where ``cell_leakage_power``, the mean over all twelve states, is 567 pW). The report states this. A cell with other inputs whose levels do not switch a clear or preset off, and a ``leakage_power`` group whose ``when`` does not fix those inputs, are refused.
+.. list-table::
+   :header-rows: 1
 
-A pair whose cell or table is missing from either Liberty fails the report, so ``make compare`` fails until both PPC cells have their Liberty and LEF. ``tests/test_compare.py`` checks one figure of each kind against a hand calculation from the tables of ``tests/cases/compare`` and of the kit's Liberty, both corners of the report, and a missing cell, table or ``ff`` group in either Liberty.
+   * - figure
+     - reading
+   * - clock-to-Q
+     - the ``rising_edge`` arc from the clock pin to ``Q``, which for a latch is the arc from its enable
+   * - setup and hold
+     - those of the data pin of the ``ff`` or ``latch`` group against its clock, at 0.1 ns on both pins, for each data edge
+   * - clock energy
+     - the clock pin's ``rise_power`` plus ``fall_power`` with the data steady, the mean of data and stored value at 1 and at 0
+   * - clock cost per cycle
+     - the clock energy plus the energy that the clock's driver draws to charge the pin, ``nom_voltage`` squared times the clock pin's ``rise_capacitance`` (its ``capacitance`` where it has none)
+   * - internal energy per cycle
+     - one clock cycle in which the data and the outputs toggle, the mean of storing 1 and storing 0: the data edge while the clock is low, the rising clock edge, each output's edge in its group related to the clock, and the falling clock edge
+   * - leakage
+     - ``cell_leakage_power``, or with held pins the mean of the ``leakage_power`` groups at their levels
+
+An energy is taken from the ``internal_power`` group whose ``when`` holds in the state in which its edge comes: the levels of the clock, the data, the held pins, ``IQ``, ``IQN`` and every output, without the pin whose edge it is. Where no conditional group holds, the group without a ``when`` is used. Two groups that hold, a ``when`` that names a pin the state does not fix, and a state in which no group holds and no group lacks a ``when`` each fail the report. In the internal energy per cycle the data edge comes with the old stored value, and the rising clock edge with the new data and the old stored value, so a group that depends on ``Q`` is read at the level that ``Q`` has when its edge comes.
+
+``sg13g2_dfrbp_1`` is read as a plain D flip-flop with ``RESET_B`` high, the level at which its datasheet holds it. The kit's own Liberty must have its ``clear`` off at that level, the arc from ``RESET_B`` and its recovery, removal and pulse-width checks are left out, and its leakage is the mean of the ``leakage_power`` groups with ``RESET_B`` high. A cell with other inputs that its datasheet does not hold, and a ``leakage_power`` group whose ``when`` does not fix a held pin, fail the report. A pair whose cell, table or datasheet is missing fails it too.
+
+For a kit cell with more than one output, a line under each table gives what each output's group related to the clock holds on a storing edge in the project's Liberty and in the kit's own. The internal energy per cycle adds the groups of every output, as a power tool does. The project's characterisation shares the edge between the outputs, while the kit's Liberty of ``sg13g2_dfrbp_1`` gives each of Q and Q_N about the whole edge, so its internal energy per cycle counts that edge about twice (design review K1).
+
+``tests/test_compare.py`` checks one figure of each kind against a hand calculation from the tables of ``tests/cases/compare`` and of the kit's Liberty, the energy groups picked by the stored value in both orders, the mark just inside and just outside 10% on both sides, both corners of the report, and a missing cell, table, datasheet or ``ff`` group. ``tests/test_kit_second_simulation.py`` compares one figure of each kind in the committed report with a second simulation of ``sg13g2_inv_1`` and ``sg13g2_dfrbp_1`` at tt, written in the project's own decks in ``tests/cases/compare/second_simulation``.
 
 Tests
 -----

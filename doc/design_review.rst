@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was tested against concrete failing cases in seven rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. The fifth (C1 to C8) was made on the characteriser of the combinational cells, and the sixth (D1 to D7) on its latches and flip-flops, each by a reviewer that had no part in it, on ngspice runs of edited netlists and datasheets in a copy of the project. The seventh (L1 to L11) was made on the layouts of ti_dlhq_ppc_1 and ti_dfq_ppc_1 by a reviewer that had no part in them, on the kit's DRC decks over every pair of cells side by side and above each other, three blocks routed by OpenROAD, and ngspice runs of the extracted netlists. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was tested against concrete failing cases in eight rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. The fifth (C1 to C8) was made on the characteriser of the combinational cells, and the sixth (D1 to D7) on its latches and flip-flops, each by a reviewer that had no part in it, on ngspice runs of edited netlists and datasheets in a copy of the project. The seventh (L1 to L11) was made on the layouts of ti_dlhq_ppc_1 and ti_dfq_ppc_1 by a reviewer that had no part in them, on the kit's DRC decks over every pair of cells side by side and above each other, three blocks routed by OpenROAD, and ngspice runs of the extracted netlists. The eighth (K1 to K7) was made on the comparison with the kit, in which the kit's cells are characterised by the project's own characteriser, by a reviewer that had no part in it, on plain ngspice transients of the extracted ``sg13g2_dfrbp_1`` and ``sg13g2_dlhq_1`` and on edited datasheets in a copy of the project. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 First round
 -----------
@@ -394,3 +394,53 @@ Seventh round: the latch and flip-flop layouts
      - ``tests/test_candidate.py`` (a recorded datasheet keeps mode 0644)
 
 The seventh round found both cells clean in the kit's main deck and in ``sg13g2_maximal.drc`` in every pair side by side (256 ordered pairs in every flip) and above each other (every cell pair, every site offset, rows sharing VDD or VSS), no race between master and slave at tt and ss with clock edges up to 1.2 ns (capture changes from new to old data 20 ps after CLK's 50% at tt and 40 ps at ss with 1.2 ns edges), CN trailing CLK by 56 to 359 ps with no effect on capture, the longest clock poly wire at about 135 Ω, and the clock gate counts of both extracted netlists equal to the datasheets'.
+
+Eighth round: the comparison with the kit from one characteriser
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - The kit's own Liberty of ``sg13g2_dfrbp_1`` gives each of the groups of Q and Q_N related to CLK about the whole storing clock edge (about 32 fJ each at tt, where a plain transient gives 27.8 fJ for the clock's rising edge and both outputs together), and its clock group on that edge 0 fJ. Its internal energy per cycle, which adds the groups of both outputs, reads 90.2 fJ against the project's 52.5 fJ (1.72 †), and the report did not say why.
+     - degrades
+     - The groups of every output are still added, as a power tool adds them, and a line under each table gives what each Liberty holds in each output's group on a storing edge, so that a Liberty that gives each output the whole edge can be told apart.
+     - ``tests/test_compare.py`` (the share of each output by hand); ``reports/kit_compare.md``
+   * - K2
+     - ``tilesieve char --kit sg13g2_inv_1 --corner tt`` replaced the typical Liberty of the four kit cells with one of one cell, and the report then failed on the missing cells.
+     - degrades
+     - A run over a part of the kit cells writes to ``build/kit/char/partial``, as a part of the library does.
+     - ``tests/test_kit_cells.py``
+   * - K3
+     - The second simulation of a kit cell and the rebuilt report were not there when the review was made.
+     - blocks
+     - Decks of the project's own for ``sg13g2_inv_1`` and ``sg13g2_dfrbp_1`` at tt, run on netlists that the test extracts itself, and the report made by ``make compare``.
+     - ``tests/test_kit_second_simulation.py``; ``reports/kit_compare.md``
+   * - K4
+     - ``RESET_B = 1.0`` in ``[held]`` was taken, although the error of other levels says 0 or 1.
+     - cosmetic
+     - A level must be the integer 0 or 1.
+     - ``tests/test_sequential.py``
+   * - K5
+     - With ``RESET_B`` held at 0 the refusal said only that the outputs follow no latch or flip-flop.
+     - cosmetic
+     - The refusal names the held pins and their levels.
+     - ``tests/test_sequential.py``
+   * - K6
+     - The mark is relative, so a hold within a few ps of zero is marked on a difference below the searches' resolution (−5.6 against −5.0 ps), and so is any value against zero.
+     - note
+     - None. The mark is the 10% that the comparison sets, and both values are printed beside it.
+     - ``tests/test_compare.py`` (the mark's cases)
+   * - K7
+     - A ti cell's datasheet could hold a pin too, and the library's Liberty would then give a reset flip-flop as a plain one, with a bare reset pin.
+     - note
+     - The library's run refuses ``[held]``. Only the run of the kit cells for the comparison takes it.
+     - ``tests/test_kit_cells.py``
+
+The eighth round found the project's Liberty of the kit cells within 1.5% of the reviewer's own transients in the three energies of the comparison (``sg13g2_dfrbp_1`` at tt: clock energy 21.49 against 21.44 fJ, clock cost per cycle 26.26 against 26.22 fJ, internal energy per cycle 52.54 against 52.88 fJ; ``sg13g2_dlhq_1``: 18.83 against 18.79, 23.02 against 22.98 and 36.91 against 37.47 fJ), no edge swapped, missed or counted twice in that Liberty, every malformed ``[held]`` table refused before any run, ``RESET_B`` held at 0 refused by the behaviour run, the group that a power tool would use picked for every edge of both kit cells, and the leakage of both Liberty files read only from the states with ``RESET_B`` high.

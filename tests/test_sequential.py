@@ -648,3 +648,83 @@ def test_an_output_that_follows_no_latch_or_flip_flop_is_named(small_grid):
     middle = dict(figures, **{"0.Q": 0.6})
     with pytest.raises(SequentialError, match="Q reads - 0 0"):
         sequential.check_behaviour(flip_flop, tt(), middle, "here")
+
+
+# a pin held at a level: a reset flip-flop characterised as a plain one, as the kit's sg13g2_dfrbp_1 is
+
+RESET = "ti_case_dfrq"
+
+
+@pytest.fixture(scope="module")
+def reset_characterised(small_grid, tmp_path_factory):
+    base = tmp_path_factory.mktemp("held")
+    results = cells.characterise([RESET], tt(), CASES / "cells", CASES / "extracted", base, cells.workers(),
+                                 {RESET: 16.0})
+    path = base / "ti_case_typ.lib"
+    liberty.write(path, tt(), results, "tests/cases/sequential")
+    return results[0], path
+
+
+def test_a_held_pin_is_driven_at_its_level_in_every_deck():
+    reset = plan(RESET)
+    assert reset.state["held"] == {"RESET_B": 1}
+    decks = [sequential.behaviour_job(reset, tt()), sequential.clock_q_job(reset, tt(), 0),
+             sequential.constraint_job(reset, tt(), "setup", "rise", 0, 0),
+             sequential.pulse_job(reset, tt(), "high", 0), sequential.leakage_job(reset, tt())]
+    for job in decks:
+        assert "vRESET_B RESET_B 0 {vdd}" in job.circuit, job.name
+    # the second output is loaded as the first
+    assert {"cloadQ Q 0 {cload}", "cloadQN QN 0 {cload}"} <= set(sequential.clock_q_job(reset, tt(), 0).circuit)
+    assert all(vector["RESET_B"] == 1 for vector in sequential.leakage_states(reset.state, ["D", "CLK", "RESET_B"]))
+
+
+def test_a_flip_flop_with_its_reset_held_high_is_characterised(reset_characterised, tmp_path):
+    result, path = reset_characterised
+    library = libread.read(path)
+    cell = libread.cells(library)[RESET]
+    held = cell.one("pin", "RESET_B")
+    assert held.attrs == {"direction": "input"} and not held.groups
+    whens = [group.attrs["when"] for group in cell.find("leakage_power")]
+    assert len(whens) == 8 and all("RESET_B" in when and "!RESET_B" not in when for when in whens)
+    # both outputs switch on each storing edge, and each carries half of its energy
+    for edge in ("rise", "fall"):
+        assert result.clock_q["Q"].energy[edge] and result.clock_q["QN"].energy[edge]
+    assert result.clock_q["Q"].delay["rise"][combinational.Point(1, 0)] > 0
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH, so the Liberty of the reset flip-flop cannot be read"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell ti_typ_1p20V_25C/{RESET}\n")
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    lines = (run.stdout + run.stderr).splitlines()
+    assert run.returncode == 0 and not [line for line in lines if "warning" in line.lower() or "error" in line.lower()]
+
+
+def test_a_reset_held_at_its_active_level_is_refused_by_the_behaviour_run(tmp_path):
+    with pytest.raises(CharError, match=r"ti_case_dfrq: .* RESET_B held at 0, but the netlist follows no latch or "
+                                        r"flip-flop of CLK and D: "
+                                        r"Q reads 0 0 0 0 0 0 0 0 0 0 0"):
+        cells.characterise([RESET], tt(), CASES / "held" / "low", CASES / "extracted", tmp_path, 2, {RESET: 16.0})
+    assert [path.name for path in (tmp_path / "tt" / RESET).iterdir()] == ["behaviour"]
+
+
+@pytest.mark.parametrize("folder, message", [
+    ("none", r"input RESET_B is neither the clock nor the data pin; set, reset and scan inputs are not "
+             r"characterised, unless \[held\] holds them at a level"),
+    ("clock", r"\[held\] holds CLK, which is the clock pin"),
+    ("output", r"\[held\] in .* names QN, which is not an input pin"),
+    ("unknown", r"\[held\] in .* names SET_B, which is not an input pin"),
+    ("level", r"\[held\] in .* holds RESET_B at 2, not at 0 or 1"),
+    ("word", r"\[held\] in .* holds RESET_B at True, not at 0 or 1"),
+    ("float", r"\[held\] in .* holds RESET_B at 1.0, not at 0 or 1"),
+    ("table", r"\[held\] in .* must map input pins to the level 0 or 1"),
+])
+def test_a_reset_that_is_not_held_or_a_garbled_held_table_is_refused(folder, message):
+    with pytest.raises(CharError, match=message):
+        plan(RESET, CASES / "held" / folder)
+
+
+def test_a_held_pin_on_a_combinational_cell_is_refused():
+    cases = CASES.parent / "char"
+    with pytest.raises(CharError, match=r"nand2: \[held\] holds B, and held pins are built for latches and "
+                                        r"flip-flops only"):
+        cells.plan("nand2", cases / "held", cases / "extracted")

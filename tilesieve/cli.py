@@ -91,13 +91,21 @@ def _try(args) -> int:
 def _char(args) -> int:
     from tilesieve import datasheet
     from tilesieve.char import cells, corners, libread, liberty, run, verilog
-    cell_list = args.cells or library_cells()
+    cell_list = args.cells or ([] if args.kit else library_cells())
     try:
         known = corners.read()
         unknown = [name for name in args.corner if name not in {corner.name for corner in known}]
         if unknown:
             print(f"tilesieve char: no corner {', '.join(unknown)} in signoff/ti.limits.toml", file=sys.stderr)
             return 2
+        if args.kit:
+            if args.cells or args.corner:
+                partial = ROOT / "build" / "kit" / "char" / "partial"
+                run.kit_library(cell_list, workers=args.jobs, only=args.corner or None, out=partial)
+                print("a part of the kit cells: build/kit/lib is left as it was")
+                return 0
+            run.kit_library(workers=args.jobs)
+            return 0
         if args.cells or args.corner:
             # a part of the library goes to its own folder, so that the library's files stay whole
             partial = ROOT / "build" / "char" / "partial"
@@ -194,6 +202,9 @@ def main(argv=None) -> int:
     command.add_argument("--corner", action="append", default=[],
                          help="only this corner, into build/char/partial (default: every one)")
     command.add_argument("--jobs", type=int, help="ngspice processes at once (default: one a core)")
+    command.add_argument("--kit", action="store_true",
+                         help="characterise the kit's cells of kit/ from build/kit/extracted into build/kit/lib, "
+                              "for reports/kit_compare.md (cells or --corner: into build/kit/char/partial)")
     command.set_defaults(run=_char)
 
     command = commands.add_parser("views", help="copy the rebuilt LEF, Liberty and Verilog to their committed paths")

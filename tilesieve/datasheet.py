@@ -8,6 +8,8 @@ from pathlib import Path
 DIRECTIONS = ("input", "output", "inout", "power", "ground")
 KINDS = ("tap", "fill", "tiehi", "tielo")
 GENERATORS = ("lclayout", "klayout.db")
+# the kit's library whose cells have datasheets of the project's own, for characterising them the same way
+KIT_LIBRARY = "sg13g2_stdcell"
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*(\[[0-9]+\])?")
 
 
@@ -21,8 +23,10 @@ class Datasheet:
     pins: dict  # name: direction, in the order of the .subckt line
     kind: str | None
     function: dict
-    generator: str
+    generator: str | None
     layout: dict = field(default_factory=dict)
+    held: dict = field(default_factory=dict)  # input pin: the level, 0 or 1, at which it is held
+    library: str | None = None  # the kit's library of a kit cell, which the project does not lay out
 
     @property
     def signal_pins(self) -> list[str]:
@@ -62,14 +66,31 @@ def read(path: Path | str, cell: str) -> Datasheet:
     for output in function:
         if output not in pins:
             raise DatasheetError(f"{cell}: [function] in {path} names {output}, which is not a pin")
+    held = data.get("held", {})
+    if not isinstance(held, dict):
+        raise DatasheetError(f"{cell}: [held] in {path} must map input pins to the level 0 or 1")
+    for name, level in held.items():
+        if pins.get(name) != "input":
+            raise DatasheetError(f"{cell}: [held] in {path} names {name}, which is not an input pin")
+        if isinstance(level, bool) or not isinstance(level, int) or level not in (0, 1):
+            raise DatasheetError(f"{cell}: [held] in {path} holds {name} at {level!r}, not at 0 or 1")
+
+    library = data.get("library")
     layout = data.get("layout")
+    if library is not None:
+        if library != KIT_LIBRARY:
+            raise DatasheetError(f"{cell}: library {library!r} in {path} is not the kit's {KIT_LIBRARY}")
+        if layout is not None:
+            raise DatasheetError(f"{cell}: datasheet {path} describes a cell of the kit's {library}, which the "
+                                 f"project does not lay out, so it can have no [layout] table")
+        return Datasheet(cell, dict(pins), kind, dict(function), None, {}, dict(held), library)
     if not isinstance(layout, dict):
         raise DatasheetError(f"{cell}: datasheet {path} has no [layout] table")
     generator = layout.get("generator")
     if generator not in GENERATORS:
         raise DatasheetError(f"{cell}: [layout] generator {generator!r} in {path} is not one of "
                              f"{', '.join(GENERATORS)}")
-    return Datasheet(cell, dict(pins), kind, dict(function), generator, dict(layout))
+    return Datasheet(cell, dict(pins), kind, dict(function), generator, dict(layout), dict(held))
 
 
 def path_of(cells_dir: Path | str, cell: str) -> Path:

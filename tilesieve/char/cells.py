@@ -66,6 +66,9 @@ def plan(cell: str, cells_dir: Path, extracted_dir: Path) -> Plan:
         except sequential.SequentialError as error:
             raise CharError(f"{cell}: {error}") from None
         return Plan(cell, sheet, netlist, inputs, [], state)
+    if sheet.held:
+        raise CharError(f"{cell}: [held] holds {', '.join(sheet.held)}, and held pins are built for latches and "
+                        f"flip-flops only")
     outputs = [pin for pin, direction in sheet.pins.items() if direction == "output"]
     stray = [pin for pin in sheet.function if pin not in outputs]
     if stray:

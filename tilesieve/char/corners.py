@@ -24,9 +24,13 @@ class Corner:
 
     @property
     def library(self) -> str:
+        return self.library_of("ti")
+
+    def library_of(self, prefix: str) -> str:
+        """The name of a library of this corner, in the kit's pattern (PREFIX_typ_1p20V_25C)."""
         volts = f"{self.vdd:.2f}".replace(".", "p")
         degrees = f"{self.temp:g}".replace("-", "m")
-        return f"ti_{PROCESS_WORDS[self.process]}_{volts}V_{degrees}C"
+        return f"{prefix}_{PROCESS_WORDS[self.process]}_{volts}V_{degrees}C"
 
     def models(self) -> tuple[Path, str, Path]:
         """The kit's MOS corner library, its section and the PSP model."""

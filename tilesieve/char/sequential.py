@@ -59,10 +59,14 @@ def check_state(state: dict, sheet) -> dict:
     clock, data = state["clock"], state["data"]
     if clock == data:
         raise SequentialError(f"[state] names {clock} as both the clock and the data pin")
-    others = [pin for pin in inputs if pin not in (clock, data)]
+    held = dict(sheet.held)
+    for key, pin in (("clock", clock), ("data", data)):
+        if pin in held:
+            raise SequentialError(f"[held] holds {pin}, which is the {key} pin")
+    others = [pin for pin in inputs if pin not in (clock, data) and pin not in held]
     if others:
-        raise SequentialError(f"input {', '.join(others)} is neither the clock nor the data pin; "
-                              f"set, reset and scan inputs are not characterised")
+        raise SequentialError(f"input {', '.join(others)} is neither the clock nor the data pin; set, reset and "
+                              f"scan inputs are not characterised, unless [held] holds them at a level")
     for direction in ("power", "ground"):
         found = [pin for pin, given in sheet.pins.items() if given == direction]
         if len(found) != 1:
@@ -84,7 +88,10 @@ def check_state(state: dict, sheet) -> dict:
     stray = [pin for pin in sheet.function if pin not in outputs]
     if stray:
         raise SequentialError(f"[function] names {', '.join(stray)}, which is not an output pin")
-    return {"kind": kind, "clock": clock, "data": data, "outputs": outputs}
+    found = {"kind": kind, "clock": clock, "data": data, "outputs": outputs}
+    if held:
+        found["held"] = held
+    return found
 
 
 def _polarity(pin: str, text: str) -> bool:
@@ -175,6 +182,8 @@ def _circuit(plan, waves: dict, load: bool = True) -> list[str]:
             lines.append(f"v{pin} {pin} 0 0")
         elif pin in waves:
             lines.append(f"v{pin} {pin} 0 {waves[pin]}")
+        elif pin in plan.state.get("held", {}):
+            lines.append(f"v{pin} {pin} 0 {_level(plan.state['held'][pin])}")
     if load:
         lines += [f"cload{pin} {pin} 0 {{cload}}" for pin in plan.state["outputs"]]
     lines.append(f"x1 {' '.join(plan.sheet.pins)} {plan.cell}")
@@ -302,7 +311,9 @@ def check_behaviour(plan, corner, figures: dict, where: str) -> None:
         found = [MODELS[model].format(clock=names["clock"]) + f" with {output} following {'IQ' if follows else 'IQN'}"
                  for model in MODELS for follows in (True, False) if fits(model, follows)]
         shown = " ".join("-" if value is None else str(value) for value in seen)
-        raise SequentialError(f"the datasheet gives {claimed} with {output} = {plan.sheet.function[output]}, but "
+        held = "".join(f", {pin} held at {level}" for pin, level in state.get("held", {}).items())
+        raise SequentialError(f"the datasheet gives {claimed} with {output} = {plan.sheet.function[output]}{held}, "
+                              "but "
                               + (f"the netlist behaves as {found[0]}" if found else
                                  f"the netlist follows no latch or flip-flop of {names['clock']} and {names['data']}")
                               + f": {output} reads {shown} after the events {steps} ({where})")
@@ -882,12 +893,13 @@ def read_search(figures: dict, where: str) -> SearchResult:
 
 def leakage_states(state: dict, inputs: list[str]) -> list[dict]:
     """Every input vector with each stored value that can hold in it."""
+    held = state.get("held", {})
     found = []
-    for vector in logic.states(inputs):
+    for vector in logic.states([pin for pin in inputs if pin not in held]):
         for stored in (0, 1):
             if state["kind"] == "latch" and vector[state["clock"]] and vector[state["data"]] != stored:
                 continue
-            found.append({**vector, "IQ": stored})
+            found.append({**vector, **held, "IQ": stored})
     return found
 
 
@@ -940,7 +952,7 @@ def _data_arc(state: dict, output: str) -> logic.Arc:
 def _data_job(plan, corner, output: str, slew_index: int) -> Job:
     """A latch's data arc, taken with combinational's own deck while the latch is open."""
     return combinational.arc_job(plan.cell, plan.sheet.pins, _data_arc(plan.state, output),
-                                 {plan.state["clock"]: 1}, slew_index, corner.vdd,
+                                 {**plan.state.get("held", {}), plan.state["clock"]: 1}, slew_index, corner.vdd,
                                  range(len(combinational.LOADS_FF)))
 
 
@@ -1174,6 +1186,9 @@ def cell_lines(result) -> list[str]:
                 values = [result.clock_energy[edge][index] * 1e12 for index in range(len(slews))]
                 lines += _table(name, energy, [values], slews)
             lines += ["      }", "    }"]
+        elif pin in state.get("held", {}):
+            # a pin held at a level has no arc or measured capacitance; the leakage states name its level
+            lines += [f"    pin ({pin}) {{", '      direction : "input";', "    }"]
         elif direction == "output":
             lines += [f"    pin ({pin}) {{", '      direction : "output";',
                       f'      function : "{result.function[pin]}";', f"      max_capacitance : {loads[-1] / 1000:g};"]

@@ -10,4 +10,8 @@ MACRO kit_dff
   SIZE 8.64 BY 4.00 ;
 END kit_dff
 
+MACRO ti_dff
+  CLASS CORE ;
+  SIZE 6.72 BY 3.00 ;
+END ti_dff
 END LIBRARY

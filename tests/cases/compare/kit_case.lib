@@ -4,6 +4,7 @@ library (kit_case) {
   leakage_power_unit : "1pW";
   time_unit : "1ns";
   voltage_unit : "1V";
+  nom_voltage : 1.0;
   lu_table_template (delay_2x2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -92,11 +93,22 @@ library (kit_case) {
           values ("0.010, 0.030", "0.010, 0.030");
         }
       }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_2x2) {
+          values ("0.030, 0.030", "0.030, 0.030");
+        }
+        fall_power (power_2x2) {
+          values ("0.020, 0.020", "0.020, 0.020");
+        }
+      }
     }
     pin (CLK) {
       clock : true;
       direction : "input";
       capacitance : 0.0030;
+      rise_capacitance : 0.0040;
+      fall_capacitance : 0.0020;
       internal_power () {
         when : "D";
         rise_power (passive_2) {
@@ -119,6 +131,33 @@ library (kit_case) {
     pin (D) {
       direction : "input";
       capacitance : 0.0015;
+      internal_power () {
+        when : "(!CLK * Q)";
+        rise_power (passive_2) {
+          values ("0.019, 0.019");
+        }
+        fall_power (passive_2) {
+          values ("0.005, 0.005");
+        }
+      }
+      internal_power () {
+        when : "(!CLK * !Q)";
+        rise_power (passive_2) {
+          values ("0.003, 0.003");
+        }
+        fall_power (passive_2) {
+          values ("0.011, 0.011");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_2) {
+          values ("0.100, 0.100");
+        }
+        fall_power (passive_2) {
+          values ("0.100, 0.100");
+        }
+      }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;

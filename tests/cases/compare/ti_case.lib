@@ -4,6 +4,7 @@ library (ti_case) {
   leakage_power_unit : "1pW";
   time_unit : "1ns";
   voltage_unit : "1V";
+  nom_voltage : 1.2;
   lu_table_template (delay_2x2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -115,6 +116,15 @@ library (ti_case) {
           values ("0.010, 0.030", "0.010, 0.030");
         }
       }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_2x2) {
+          values ("0.020, 0.028", "0.040, 0.048");
+        }
+        fall_power (power_2x2) {
+          values ("0.010, 0.018", "0.030, 0.038");
+        }
+      }
     }
     pin (Q_N) {
       direction : "output";
@@ -123,11 +133,22 @@ library (ti_case) {
         related_pin : "CLK";
         timing_type : rising_edge;
       }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_2x2) {
+          values ("0.004, 0.004", "0.004, 0.004");
+        }
+        fall_power (power_2x2) {
+          values ("0.002, 0.002", "0.002, 0.002");
+        }
+      }
     }
     pin (CLK) {
       clock : true;
       direction : "input";
       capacitance : 0.0030;
+      rise_capacitance : 0.0032;
+      fall_capacitance : 0.0028;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -135,10 +156,10 @@ library (ti_case) {
       internal_power () {
         when : "D";
         rise_power (passive_2) {
-          values ("0.5, 0.5");
+          values ("0.012, 0.012");
         }
         fall_power (passive_2) {
-          values ("0.5, 0.5");
+          values ("0.008, 0.008");
         }
       }
       internal_power () {
@@ -153,6 +174,24 @@ library (ti_case) {
     pin (D) {
       direction : "input";
       capacitance : 0.0015;
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_2) {
+          values ("0.003, 0.007");
+        }
+        fall_power (passive_2) {
+          values ("0.001, 0.005");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_2) {
+          values ("0.100, 0.100");
+        }
+        fall_power (passive_2) {
+          values ("0.100, 0.100");
+        }
+      }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;

@@ -6,6 +6,7 @@ library (ti_ppc_case) {
   leakage_power_unit : "1pW";
   time_unit : "1ns";
   voltage_unit : "1V";
+  nom_voltage : 1.2;
   lu_table_template (delay_2x2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -46,6 +47,15 @@ library (ti_ppc_case) {
     pin (D) {
       direction : "input";
       capacitance : 0.0012;
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_energy_template_2) {
+          values ("0.002, 0.002");
+        }
+        fall_power (passive_energy_template_2) {
+          values ("0.001, 0.001");
+        }
+      }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -104,6 +114,15 @@ library (ti_ppc_case) {
           values ("0.010, 0.030", "0.010, 0.030");
         }
       }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_2x2) {
+          values ("0.006, 0.006", "0.006, 0.006");
+        }
+        fall_power (energy_2x2) {
+          values ("0.004, 0.004", "0.004, 0.004");
+        }
+      }
     }
   }
   cell (ti_dlhq_ppc_1) {
@@ -120,6 +139,15 @@ library (ti_ppc_case) {
     pin (D) {
       direction : "input";
       capacitance : 0.0011;
+      internal_power () {
+        when : "!GATE";
+        rise_power (passive_energy_template_2) {
+          values ("0.002, 0.002");
+        }
+        fall_power (passive_energy_template_2) {
+          values ("0.001, 0.001");
+        }
+      }
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
@@ -172,6 +200,15 @@ library (ti_ppc_case) {
         }
         fall_transition (delay_2x2) {
           values ("0.010, 0.030", "0.010, 0.030");
+        }
+      }
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (energy_2x2) {
+          values ("0.006, 0.006", "0.006, 0.006");
+        }
+        fall_power (energy_2x2) {
+          values ("0.004, 0.004", "0.004, 0.004");
         }
       }
       timing () {

@@ -9,9 +9,9 @@ tilesieve is a set of KLayout decks that check IHP SG13G2 cell libraries beyond 
 | `make` | sets up `.venv`, lays out every ti cell into `build/`, extracts and characterises it, and runs `tilesieve check` |
 | `make test` | sets up `.venv`, runs pytest, lays out, extracts and characterises every cell, runs `signoff run signoff/ti.toml`, and prints `signoff/pending` |
 
-`make views` copies the rebuilt LEF from `build/lef/` to `lef/`, the Liberty files from `build/lib/` to `lib/` and the Verilog models from `build/verilog/` to `cells/CELL/CELL.v`, after which the change is committed. `make compare` writes `reports/kit_compare.md`. Every stage prints its wall and CPU time.
+`make views` copies the rebuilt LEF from `build/lef/` to `lef/`, the Liberty files from `build/lib/` to `lib/` and the Verilog models from `build/verilog/` to `cells/CELL/CELL.v`, after which the change is committed. `make compare`, which CI does not run, characterises the ti cells and their kit counterparts with the same extraction and characteriser and writes `reports/kit_compare.md` (doc/characterisation.rst). Every stage prints its wall and CPU time.
 
-`.venv/bin/tilesieve char [CELL ...] [--corner tt]` characterises cells with ngspice on the netlists that `signoff extract signoff/ti.toml` writes, and writes `build/lib/ti_typ_1p20V_25C.lib`, `build/lib/ti_slow_1p08V_125C.lib` and `build/verilog/CELL.v` (doc/characterisation.rst).
+`.venv/bin/tilesieve char [CELL ...] [--corner tt]` characterises cells with ngspice on the netlists that `signoff extract signoff/ti.toml` writes, and writes `build/lib/ti_typ_1p20V_25C.lib`, `build/lib/ti_slow_1p08V_125C.lib` and `build/verilog/CELL.v` (doc/characterisation.rst). With `--kit` it characterises the kit cells of `kit/` from the netlists in `build/kit/extracted` into `build/kit/lib`.
 
 `.venv/bin/tilesieve try CELL --column COLUMN --placer PLACER --record` judges a layout candidate of one cell. It builds the candidate with the rest of the library in a copy of the project under `build/try/`, runs `signoff run signoff/ti.toml --only drawn` there, and records the verdict in the cell's datasheet.
 
@@ -38,6 +38,7 @@ lclayout 0.0.18 stops in its notch filler under klayout 0.30, so `.venv` pins kl
 | `template/ti7.toml` | the row template, the one file that holds the row's numbers |
 | `tilesieve/` | the package: template, layout generators, LEF writer, characteriser and the `tilesieve` command |
 | `cells/CELL/` | schematic `CELL.sp`, datasheet `CELL.toml`, `placement.json` (lclayout) or `draw.py` (klayout.db), and the generated Verilog model `CELL.v` |
+| `kit/CELL/` | datasheets of the kit cells that reports/kit_compare.md characterises beside the ti cells |
 | `lef/` | committed LEF abstracts, compared with the rebuilt ones by signoff |
 | `lib/` | committed Liberty files of the tt and ss corners, compared with the rebuilt ones by signoff |
 | `benches/` | ngspice benches of signoff's `[[bench]]` rows |
