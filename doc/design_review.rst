@@ -411,7 +411,7 @@ Eighth round: the comparison with the kit from one characteriser
      - The kit's own Liberty of ``sg13g2_dfrbp_1`` gives each of the groups of Q and Q_N related to CLK about the whole storing clock edge (about 32 fJ each at tt, where a plain transient gives 27.8 fJ for the clock's rising edge and both outputs together), and its clock group on that edge 0 fJ. Its internal energy per cycle, which adds the groups of both outputs, reads 90.2 fJ against the project's 52.5 fJ (1.72 †), and the report did not say why.
      - degrades
      - The groups of every output are still added, as a power tool adds them, and a line under each table gives what each Liberty holds in each output's group on a storing edge, so that a Liberty that gives each output the whole edge can be told apart.
-     - ``tests/test_compare.py`` (the share of each output by hand); ``reports/kit_compare.md``
+     - ``tests/test_compare.py`` (the share of each output against a hand calculation); ``reports/kit_compare.md``
    * - K2
      - ``tilesieve char --kit sg13g2_inv_1 --corner tt`` replaced the typical Liberty of the four kit cells with one of one cell, and the report then failed on the missing cells.
      - degrades

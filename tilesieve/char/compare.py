@@ -493,7 +493,7 @@ def report(pairs, ti_libs: dict, kit_libs: dict, reference_libs: dict, ti_lef: P
         rows = corner_table(pairs, ti_library, kit_library, reference_library, ti_lef, kit_lef, held, slew, load)
         tables += ["", f"## {corner} ({Path(ti_libs[corner]).name} and {Path(kit_libs[corner]).name}, with "
                        f"{Path(reference_libs[corner]).name} for reference)", "", *rows]
-        if any("| n/a |" in row or "| n/a " in row for row in rows):
+        if any("| n/a" in row for row in rows):
             tables += ["", "A ratio is given as n/a where the divisor is zero or the two values differ in sign."]
         for ti_name, kit_name in pairs:
             kit_cell = cell_of(kit_library, kit_name)
