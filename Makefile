@@ -1,6 +1,8 @@
 # Build and test the ti library. `make` runs the main job, `make test` the tests.
 
-PYTHON ?= python3
+# the Python of .venv, and the number of lclayout and ngspice processes at once (empty: one a core)
+PYTHON ?= python3.11
+JOBS ?=
 VENV := .venv
 BIN := $(VENV)/bin
 STAGE := tools/stage
@@ -10,53 +12,64 @@ export PYTHONHASHSEED := 0
 # the kit's counterparts of the ti cells, one folder each with its datasheet, for reports/kit_compare.md
 KIT_CELLS := $(patsubst kit/%/,%,$(wildcard kit/*/))
 
-.PHONY: all test venv layout extract char views compare compare-stages check pytest signoff pending clean
+JOBS_OPTION := $(if $(strip $(JOBS)),--jobs $(strip $(JOBS)))
 
-all: venv
-	$(STAGE) layout $(BIN)/tilesieve layout
+.PHONY: all test environment venv layout extract char views compare compare-stages check pytest signoff pending clean
+
+all: environment venv
+	$(STAGE) layout $(BIN)/tilesieve layout $(JOBS_OPTION)
 	$(STAGE) extraction signoff extract signoff/ti.toml
-	$(STAGE) characterisation $(BIN)/tilesieve char
+	$(STAGE) characterisation $(BIN)/tilesieve char $(JOBS_OPTION)
 	$(STAGE) check $(BIN)/tilesieve check
 
-test: venv
+test: environment venv
+	@test -n "$$PYTHON_EXE" || { echo "make: PYTHON_EXE is not set; it must name the Python that runs the kit's DRC and LVS decks"; exit 1; }
 	$(STAGE) pytest $(BIN)/pytest -q
-	$(STAGE) layout $(BIN)/tilesieve layout
+	$(STAGE) layout $(BIN)/tilesieve layout $(JOBS_OPTION)
 	$(STAGE) extraction signoff extract signoff/ti.toml
-	$(STAGE) characterisation $(BIN)/tilesieve char
+	$(STAGE) characterisation $(BIN)/tilesieve char $(JOBS_OPTION)
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
+# the kit, before the minute that setting up .venv takes
+environment:
+	@test -n "$$PDK_ROOT" || { echo "make: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "make: PDK_ROOT ($$PDK_ROOT) does not hold ihp-sg13g2"; exit 1; }
+
 venv: $(VENV)/.installed
 
+# lclayout 0.0.18 and klayout 0.28.17.post1 install on Python 3.11 only
 $(VENV)/.installed: pyproject.toml
+	@command -v $(PYTHON) >/dev/null 2>&1 || { echo "make: the project needs Python 3.11 as python3.11 on PATH, or PYTHON=/path/to/python3.11"; exit 1; }
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || { echo "make: $(PYTHON) is not Python 3.11, which the project needs"; exit 1; }
 	$(STAGE) set-up sh -c '$(PYTHON) -m venv $(VENV) && $(BIN)/pip install --quiet --disable-pip-version-check -e ".[test]"'
 	touch $@
 
-layout: venv
-	$(BIN)/tilesieve layout
+layout: environment venv
+	$(BIN)/tilesieve layout $(JOBS_OPTION)
 
 extract: layout
 	signoff extract signoff/ti.toml
 
 char: extract
-	$(BIN)/tilesieve char
+	$(BIN)/tilesieve char $(JOBS_OPTION)
 
 views: char
 	$(BIN)/tilesieve views
 
 # the ti cells and their kit counterparts through the same extraction and characterisation, then the report
-compare: venv
+compare: environment venv
 	$(STAGE) compare $(MAKE) --no-print-directory compare-stages
 
 compare-stages:
-	$(STAGE) layout $(BIN)/tilesieve layout
+	$(STAGE) layout $(BIN)/tilesieve layout $(JOBS_OPTION)
 	$(STAGE) extraction signoff extract signoff/ti.toml
-	$(STAGE) characterisation $(BIN)/tilesieve char
+	$(STAGE) characterisation $(BIN)/tilesieve char $(JOBS_OPTION)
 	$(STAGE) kit-extraction signoff extract signoff/ti.toml $(KIT_CELLS) --to build/kit/extracted
-	$(STAGE) kit-characterisation $(BIN)/tilesieve char --kit
+	$(STAGE) kit-characterisation $(BIN)/tilesieve char --kit $(JOBS_OPTION)
 	$(STAGE) report $(BIN)/python -m tilesieve.char.compare --made-by "make compare"
 
-check: venv
+check: environment venv
 	$(BIN)/tilesieve check
 
 pytest: venv

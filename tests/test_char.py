@@ -238,9 +238,14 @@ def test_internal_energy_hardly_moves_with_the_load(tmp_path):
         assert abs(large - small) < 0.1 * half_cv2
 
 
-def test_two_input_cell_end_to_end(tmp_path):
+def test_two_input_cell_end_to_end(tmp_path, capsys):
     results = cells.characterise(["nand2"], TT, CASES / "cells", CASES / "extracted", tmp_path, 8, {"nand2": 2.8})
     result = results[0]
+    # one line as the cell finishes, with its time and its runs: the operating points, and five input
+    # slews of each of two arcs, whose side inputs have one state each
+    [line] = capsys.readouterr().out.splitlines()
+    assert line.startswith("  tt nand2  done at ") and line.endswith(" s in ngspice)")
+    assert "(11 ngspice runs, " in line
     assert [record.arc.related for record in result.arcs] == ["A", "B"]
     for record in result.arcs:
         assert record.sides["rise"] == record.sides["fall"] == {"B" if record.arc.related == "A" else "A": 1}
@@ -389,19 +394,14 @@ def test_part_of_the_library_leaves_the_library_files_alone(tmp_path, monkeypatc
     assert calls[1][1]["out"] == ROOT / "build" / "char" / "partial"
 
 
-def test_views_copy_every_rebuilt_view_or_nothing(tmp_path, monkeypatch, capsys):
-    from tilesieve import cli
-    pairs = [(built.relative_to(ROOT), committed.relative_to(ROOT)) for built, committed in cli.views()]
-    names = {str(committed) for _, committed in pairs}
-    assert {"lef/ti.lef", "lib/ti_typ_1p20V_25C.lib", "lib/ti_slow_1p08V_125C.lib", "cells/ti_inv_1/ti_inv_1.v",
-            "cells/ti_fill_1/ti_fill_1.v"} <= names
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
-    for built, _ in pairs[:-1]:
-        (tmp_path / built).parent.mkdir(parents=True, exist_ok=True)
-        (tmp_path / built).write_text(str(built))
-    assert cli.main(["views"]) == 1
-    assert str(pairs[-1][0]) in capsys.readouterr().err
-    assert not any((tmp_path / committed).exists() for _, committed in pairs)
-    (tmp_path / pairs[-1][0]).write_text("last")
-    assert cli.main(["views"]) == 0
-    assert all((tmp_path / committed).read_text() == (tmp_path / built).read_text() for built, committed in pairs)
+def test_a_cell_is_reported_done_with_its_last_run(capsys):
+    progress = cells.Progress(TT, ["inv", "nand2"])
+    hook = progress.hook(["nand2", "inv", "nand2"])
+    progress.expect(["nand2", "inv", "nand2"])
+    hook(0, 2.0)
+    assert capsys.readouterr().out == ""
+    hook(1, 1.0)
+    assert capsys.readouterr().out.split("done at")[0] == "  tt inv    "
+    hook(2, 0.5)
+    line = capsys.readouterr().out
+    assert line.startswith("  tt nand2  done at") and line.endswith("(2 ngspice runs, 2.5 s in ngspice)\n")

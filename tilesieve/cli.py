@@ -1,33 +1,75 @@
 """The tilesieve command."""
 
 import argparse
+import importlib.util
 import shutil
 import sys
 import tomllib
 from pathlib import Path
 
+from tilesieve import kit
+from tilesieve import template as row_template
+
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "signoff" / "ti.toml"
 
 
-def library_cells(config: Path = CONFIG) -> list[str]:
+class Stop(RuntimeError):
+    """A fault of the environment or the input that ends a command with one line."""
+
+
+def library_cells(config: Path | None = None) -> list[str]:
     """The ti cell list, kept once in the sign-off configuration."""
     from tilesieve.layout import candidate
     try:
-        return list(candidate.library(config)["cells"])
+        return list(candidate.library(config or ROOT / "signoff" / "ti.toml")["cells"])
     except candidate.TryError as error:
-        raise SystemExit(f"tilesieve: {error}")
+        raise Stop(str(error)) from None
+
+
+def limits_path() -> Path:
+    return ROOT / "signoff" / "ti.limits.toml"
+
+
+def whole_number(text: str) -> int:
+    """A count of processes: a whole number of at least 1."""
+    try:
+        value = int(text, 10)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be a whole number of at least 1, not {text!r}")
+    return value
+
+
+def require_tool(name: str, use: str) -> None:
+    if shutil.which(name) is None:
+        raise Stop(f"{name} is not on PATH; it {use}")
+
+
+def require_module(name: str, use: str) -> None:
+    if importlib.util.find_spec(name) is None:
+        raise Stop(f"the Python module {name} is not installed in {sys.executable}; it {use} (run `make venv`)")
 
 
 def _layout(args) -> int:
+    require_module("klayout", "reads and writes the layouts")
+    require_module("lclayout", "lays out the cells that the datasheets give to lclayout")
+    kit.pdk_root()
     from tilesieve.layout import build
-    cells = args.cells or library_cells()
+    library = library_cells()
+    cells = args.cells or library
     unknown = [cell for cell in args.place if cell not in cells]
     if unknown:
         print(f"tilesieve layout: --place names cells not being built: {', '.join(unknown)}", file=sys.stderr)
         return 2
+    # a part of the library, or another template, goes to a folder of its own, so that extraction,
+    # characterisation and `tilesieve views` never take it for the library
+    partial = bool(args.cells) or args.template is not None
+    folder = ROOT / "build" / ("layout/partial" if partial else "")
     try:
-        result = build.build_all(cells, template_path=args.template, place=tuple(args.place), jobs=args.jobs)
+        result = build.build_all(cells, build=folder, cells_dir=ROOT / "cells",
+                                 template_path=args.template or ROOT / "template" / "ti7.toml",
+                                 place=tuple(args.place), jobs=args.jobs)
     except build.BuildError as error:
         print(f"tilesieve layout: {error}", file=sys.stderr)
         return 1
@@ -36,12 +78,19 @@ def _layout(args) -> int:
     for cell, sites, area in result["areas"]:
         goal = f"{goals[cell]:>9.2f}" if cell in goals else f"{'':>9}"
         print(f"{cell:<14} {sites:>5} {area:>9.4f} {goal}")
+    if partial:
+        print(f"a part of the library, or another template: written to {folder.relative_to(ROOT)}, and build/gds "
+              f"and build/lef are left as they were")
     return 0
 
 
-def area_goals(limits: Path = ROOT / "signoff" / "ti.limits.toml") -> dict[str, float]:
+def area_goals(limits: Path | None = None) -> dict[str, float]:
     """The locked area goals, printed beside each cell's area as soon as it is laid out."""
-    data = tomllib.loads(limits.read_text())
+    limits = limits or limits_path()
+    try:
+        data = tomllib.loads(limits.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise Stop(f"cannot read the area goals from {limits}: {error}") from None
     goals = {}
     for goal in data.get("goal", []):
         cell, _, figure = goal.get("figure", "").partition(".")
@@ -51,11 +100,15 @@ def area_goals(limits: Path = ROOT / "signoff" / "ti.limits.toml") -> dict[str, 
 
 
 def _try(args) -> int:
+    require_module("klayout", "reads and writes the layouts")
+    require_module("lclayout", "lays out the cells that the datasheets give to lclayout")
+    require_tool("signoff", "judges the candidate")
+    kit.pdk_root()
     from tilesieve import datasheet
     from tilesieve.layout import candidate
     wanted = candidate.Candidate(args.cell, args.column, args.placer)
     try:
-        verdict, names, folder = candidate.try_candidate(wanted, jobs=args.jobs)
+        verdict, names, folder = candidate.try_candidate(wanted, root=ROOT, jobs=args.jobs)
     except (candidate.TryError, datasheet.DatasheetError) as error:
         print(f"tilesieve try: {error}", file=sys.stderr)
         return 1
@@ -91,33 +144,39 @@ def _try(args) -> int:
 def _char(args) -> int:
     from tilesieve import datasheet
     from tilesieve.char import cells, corners, libread, liberty, run, verilog
+    require_tool("ngspice", "runs every characterisation")
+    try:
+        known = corners.read(limits_path())
+        for corner in known:
+            corner.models()
+    except corners.CornerError as error:
+        raise Stop(str(error)) from None
+    unknown = [name for name in args.corner if name not in {corner.name for corner in known}]
+    if unknown:
+        print(f"tilesieve char: no corner {', '.join(unknown)} in signoff/ti.limits.toml", file=sys.stderr)
+        return 2
     cell_list = args.cells or ([] if args.kit else library_cells())
     try:
-        known = corners.read()
-        unknown = [name for name in args.corner if name not in {corner.name for corner in known}]
-        if unknown:
-            print(f"tilesieve char: no corner {', '.join(unknown)} in signoff/ti.limits.toml", file=sys.stderr)
-            return 2
         if args.kit:
             if args.cells or args.corner:
                 partial = ROOT / "build" / "kit" / "char" / "partial"
-                run.kit_library(cell_list, workers=args.jobs, only=args.corner or None, out=partial)
+                run.kit_library(cell_list, workers=args.jobs, root=ROOT, only=args.corner or None, out=partial)
                 print("a part of the kit cells: build/kit/lib is left as it was")
                 return 0
-            run.kit_library(workers=args.jobs)
+            run.kit_library(workers=args.jobs, root=ROOT)
             return 0
         if args.cells or args.corner:
             # a part of the library goes to its own folder, so that the library's files stay whole
             partial = ROOT / "build" / "char" / "partial"
-            run.library(cell_list, workers=args.jobs, only=args.corner or None, out=partial)
+            run.library(cell_list, workers=args.jobs, root=ROOT, only=args.corner or None, out=partial)
             print("a part of the library: build/lib and build/verilog are left as they were")
             return 0
-        run.library(cell_list, workers=args.jobs)
         typical = next((corner for corner in known if corner.process == "tt"), None)
         if typical is None:
             print("tilesieve char: signoff/ti.limits.toml has no typical corner for the Verilog models",
                   file=sys.stderr)
             return 1
+        run.library(cell_list, workers=args.jobs, root=ROOT)
         liberty_path = ROOT / "build" / "lib" / f"{typical.library}.lib"
         verilog.write_all(liberty_path, ROOT / "cells", cell_list, ROOT / "build" / "verilog")
     except (cells.CharError, corners.CornerError, liberty.LibertyWriteError, verilog.VerilogError,
@@ -128,42 +187,30 @@ def _char(args) -> int:
     return 0
 
 
-def views() -> list[tuple[Path, Path]]:
-    """Each rebuilt view and its committed copy."""
-    from tilesieve.char import corners
-    pairs = [(ROOT / "build" / "lef" / name, ROOT / "lef" / name) for name in ("ti.lef", "ti_site.lef")]
-    for corner in corners.read():
-        name = f"{corner.library}.lib"
-        pairs.append((ROOT / "build" / "lib" / name, ROOT / "lib" / name))
-    for cell in library_cells():
-        pairs.append((ROOT / "build" / "verilog" / f"{cell}.v", ROOT / "cells" / cell / f"{cell}.v"))
-    return pairs
-
-
 def _views(args) -> int:
-    pairs = views()
-    missing = [built for built, _ in pairs if not built.is_file()]
-    if missing:
-        names = ", ".join(str(path.relative_to(ROOT)) for path in missing)
-        print(f"tilesieve views: {names} not built; run `tilesieve layout` and `tilesieve char` first",
-              file=sys.stderr)
+    from tilesieve import views
+    try:
+        pairs = views.copy(ROOT, library_cells(), limits_path())
+    except views.ViewsError as error:
+        print(f"tilesieve views: {error}", file=sys.stderr)
+        print("tilesieve views: run `make views`, which lays out, extracts and characterises the whole library "
+              "first", file=sys.stderr)
         return 1
     for built, committed in pairs:
-        committed.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(built, committed)
         print(f"copied {built.relative_to(ROOT)} to {committed.relative_to(ROOT)}")
     return 0
 
 
 def _template(args) -> int:
-    from tilesieve import template
-    return template.main_check([str(args.template)] if args.template else [])
+    return row_template.main_check([str(args.template or ROOT / "template" / "ti7.toml")])
 
 
 def _check(args) -> int:
-    from tilesieve import template
+    path = ROOT / "template" / "ti7.toml"
+    kit.rule_values()
+    row_template.load(path)
     print("row template against the kit's rule values:")
-    status = template.main_check([])
+    status = row_template.main_check([str(path)])
     print("template deck (T.height to T.tap, T.margin): not built, see library:deck:template in signoff/pending")
     print("netlist decks (N.clock_load, N.input_gates, N.matched): not built, see library:deck:* in signoff/pending")
     return status
@@ -178,11 +225,12 @@ def main(argv=None) -> int:
     command.set_defaults(run=_template)
 
     command = commands.add_parser("layout", help="lay out cells into build/gds and write build/lef")
-    command.add_argument("cells", nargs="*", help="cells to build (default: the library's list)")
+    command.add_argument("cells", nargs="*", help="cells to build, into build/layout/partial "
+                                                  "(default: the library's list, into build/gds and build/lef)")
     command.add_argument("--place", action="append", default=[], metavar="CELL",
                          help="run lclayout's placer for CELL and store its placement.json")
-    command.add_argument("--template", type=Path)
-    command.add_argument("--jobs", type=int)
+    command.add_argument("--template", type=Path, help="another row template, into build/layout/partial")
+    command.add_argument("--jobs", type=whole_number, help="lclayout processes at once (default: one a core)")
     command.set_defaults(run=_layout)
 
     command = commands.add_parser("try", help="build a layout candidate of one cell in a copy of the project "
@@ -192,7 +240,7 @@ def main(argv=None) -> int:
     command.add_argument("--placer", help="lay the cell out with lclayout from a new placement by this placer")
     command.add_argument("--record", action="store_true",
                          help="write the verdict into the cell's [[layout.tried]] entries")
-    command.add_argument("--jobs", type=int)
+    command.add_argument("--jobs", type=whole_number, help="lclayout processes at once (default: one a core)")
     command.set_defaults(run=_try)
 
     command = commands.add_parser("char", help="characterise cells on the netlists of `signoff extract` into "
@@ -201,21 +249,29 @@ def main(argv=None) -> int:
                                                   "(default: the library's list, into build/lib)")
     command.add_argument("--corner", action="append", default=[],
                          help="only this corner, into build/char/partial (default: every one)")
-    command.add_argument("--jobs", type=int, help="ngspice processes at once (default: one a core)")
+    command.add_argument("--jobs", type=whole_number, help="ngspice processes at once (default: one a core)")
     command.add_argument("--kit", action="store_true",
                          help="characterise the kit's cells of kit/ from build/kit/extracted into build/kit/lib, "
                               "for reports/kit_compare.md (cells or --corner: into build/kit/char/partial)")
     command.set_defaults(run=_char)
 
-    command = commands.add_parser("views", help="copy the rebuilt LEF, Liberty and Verilog to their committed paths")
+    command = commands.add_parser("views", help="copy the rebuilt LEF, Liberty and Verilog to their committed paths, "
+                                                "once every view is built and newer than its sources")
     command.set_defaults(run=_views)
 
     command = commands.add_parser("check", help="run every tilesieve deck on a library")
     command.set_defaults(run=_check)
 
     args = parser.parse_args(argv)
-    code = args.run(args)
-    return code
+    try:
+        return args.run(args)
+    except (Stop, kit.KitError, row_template.TemplateError) as error:
+        print(f"tilesieve {args.command}: {error}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        left = {"char": "; its ngspice runs are stopped, and build/lib is left as it was"}
+        print(f"tilesieve {args.command}: interrupted{left.get(args.command, '')}", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

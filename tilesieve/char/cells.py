@@ -2,6 +2,7 @@
 
 import dataclasses
 import os
+import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -103,7 +104,39 @@ def _state(cells_dir: Path, cell: str):
     return data.get("state")
 
 
-def _slowest_sides(plan_: Plan, corner: Corner, base: Path, workers: int) -> dict:
+class Progress:
+    """Prints a line as each cell of a corner finishes, with the time since the corner started."""
+
+    def __init__(self, corner: Corner, cells: list[str]):
+        self.corner = corner.name
+        self.start = time.monotonic()
+        self.runs = {cell: 0 for cell in cells}
+        self.seconds = {cell: 0.0 for cell in cells}
+        self.left = {}
+        self.width = max((len(cell) for cell in cells), default=0)
+
+    def ran(self, cell: str, seconds: float) -> None:
+        self.runs[cell] += 1
+        self.seconds[cell] += seconds
+        if cell in self.left:
+            self.left[cell] -= 1
+            if not self.left[cell]:
+                self.finish(cell)
+
+    def expect(self, owners: list[str]) -> None:
+        """The cells of the last batch: each finishes with its last run of the batch."""
+        for cell in owners:
+            self.left[cell] = self.left.get(cell, 0) + 1
+
+    def finish(self, cell: str) -> None:
+        print(f"  {self.corner} {cell:<{self.width}}  done at {time.monotonic() - self.start:6.1f} s  "
+              f"({self.runs[cell]} ngspice runs, {self.seconds[cell]:.1f} s in ngspice)", flush=True)
+
+    def hook(self, owners: list[str]):
+        return lambda index, seconds: self.ran(owners[index], seconds)
+
+
+def _slowest_sides(plan_: Plan, corner: Corner, base: Path, workers: int, progress: Progress | None = None) -> dict:
     """For each arc with several side states, the slowest one for each output edge, at the grid's middle."""
     middle = len(SLEWS_NS) // 2, len(LOADS_FF) // 2
     entries, keys = [], []
@@ -115,7 +148,8 @@ def _slowest_sides(plan_: Plan, corner: Corner, base: Path, workers: int) -> dic
                                         corner.vdd, [middle[1]], tag=f"_side{number}")
             entries.append((job, corner, plan_.netlist.path, base / job.name))
             keys.append((arc, side))
-    results = spice.run_all(entries, workers)
+    hook = progress.hook([plan_.cell] * len(entries)) if progress else None
+    results = spice.run_all(entries, workers, finished=hook)
     candidates = {}
     for (arc, side), figures in zip(keys, results):
         delays = {edge: figures[f"{middle[1]}.{edge}.d"] for edge in ("rise", "fall")}
@@ -140,6 +174,7 @@ def slowest(candidates: list) -> dict:
 def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_dir: Path, base: Path,
                  workers: int, areas: dict) -> list[CellResult]:
     plans = [plan(cell, cells_dir, extracted_dir) for cell in cells]
+    progress = Progress(corner, cells)
     results = [CellResult(plan_.cell, plan_.sheet.kind, areas[plan_.cell], plan_.sheet.pins, plan_.sheet.function)
                for plan_ in plans]
     logical = [(plan_, result) for plan_, result in zip(plans, results)
@@ -158,7 +193,8 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
             entries.append((job, corner, plan_.netlist.path, base / corner.name / plan_.cell / job.name))
             owners.append((plan_, result, None))
     currents = {}
-    for (plan_, result, states), figures, entry in zip(owners, _run(entries, workers), entries):
+    hook = progress.hook([owner[0].cell for owner in owners])
+    for (plan_, result, states), figures, entry in zip(owners, _run(entries, workers, hook), entries):
         if states is None:
             try:
                 sequential.check_behaviour(plan_, corner, figures, str(entry[3] / "run.log"))
@@ -190,7 +226,7 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
                 owners.append(("sequential", result, plan_, job.name, None))
             continue
         try:
-            sides = _slowest_sides(plan_, corner, folder, workers)
+            sides = _slowest_sides(plan_, corner, folder, workers, progress)
         except spice.SpiceError as error:
             raise CharError(str(error)) from None
         for arc in plan_.arcs:
@@ -208,8 +244,13 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
                     entries.append((job, corner, plan_.netlist.path, folder / job.name))
                     owners.append(("arc", result, record, side, slew))
 
+    owner_cells = [owner[1].cell for owner in owners]
+    progress.expect(owner_cells)
+    for result in results:
+        if result.cell not in owner_cells:
+            progress.finish(result.cell)
     sequential_figures = {}
-    for owner, figures, entry in zip(owners, _run(entries, workers), entries):
+    for owner, figures, entry in zip(owners, _run(entries, workers, progress.hook(owner_cells)), entries):
         kind, result = owner[0], owner[1]
         if kind == "sequential":
             sequential_figures.setdefault(result.cell, (owner[2], {}))[1][owner[3]] = figures
@@ -252,9 +293,9 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
     return results
 
 
-def _run(entries: list, workers: int) -> list:
+def _run(entries: list, workers: int, finished=None) -> list:
     try:
-        return spice.run_all(entries, workers)
+        return spice.run_all(entries, workers, finished=finished)
     except (spice.SpiceError, sequential.SequentialError) as error:
         raise CharError(str(error)) from None
 

@@ -1,5 +1,7 @@
 """`tilesieve char`: Liberty of the library at every corner, from the netlists that `signoff extract` writes."""
 
+import os
+import shutil
 import time
 from pathlib import Path
 
@@ -15,11 +17,17 @@ def library(cell_list: list[str], workers: int | None = None, root: Path = ROOT,
             only: list[str] | None = None, out: Path | None = None, *, cells_dir: Path | None = None,
             extracted_dir: Path | None = None, char_dir: Path | None = None, lef: Path | None = None,
             prefix: str = "ti", source: str = "build/extracted/CELL.spice (signoff extract)",
-            held_allowed: bool = False) -> list[Path]:
-    """Characterises the cells at each corner (or those named in only) and writes one Liberty file a corner."""
+            held_allowed: bool = False, sources=None) -> list[Path]:
+    """Characterises the cells at each corner (or those named in only) and writes one Liberty file a corner.
+
+    The Liberty files replace those in out together, once every corner is done. sources(cell) gives the
+    files that a cell's extracted netlist is made from (by default its schematic and its layout in build/gds).
+    """
     repeated = sorted({cell for cell in cell_list if cell_list.count(cell) > 1})
     if repeated:
         raise cells.CharError(f"cells named more than once: {', '.join(repeated)}")
+    if workers is not None and (isinstance(workers, bool) or not isinstance(workers, int) or workers < 1):
+        raise cells.CharError(f"the number of workers must be a whole number of at least 1, not {workers!r}")
     workers = workers or cells.workers()
     lef = lef or root / "build" / "lef" / "ti.lef"
     areas = liberty.lef_areas(lef)
@@ -37,23 +45,74 @@ def library(cell_list: list[str], workers: int | None = None, root: Path = ROOT,
                 # the library's Liberty would describe a reset or set pin as a bare input
                 raise cells.CharError(f"{cell}: [held] holds {', '.join(sheet.held)}; pins are held only on the kit "
                                       f"cells of the comparison, because a library's Liberty must describe every pin")
+    extracted_dir = extracted_dir or root / "build" / "extracted"
+    sources = sources or (lambda cell: [cells_dir / cell / f"{cell}.sp", root / "build" / "gds" / f"{cell}.gds"])
+    for cell in cell_list:
+        current(extracted_dir / f"{cell}.spice", sources(cell), root)
     out = out or root / "build" / "lib"
+    recover(out)
+    staging = out.with_name(out.name + ".new")
+    if staging.exists():
+        shutil.rmtree(staging)
     written = []
-    for corner in corners.read(limits or root / "signoff" / "ti.limits.toml"):
-        if only and corner.name not in only:
-            continue
-        start = time.monotonic()
-        results = cells.characterise(cell_list, corner, cells_dir,
-                                     extracted_dir or root / "build" / "extracted", char_dir or root / "build" / "char",
-                                     workers, areas)
-        name = corner.library_of(prefix)
-        path = out / f"{name}.lib"
-        liberty.write(path, corner, results, source, name)
-        shown = path.relative_to(root) if path.is_relative_to(root) else path
-        print(f"{corner.name}: wrote {shown} ({len(results)} cells, "
-              f"{time.monotonic() - start:.1f} s wall with {workers} workers)")
-        written.append(path)
+    try:
+        for corner in corners.read(limits or root / "signoff" / "ti.limits.toml"):
+            if only and corner.name not in only:
+                continue
+            start = time.monotonic()
+            results = cells.characterise(cell_list, corner, cells_dir, extracted_dir,
+                                         char_dir or root / "build" / "char", workers, areas)
+            name = corner.library_of(prefix)
+            liberty.write(staging / f"{name}.lib", corner, results, source, name)
+            print(f"{corner.name}: {len(results)} cells in {time.monotonic() - start:.1f} s wall with {workers} "
+                  f"workers", flush=True)
+            written.append(out / f"{name}.lib")
+        if not written:
+            raise cells.CharError(f"no corner of {', '.join(only or [])} to characterise")
+        replace(staging, out)
+    finally:
+        if staging.exists():
+            shutil.rmtree(staging)
+    for path in written:
+        print(f"wrote {_shown(path, root)}", flush=True)
     return written
+
+
+def _shown(path: Path, root: Path) -> str:
+    return str(path.relative_to(root) if path.is_relative_to(root) else path)
+
+
+def current(netlist: Path, sources: list[Path], root: Path) -> None:
+    """Refuses an extracted netlist that is older than a file it is made from, or whose source is gone."""
+    if not netlist.is_file():
+        return  # plan names the missing netlist and the command that writes it
+    made = netlist.stat().st_mtime_ns
+    for source in sources:
+        if not source.is_file():
+            raise cells.CharError(f"{_shown(netlist, root)} was extracted from {_shown(source, root)}, which is "
+                                  f"missing; run `tilesieve layout` and `signoff extract signoff/ti.toml`")
+        if source.stat().st_mtime_ns > made:
+            raise cells.CharError(f"{_shown(netlist, root)} is older than {_shown(source, root)}; run "
+                                  f"`tilesieve layout` and `signoff extract signoff/ti.toml` again")
+
+
+def replace(staging: Path, out: Path) -> None:
+    """Puts the folder staging in place of out, so that its files replace the earlier ones together."""
+    old = out.with_name(out.name + ".old")
+    if old.exists():
+        shutil.rmtree(old)
+    if out.exists():
+        os.replace(out, old)
+    os.replace(staging, out)
+    if old.exists():
+        shutil.rmtree(old)
+
+
+def recover(out: Path) -> None:
+    """Puts back the earlier files of out when a run stopped between the two renames of replace."""
+    old = out.with_name(out.name + ".old")
+    if old.exists() and not out.exists():
+        os.replace(old, out)
 
 
 def kit_cells(kit_dir: Path) -> list[str]:
@@ -87,6 +146,7 @@ def kit_library(cell_list: list[str] | None = None, workers: int | None = None, 
         lef = kit.pdk_root() / "libs.ref" / datasheet.KIT_LIBRARY / "lef" / f"{datasheet.KIT_LIBRARY}.lef"
     except kit.KitError as error:
         raise cells.CharError(str(error)) from None
+    layout = lef.parent.parent / "gds" / f"{datasheet.KIT_LIBRARY}.gds"
     build = root / "build" / "kit"
     missing = [cell for cell in cell_list if not (build / "extracted" / f"{cell}.spice").is_file()]
     if missing:
@@ -95,4 +155,5 @@ def kit_library(cell_list: list[str] | None = None, workers: int | None = None, 
                               "`make compare` does")
     return library(cell_list, workers, root, only=only, out=out or build / "lib", cells_dir=kit_dir,
                    extracted_dir=build / "extracted", char_dir=build / "char", lef=lef, prefix=KIT_PREFIX,
-                   source="build/kit/extracted/CELL.spice (signoff extract of the kit's layout)", held_allowed=True)
+                   source="build/kit/extracted/CELL.spice (signoff extract of the kit's layout)", held_allowed=True,
+                   sources=lambda cell: [layout])

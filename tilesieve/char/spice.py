@@ -5,8 +5,10 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import threading
+import time
 from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -25,6 +27,45 @@ STOP_OFFSET_NS = 1e-3 / 3
 
 class SpiceError(RuntimeError):
     pass
+
+
+class Stopped(Exception):
+    """A run that its pool refused to start, because the batch is stopping."""
+
+
+class Processes:
+    """The ngspice processes of a pool, started, counted and killed under the pool's lock."""
+
+    def __init__(self, lock: threading.Condition, stopping: Callable):
+        self.lock = lock
+        self.stopping = stopping
+        self.running = set()
+
+    def start(self, *args, **options) -> subprocess.Popen:
+        # the check and the registration share one hold of the lock, so that a stop either comes before the
+        # start and refuses it, or after it and kills the process
+        with self.lock:
+            if self.stopping():
+                raise Stopped()
+            process = subprocess.Popen(*args, **options)
+            self.running.add(process)
+            return process
+
+    def release(self, process: subprocess.Popen) -> None:
+        with self.lock:
+            self.running.discard(process)
+
+    def kill(self) -> None:
+        with self.lock:
+            for process in self.running:
+                try:
+                    process.kill()
+                except OSError:
+                    pass
+
+
+# the pool of the calling worker thread, so that run() keeps its signature for callers and fakes
+_worker = threading.local()
 
 
 def seconds(value_ns: float) -> str:
@@ -110,24 +151,40 @@ def run(job: Job, corner: Corner, netlist: Path, folder: Path) -> dict[str, floa
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(deck(job, corner, netlist))
+    processes = getattr(_worker, "processes", None)
+    start = subprocess.Popen if processes is None else processes.start
     # -n keeps a user's or the kit's .spiceinit out, so every run sees the same options
-    result = subprocess.run([ngspice, "-n", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log = result.stdout + result.stderr
+    process = start([ngspice, "-n", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                    text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    try:
+        stdout, stderr = process.communicate()
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        if processes is not None:
+            processes.release(process)
+    log = stdout + stderr
     (folder / "run.log").write_text(log)
     where = str(folder / "run.log")
-    if result.returncode != 0:
+    if process.returncode != 0:
         first = next((line.strip() for line in log.splitlines() if ERROR.search(line)), "no error line")
-        raise SpiceError(f"{where}: ngspice exited with {result.returncode}: {first}")
+        raise SpiceError(f"{where}: ngspice exited with {process.returncode}: {first}")
     return read_figures(log, job.expect, where)
 
 
-def run_all(jobs: list, workers: int) -> list:
+def run_all(jobs: list, workers: int, finished: Callable | None = None) -> list:
     """Runs (job, corner, netlist, folder) tuples, one ngspice process each, and returns their figures in order.
 
     A job may be a Follow, which starts once the runs that it names have given their figures. The pool takes
     the ready run with the longest chain of followers first, then the earliest. The first fault stops the
     lot: no run starts after it, and the fault of the earliest entry that failed is raised.
+
+    finished(index, seconds) is called in the worker, with the pool's lock held, once an entry's figures are
+    stored; seconds is the wall time of its run, and a fault of the call stops the batch as a failed run does.
+    An interrupt of the waiting caller (SIGINT, or SIGTERM when called from the main thread) stops the pool,
+    kills every ngspice process that it started and is raised once the workers have returned.
     """
     count = len(jobs)
     waiting = {}  # entry: indices of the runs it still waits for
@@ -149,14 +206,16 @@ def run_all(jobs: list, workers: int) -> list:
     ready = [(-chain[index], index) for index in range(count) if index not in waiting]
     heapq.heapify(ready)
     lock = threading.Condition()
-    state = {"running": 0, "left": count}
+    state = {"running": 0, "left": count, "stop": False}
+    processes = Processes(lock, lambda: state["stop"] or bool(faults))
 
     def work():
+        _worker.processes = processes
         while True:
             with lock:
-                while not ready and state["running"] and not faults:
+                while not ready and state["running"] and not faults and not state["stop"]:
                     lock.wait()
-                if faults or not ready:
+                if faults or state["stop"] or not ready:
                     lock.notify_all()
                     return
                 _, index = heapq.heappop(ready)
@@ -166,8 +225,15 @@ def run_all(jobs: list, workers: int) -> list:
                 job = entry[0]
                 if isinstance(job, Follow):
                     job = job.build([results[number] for number in job.after])
+                start = time.monotonic()
                 figures = run(job, *entry[1:])
-            except Exception as error:  # the batch stops on any fault, and the caller sees it
+                elapsed = time.monotonic() - start
+            except Stopped:
+                with lock:
+                    state["running"] -= 1
+                    lock.notify_all()
+                return
+            except BaseException as error:  # the batch stops on any fault, and the caller sees it
                 with lock:
                     faults[index] = error
                     state["running"] -= 1
@@ -182,15 +248,41 @@ def run_all(jobs: list, workers: int) -> list:
                     if not waiting[number]:
                         del waiting[number]
                         heapq.heappush(ready, (-chain[number], number))
+                try:
+                    if finished is not None:
+                        finished(index, elapsed)
+                except BaseException as error:
+                    faults[index] = error
                 lock.notify_all()
 
-    threads = [threading.Thread(target=work) for _ in range(max(1, min(workers, count)))]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
+    threads = [threading.Thread(target=work, name=f"ngspice-{number}")
+               for number in range(max(1, min(workers, count)))]
+    main = threading.current_thread() is threading.main_thread()
+    if main:
+        previous = signal.signal(signal.SIGTERM, _terminate)
+    try:
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+    except BaseException:
+        with lock:
+            state["stop"] = True
+            lock.notify_all()
+        processes.kill()
+        for thread in threads:
+            if thread.ident is not None:
+                thread.join()
+        raise
+    finally:
+        if main:
+            signal.signal(signal.SIGTERM, signal.SIG_DFL if previous is None else previous)
     if faults:
         raise faults[min(faults)]
     if state["left"]:
         raise SpiceError(f"{state['left']} runs of the batch never started")
     return results
+
+
+def _terminate(number, frame):
+    raise KeyboardInterrupt(f"signal {signal.Signals(number).name}")

@@ -138,11 +138,16 @@ def layout_cells(cells: list[str], template, rules, build: Path, cells_dir: Path
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {cell: pool.submit(layout_cell, cell, template, rules, build, cells_dir, cell in place)
                    for cell in cells}
-        for cell, future in futures.items():
-            try:
-                future.result()
-            except REFUSALS as error:
-                errors.append(str(error))
+        try:
+            for cell, future in futures.items():
+                try:
+                    future.result()
+                except REFUSALS as error:
+                    errors.append(str(error))
+        except BaseException:
+            # an interrupt starts no further cell; the lclayout runs under way finish
+            pool.shutdown(cancel_futures=True)
+            raise
     if errors:
         raise BuildError("layout failed:\n" + "\n".join(errors))
 

@@ -1,0 +1,384 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tilesieve import cli, views
+from tilesieve.char import cells, corners, liberty, run
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+IN_ROOT = CASES / "cli" / "in_root.py"
+LIBRARY = cli.library_cells(ROOT / "signoff" / "ti.toml")
+CORNERS = corners.read(ROOT / "signoff" / "ti.limits.toml")
+SOURCES_TIME = 1_700_000_000  # every source file of a made-up build
+BUILT_TIME = SOURCES_TIME + 100
+
+
+def project(tmp_path: Path) -> Path:
+    """A copy of the project's sources, with its committed views."""
+    root = tmp_path / "project"
+    for part in ("cells", "template", "signoff", "lef", "lib", "tilesieve"):
+        shutil.copytree(ROOT / part, root / part, ignore=shutil.ignore_patterns("__pycache__"))
+    return root
+
+
+def built(root: Path) -> Path:
+    """A complete build made up from the committed views, every file newer than every source."""
+    build = root / "build"
+    for folder in ("lef", "lib", "gds", "extracted", "verilog"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+    for name in ("ti.lef", "ti_site.lef"):
+        shutil.copy(root / "lef" / name, build / "lef" / name)
+    for path in (root / "lib").glob("*.lib"):
+        shutil.copy(path, build / "lib" / path.name)
+    for cell in LIBRARY:
+        shutil.copy(root / "cells" / cell / f"{cell}.v", build / "verilog" / f"{cell}.v")
+        (build / "gds" / f"{cell}.gds").write_text("made-up layout")
+        (build / "extracted" / f"{cell}.spice").write_text("made-up netlist")
+    for path in root.rglob("*"):
+        if path.is_file():
+            os.utime(path, (BUILT_TIME, BUILT_TIME) if path.is_relative_to(build) else (SOURCES_TIME, SOURCES_TIME))
+    return root
+
+
+def committed(root: Path) -> dict:
+    return {path: path.read_bytes() for part in ("lef", "lib", "cells") for path in (root / part).rglob("*")
+            if path.is_file()}
+
+
+def newer(path: Path) -> None:
+    """A source edited after the build."""
+    os.utime(path, (BUILT_TIME + 1, BUILT_TIME + 1))
+
+
+def run_in(root: Path, *args: str, env: dict | None = None) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, str(IN_ROOT), str(root), *args], capture_output=True, text=True,
+                          env=env if env is not None else dict(os.environ), cwd=root)
+
+
+# tilesieve views
+
+def test_a_complete_and_current_build_is_copied(tmp_path, monkeypatch, capsys):
+    root = built(project(tmp_path))
+    for path in (root / "build" / "lib").glob("*.lib"):
+        path.write_text(path.read_text() + "/* rebuilt */\n")
+        os.utime(path, (BUILT_TIME, BUILT_TIME))
+    monkeypatch.setattr(cli, "ROOT", root)
+    assert cli.main(["views"]) == 0
+    for path in (root / "build" / "lib").glob("*.lib"):
+        assert (root / "lib" / path.name).read_bytes() == path.read_bytes()
+    assert "copied build/lef/ti.lef to lef/ti.lef" in capsys.readouterr().out
+
+
+def test_a_one_cell_layout_then_views_loses_no_cell_of_the_lef(tmp_path, monkeypatch, capsys):
+    # `tilesieve layout ti_inv_1`, then `tilesieve views`: the committed LEF kept its 8 MACROs
+    root = built(project(tmp_path))
+    shutil.rmtree(root / "build" / "lef")
+    before = committed(root)
+    monkeypatch.setattr(cli, "ROOT", root)
+    assert cli.main(["layout", "ti_inv_1"]) == 0
+    out = capsys.readouterr().out
+    assert "build/layout/partial" in out
+    assert not (root / "build" / "lef").exists()
+    assert cli.main(["views"]) == 1
+    assert "build/lef/ti.lef is not built" in capsys.readouterr().err
+    assert committed(root) == before
+
+
+def test_a_one_cell_lef_is_refused_and_nothing_is_written(tmp_path, monkeypatch, capsys):
+    root = built(project(tmp_path))
+    lef = root / "build" / "lef" / "ti.lef"
+    text = lef.read_text()
+    start = text.index("MACRO ti_inv_1")
+    lef.write_text(text[:text.index("MACRO")] + text[start:text.index("END ti_inv_1", start)] + "END ti_inv_1\n"
+                   + "END LIBRARY\n")
+    os.utime(lef, (BUILT_TIME, BUILT_TIME))
+    before = committed(root)
+    monkeypatch.setattr(cli, "ROOT", root)
+    assert cli.main(["views"]) == 1
+    err = capsys.readouterr().err
+    assert "build/lef/ti.lef has no MACRO for ti_buf_1" in err and "(1 of the library's 8 cells)" in err
+    assert committed(root) == before
+
+
+@pytest.mark.parametrize("source, stale", [
+    ("cells/ti_inv_1/ti_inv_1.sp", "build/lef/ti.lef"),
+    ("cells/ti_inv_1/ti_inv_1.toml", "build/verilog/ti_inv_1.v"),
+    ("template/ti7.toml", "build/lef/ti_site.lef"),
+    ("signoff/ti.limits.toml", "build/lib/ti_slow_1p08V_125C.lib"),
+    ("build/gds/ti_dfq_ppc_1.gds", "build/extracted/ti_dfq_ppc_1.spice"),
+    ("build/extracted/ti_tap.spice", "build/lib/ti_typ_1p20V_25C.lib"),
+    ("build/lib/ti_typ_1p20V_25C.lib", "build/verilog/ti_buf_1.v"),
+    ("tilesieve/char/liberty.py", "build/lib/ti_typ_1p20V_25C.lib"),
+    ("tilesieve/layout/lef.py", "build/lef/ti.lef"),
+])
+def test_a_view_older_than_a_source_is_refused(tmp_path, monkeypatch, capsys, source, stale):
+    root = built(project(tmp_path))
+    newer(root / source)
+    before = committed(root)
+    monkeypatch.setattr(cli, "ROOT", root)
+    assert cli.main(["views"]) == 1
+    assert f"{stale} is older than {source}" in capsys.readouterr().err
+    assert committed(root) == before
+
+
+def test_a_source_just_as_old_as_its_view_passes_and_one_nanosecond_newer_fails(tmp_path):
+    root = built(project(tmp_path))
+    source, view = root / "template" / "ti7.toml", root / "build" / "lef" / "ti.lef"
+    made = view.stat().st_mtime_ns
+    os.utime(source, ns=(made, made))
+    assert views.problems(root, LIBRARY, CORNERS) == []
+    os.utime(source, ns=(made + 1, made + 1))
+    assert views.problems(root, LIBRARY, CORNERS) == ["build/lef/ti.lef is older than template/ti7.toml",
+                                                      "build/lef/ti_site.lef is older than template/ti7.toml"]
+
+
+def test_the_code_that_makes_no_view_does_not_make_it_stale(tmp_path):
+    root = built(project(tmp_path))
+    newer(root / "tilesieve" / "char" / "compare.py")
+    assert views.problems(root, LIBRARY, CORNERS) == []
+
+
+@pytest.mark.parametrize("fault, message", [
+    (lambda root: (root / "build" / "lib" / "ti_slow_1p08V_125C.lib").unlink(),
+     "build/lib/ti_slow_1p08V_125C.lib is not built"),
+    (lambda root: (root / "build" / "verilog" / "ti_tielo.v").unlink(), "build/verilog/ti_tielo.v is not built"),
+    (lambda root: (root / "build" / "gds" / "ti_tap.gds").unlink(),
+     "build/lef/ti.lef was made from build/gds/ti_tap.gds, which is missing"),
+    (lambda root: (root / "build" / "lib" / "ti_typ_1p20V_25C.lib").write_text("library (ti) {\n"),
+     "build/lib/ti_typ_1p20V_25C.lib cannot be read"),
+])
+def test_a_missing_or_garbled_view_is_refused(tmp_path, monkeypatch, capsys, fault, message):
+    root = built(project(tmp_path))
+    fault(root)
+    for path in (root / "build").rglob("*"):
+        os.utime(path, (BUILT_TIME, BUILT_TIME))
+    before = committed(root)
+    monkeypatch.setattr(cli, "ROOT", root)
+    assert cli.main(["views"]) == 1
+    assert message in capsys.readouterr().err
+    assert committed(root) == before
+
+
+def test_a_liberty_without_a_cell_or_with_another_is_refused(tmp_path):
+    root = built(project(tmp_path))
+    path = root / "build" / "lib" / "ti_typ_1p20V_25C.lib"
+    path.write_text(path.read_text().replace("cell (ti_tielo)", "cell (ti_tielo_2)"))
+    os.utime(path, (BUILT_TIME, BUILT_TIME))
+    found = views.problems(root, LIBRARY, CORNERS)
+    assert "build/lib/ti_typ_1p20V_25C.lib has no cell for ti_tielo (7 of the library's 8 cells)" in found
+    assert "build/lib/ti_typ_1p20V_25C.lib has a cell for ti_tielo_2, which the library does not list" in found
+
+
+# tilesieve char
+
+NAND2 = CASES / "char" / "cells" / "nand2"
+
+
+def char_project(tmp_path: Path) -> Path:
+    root = tmp_path / "project"
+    shutil.copytree(NAND2, root / "cells" / "nand2")
+    (root / "signoff").mkdir(parents=True)
+    shutil.copy(ROOT / "signoff" / "ti.limits.toml", root / "signoff" / "ti.limits.toml")
+    (root / "signoff" / "ti.toml").write_text('[library]\ncells = ["nand2"]\n')
+    (root / "build" / "lef").mkdir(parents=True)
+    (root / "build" / "lef" / "ti.lef").write_text("MACRO nand2\n  SIZE 1.44 BY 2.94 ;\nEND nand2\n")
+    (root / "build" / "extracted").mkdir()
+    shutil.copy(CASES / "char" / "extracted" / "nand2.spice", root / "build" / "extracted" / "nand2.spice")
+    (root / "build" / "gds").mkdir()
+    (root / "build" / "gds" / "nand2.gds").write_text("made-up layout")
+    for path in root.rglob("*"):
+        if path.is_file():
+            os.utime(path, (SOURCES_TIME, SOURCES_TIME))
+    os.utime(root / "build" / "extracted" / "nand2.spice", (BUILT_TIME, BUILT_TIME))
+    return root
+
+
+def test_a_netlist_older_than_its_schematic_is_refused(tmp_path, monkeypatch, capsys):
+    # the schematic changed (a device of model nokit_nmos) after the netlist was extracted
+    root = char_project(tmp_path)
+    schematic = root / "cells" / "nand2" / "nand2.sp"
+    schematic.write_text(schematic.read_text().replace(".ends", "XN3 Y A VSS VSS nokit_nmos w=0.60u l=0.13u ng=1\n.ends"))
+    os.utime(schematic, (BUILT_TIME + 1, BUILT_TIME + 1))
+    monkeypatch.setattr(cli, "ROOT", root)
+    monkeypatch.setattr(cells, "characterise", lambda *args: pytest.fail("a stale netlist was characterised"))
+    assert cli.main(["char", "nand2"]) == 1
+    assert ("build/extracted/nand2.spice is older than cells/nand2/nand2.sp"
+            in capsys.readouterr().err)
+    assert not (root / "build" / "char" / "partial").exists()
+
+
+def test_a_netlist_older_than_its_layout_or_without_it_is_refused(tmp_path):
+    root = char_project(tmp_path)
+    layout, netlist = root / "build" / "gds" / "nand2.gds", root / "build" / "extracted" / "nand2.spice"
+    made = netlist.stat().st_mtime_ns
+    os.utime(layout, ns=(made + 1, made + 1))
+    with pytest.raises(cells.CharError, match="nand2.spice is older than build/gds/nand2.gds"):
+        run.library(["nand2"], workers=1, root=root)
+    os.utime(layout, ns=(made, made))
+    run.current(netlist, [layout], root)
+    layout.unlink()
+    with pytest.raises(cells.CharError, match="extracted from build/gds/nand2.gds, which is missing"):
+        run.library(["nand2"], workers=1, root=root)
+
+
+def test_a_failing_corner_leaves_the_earlier_liberty_pair(tmp_path, monkeypatch):
+    # ss fails after tt succeeded: build/lib keeps the pair of the earlier run
+    root = char_project(tmp_path)
+    library = root / "build" / "lib"
+    library.mkdir()
+    for corner in CORNERS:
+        (library / f"{corner.library}.lib").write_text(f"earlier {corner.name}")
+
+    def characterise(cell_list, corner, *args):
+        if corner.name == "ss":
+            raise cells.CharError("ss failed")
+        return []
+
+    monkeypatch.setattr(cells, "characterise", characterise)
+    monkeypatch.setattr(liberty, "write", lambda path, corner, *args: path.parent.mkdir(exist_ok=True)
+                        or path.write_text(f"new {corner.name}"))
+    with pytest.raises(cells.CharError, match="ss failed"):
+        run.library(["nand2"], workers=1, root=root)
+    assert {path.name: path.read_text() for path in library.iterdir()} == {
+        f"{corner.library}.lib": f"earlier {corner.name}" for corner in CORNERS}
+    assert not (root / "build" / "lib.new").exists()
+
+    monkeypatch.setattr(cells, "characterise", lambda *args: [])
+    run.library(["nand2"], workers=1, root=root)
+    assert {path.name: path.read_text() for path in library.iterdir()} == {
+        f"{corner.library}.lib": f"new {corner.name}" for corner in CORNERS}
+
+
+def test_a_run_stopped_between_the_renames_gets_its_files_back(tmp_path):
+    out = tmp_path / "lib"
+    (tmp_path / "lib.old").mkdir()
+    (tmp_path / "lib.old" / "a.lib").write_text("earlier")
+    run.recover(out)
+    assert (out / "a.lib").read_text() == "earlier"
+
+
+# the environment
+
+ENVIRONMENT_COMMANDS = [["layout"], ["try", "ti_inv_1"], ["char"], ["char", "--kit"], ["check"], ["template"]]
+
+
+def one_line(result: subprocess.CompletedProcess) -> str:
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr + result.stdout
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1, result.stderr
+    return lines[0]
+
+
+@pytest.mark.parametrize("command", ENVIRONMENT_COMMANDS)
+def test_an_unset_pdk_root_stops_every_command_with_one_line(tmp_path, command):
+    root = project(tmp_path)
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    assert "PDK_ROOT is not set" in one_line(run_in(root, *command, env=environment))
+
+
+@pytest.mark.parametrize("command", ENVIRONMENT_COMMANDS)
+def test_a_pdk_root_without_the_kit_stops_every_command_with_one_line(tmp_path, command):
+    root = project(tmp_path)
+    (tmp_path / "empty").mkdir()
+    environment = {**os.environ, "PDK_ROOT": str(tmp_path / "empty")}
+    line = one_line(run_in(root, *command, env=environment))
+    assert "ihp-sg13g2" in line and str(tmp_path / "empty") in line
+
+
+@pytest.mark.parametrize("command", [["layout", "--template", "none.toml"], ["template", "none.toml"],
+                                     ["layout"], ["check"]])
+def test_a_missing_template_stops_with_one_line(tmp_path, command):
+    root = project(tmp_path)
+    (root / "template" / "ti7.toml").unlink()
+    assert "template file not found" in one_line(run_in(root, *command))
+
+
+@pytest.mark.parametrize("command, tool", [(["char"], "ngspice"), (["char", "--kit"], "ngspice"),
+                                           (["try", "ti_inv_1"], "signoff")])
+def test_a_missing_tool_stops_with_one_line(tmp_path, command, tool):
+    root = project(tmp_path)
+    (tmp_path / "bin").mkdir()
+    assert f"{tool} is not on PATH" in one_line(run_in(root, *command, env={**os.environ,
+                                                                          "PATH": str(tmp_path / "bin")}))
+
+
+@pytest.mark.parametrize("module", ["lclayout", "klayout"])
+def test_a_missing_python_module_stops_the_layout_with_one_line(tmp_path, monkeypatch, capsys, module):
+    import importlib.util
+    found = importlib.util.find_spec
+    monkeypatch.setattr(importlib.util, "find_spec", lambda name, *args: None if name == module else found(name, *args))
+    monkeypatch.setattr(cli, "ROOT", project(tmp_path))
+    assert cli.main(["layout"]) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and f"the Python module {module} is not installed" in err
+
+
+def test_make_without_the_kit_stops_before_the_set_up(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key not in ("PDK_ROOT", "MAKEFLAGS")}
+    result = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "all"], capture_output=True, text=True,
+                            env=environment)
+    assert result.returncode != 0 and "Traceback" not in result.stdout + result.stderr
+    assert result.stdout.splitlines() == ["make: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"]
+    environment["PDK_ROOT"] = str(tmp_path)
+    result = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "all"], capture_output=True, text=True,
+                            env=environment)
+    assert result.stdout.splitlines() == [f"make: PDK_ROOT ({tmp_path}) does not hold ihp-sg13g2"]
+
+
+# the number of processes
+
+@pytest.mark.parametrize("command", [["char"], ["layout"], ["try", "ti_inv_1"]])
+@pytest.mark.parametrize("jobs", ["-1", "0", "1.5", "two", ""])
+def test_jobs_must_be_a_whole_number_of_at_least_one(capsys, command, jobs):
+    with pytest.raises(SystemExit) as stop:
+        cli.main([*command, "--jobs", jobs])
+    assert stop.value.code == 2
+    assert "must be a whole number of at least 1" in capsys.readouterr().err
+
+
+def test_one_job_is_accepted(capsys):
+    assert cli.whole_number("1") == 1
+    assert cli.main(["char", "--jobs", "1", "--corner", "nokit"]) == 2
+    assert "no corner nokit" in capsys.readouterr().err
+    with pytest.raises(cells.CharError, match="at least 1, not 0"):
+        run.library(["nand2"], workers=0, root=ROOT)
+
+
+def test_make_passes_jobs_to_layout_and_characterisation():
+    def commands(*variables):
+        result = subprocess.run(["make", "-n", "--no-print-directory", "-C", str(ROOT), "all", *variables],
+                                capture_output=True, text=True, check=True)
+        return [line for line in result.stdout.splitlines() if "tilesieve layout" in line or "tilesieve char" in line]
+
+    assert [line.split("tilesieve ")[1] for line in commands("JOBS=3")] == ["layout --jobs 3", "char --jobs 3"]
+    assert [line.split("tilesieve ")[1].strip() for line in commands()] == ["layout", "char"]
+
+
+# the Python of .venv
+
+def test_make_needs_python_3_11(tmp_path):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    other = shutil.which("python3.13")
+    assert other, "the machine's Python 3.13, which stands in for another Python, is missing"
+    (bin_dir / "python3").symlink_to(other)
+    environment = {**os.environ, "PATH": str(bin_dir)}
+    environment.pop("MAKEFLAGS", None)
+    make = shutil.which("make")
+    venv = f"VENV={tmp_path / 'venv'}"
+    result = subprocess.run([make, "--no-print-directory", "-C", str(ROOT), "venv", venv], capture_output=True,
+                            text=True, env=environment)
+    assert result.returncode != 0
+    assert result.stdout.splitlines() == ["make: the project needs Python 3.11 as python3.11 on PATH, "
+                                          "or PYTHON=/path/to/python3.11"]
+    result = subprocess.run([make, "--no-print-directory", "-C", str(ROOT), "venv", venv, f"PYTHON={other}"],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
+    assert result.stdout.splitlines() == [f"make: {other} is not Python 3.11, which the project needs"]
+    assert not (tmp_path / "venv").exists()

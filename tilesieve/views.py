@@ -1,0 +1,143 @@
+"""The library's committed views (LEF, Liberty, Verilog), copied from a complete and current build."""
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from tilesieve.char import corners, libread
+
+MACRO = re.compile(r"^MACRO\s+(\S+)\s*$", re.MULTILINE)
+TEMPLATE = Path("template") / "ti7.toml"
+LIMITS = Path("signoff") / "ti.limits.toml"
+# the characteriser's modules that make no view
+NOT_MAKING_VIEWS = ("compare.py",)
+
+
+class ViewsError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class View:
+    built: Path
+    committed: Path
+    sources: tuple  # files it was made from, each of which must be older
+
+
+def cell_sources(root: Path, cell: str) -> list[Path]:
+    """Every file of a cell's folder but its generated Verilog model."""
+    folder = root / "cells" / cell
+    if not folder.is_dir():
+        return [folder]
+    return sorted(path for path in folder.iterdir() if path.is_file() and path.name != f"{cell}.v")
+
+
+def code(root: Path, *parts: str) -> list[Path]:
+    found = []
+    for part in parts:
+        path = root / "tilesieve" / part
+        if path.is_dir():
+            found += sorted(item for item in path.glob("*.py") if item.name not in NOT_MAKING_VIEWS)
+        else:
+            found.append(path)
+    return found
+
+
+def plan(root: Path, cells: list[str], corner_list: list) -> list[View]:
+    """Each committed view, the built file that it is copied from, and what that file was made from."""
+    build = root / "build"
+    every_cell = [path for cell in cells for path in cell_sources(root, cell)]
+    layout_code = code(root, "layout", "template.py", "datasheet.py", "kit.py")
+    char_code = code(root, "char", "datasheet.py", "kit.py")
+    layouts = [build / "gds" / f"{cell}.gds" for cell in cells]
+    netlists = [build / "extracted" / f"{cell}.spice" for cell in cells]
+    cell_lef = build / "lef" / "ti.lef"
+
+    views = [View(cell_lef, root / "lef" / "ti.lef", (root / TEMPLATE, *layout_code, *every_cell, *layouts)),
+             View(build / "lef" / "ti_site.lef", root / "lef" / "ti_site.lef", (root / TEMPLATE, *layout_code))]
+    libraries = []
+    for corner in corner_list:
+        name = f"{corner.library}.lib"
+        libraries.append(build / "lib" / name)
+        views.append(View(build / "lib" / name, root / "lib" / name,
+                          (root / LIMITS, *char_code, *every_cell, cell_lef, *netlists)))
+    typical = next((build / "lib" / f"{corner.library}.lib" for corner in corner_list if corner.process == "tt"),
+                   None)
+    if typical is None:
+        raise ViewsError(f"{root / LIMITS} has no typical corner, from which the Verilog models are written")
+    for cell in cells:
+        views.append(View(build / "verilog" / f"{cell}.v", root / "cells" / cell / f"{cell}.v",
+                          (typical, *char_code, *cell_sources(root, cell))))
+    # an extracted netlist is as old as the layout and schematic it was extracted from
+    for cell, netlist, layout in zip(cells, netlists, layouts):
+        views.append(View(netlist, None, (layout, root / "cells" / cell / f"{cell}.sp")))
+    return views
+
+
+def problems(root: Path, cells: list[str], corner_list: list) -> list[str]:
+    """What is missing, incomplete or older than its sources in the build, one line each."""
+    found = []
+    views = plan(root, cells, corner_list)
+
+    def shown(path: Path) -> str:
+        return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+
+    for view in views:
+        if not view.built.is_file():
+            found.append(f"{shown(view.built)} is not built")
+            continue
+        made = view.built.stat().st_mtime_ns
+        for source in view.sources:
+            if not source.is_file():
+                found.append(f"{shown(view.built)} was made from {shown(source)}, which is missing")
+            elif source.stat().st_mtime_ns > made:
+                found.append(f"{shown(view.built)} is older than {shown(source)}")
+
+    # every cell of the library, and no other, in the cell LEF and in each Liberty file
+    lef = root / "build" / "lef" / "ti.lef"
+    if lef.is_file():
+        found += _cell_list(shown(lef), MACRO.findall(lef.read_text(errors="replace")), cells, "MACRO")
+    for corner in corner_list:
+        path = root / "build" / "lib" / f"{corner.library}.lib"
+        if path.is_file():
+            try:
+                names = list(libread.cells(libread.read(path)))
+            except libread.LibertyError as error:
+                found.append(f"{shown(path)} cannot be read: {error}")
+                continue
+            found += _cell_list(shown(path), names, cells, "cell")
+    return found
+
+
+def _cell_list(where: str, names: list[str], cells: list[str], kind: str) -> list[str]:
+    found = []
+    missing = [cell for cell in cells if cell not in names]
+    if missing:
+        found.append(f"{where} has no {kind} for {', '.join(missing)} ({len(cells) - len(missing)} of the "
+                     f"library's {len(cells)} cells)")
+    extra = [name for name in names if name not in cells]
+    if extra:
+        found.append(f"{where} has a {kind} for {', '.join(extra)}, which the library does not list")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        found.append(f"{where} has more than one {kind} for {', '.join(repeated)}")
+    return found
+
+
+def copy(root: Path, cells: list[str], limits: Path | None = None) -> list[tuple[Path, Path]]:
+    """Copies every built view to its committed path, or raises ViewsError naming every fault and copies none."""
+    try:
+        corner_list = corners.read(limits or root / LIMITS)
+    except corners.CornerError as error:
+        raise ViewsError(str(error)) from None
+    faults = problems(root, cells, corner_list)
+    if faults:
+        raise ViewsError("the build is not complete and current, so no view is copied:\n  " + "\n  ".join(faults))
+    pairs = [(view.built, view.committed) for view in plan(root, cells, corner_list) if view.committed]
+    for built, committed in pairs:
+        committed.parent.mkdir(parents=True, exist_ok=True)
+        partial = committed.with_name(committed.name + ".copying")
+        partial.write_bytes(built.read_bytes())
+        os.replace(partial, committed)
+    return pairs

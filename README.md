@@ -9,11 +9,28 @@ tilesieve is a set of KLayout decks that check IHP SG13G2 cell libraries beyond 
 | `make` | sets up `.venv`, lays out every ti cell into `build/`, extracts and characterises it, and runs `tilesieve check` |
 | `make test` | sets up `.venv`, runs pytest, lays out, extracts and characterises every cell, runs `signoff run signoff/ti.toml`, and prints `signoff/pending` |
 
-`make views` copies the rebuilt LEF from `build/lef/` to `lef/`, the Liberty files from `build/lib/` to `lib/` and the Verilog models from `build/verilog/` to `cells/CELL/CELL.v`, after which the change is committed. `make compare`, which CI does not run, characterises the ti cells and their kit counterparts with the same extraction and characteriser and writes `reports/kit_compare.md` (doc/characterisation.rst). Every stage prints its wall and CPU time.
+`make JOBS=N` runs N lclayout and N ngspice processes at once. Without it, each stage starts one a core, as CI does. `make views` lays out, extracts and characterises the whole library and then copies the rebuilt LEF from `build/lef/` to `lef/`, the Liberty files from `build/lib/` to `lib/` and the Verilog models from `build/verilog/` to `cells/CELL/CELL.v`, after which the change is committed. `make compare`, which CI does not run, characterises the ti cells and their kit counterparts with the same extraction and characteriser and writes `reports/kit_compare.md` (doc/characterisation.rst). Every stage prints its wall and CPU time.
 
-`.venv/bin/tilesieve char [CELL ...] [--corner tt]` characterises cells with ngspice on the netlists that `signoff extract signoff/ti.toml` writes, and writes `build/lib/ti_typ_1p20V_25C.lib`, `build/lib/ti_slow_1p08V_125C.lib` and `build/verilog/CELL.v` (doc/characterisation.rst). With `--kit` it characterises the kit cells of `kit/` from the netlists in `build/kit/extracted` into `build/kit/lib`.
+`.venv/bin/tilesieve layout` lays out every cell into `build/gds/` and writes `build/lef/`. Given cell names or `--template`, it writes to `build/layout/partial/` instead, where extraction, characterisation and `tilesieve views` never take it for the library.
+
+`.venv/bin/tilesieve char [CELL ...] [--corner tt] [--jobs N]` characterises cells with ngspice on the netlists that `signoff extract signoff/ti.toml` writes, and writes `build/lib/ti_typ_1p20V_25C.lib`, `build/lib/ti_slow_1p08V_125C.lib` and `build/verilog/CELL.v` (doc/characterisation.rst). It prints a line as each cell and corner finishes. A netlist older than its cell's schematic or layout is refused. Both Liberty files replace the earlier pair together once every corner is done, so a failing or interrupted run leaves the earlier pair in `build/lib/`. Cell names or `--corner` write to `build/char/partial/` instead. With `--kit` it characterises the kit cells of `kit/` from the netlists in `build/kit/extracted` into `build/kit/lib`.
+
+`.venv/bin/tilesieve views` copies the views only from a complete and current build. Every cell of the library must be in the built LEF and in both Liberty files, and every view must be newer than the files it is made from (the cell's folder, the template, the locked limits, the layouts and netlists in `build/`, and the package's code that makes it). Otherwise it names each missing or stale file and copies nothing.
 
 `.venv/bin/tilesieve try CELL --column COLUMN --placer PLACER --record` judges a layout candidate of one cell. It builds the candidate with the rest of the library in a copy of the project under `build/try/`, runs `signoff run signoff/ti.toml --only drawn` there, and records the verdict in the cell's datasheet.
+
+A missing or wrong `PDK_ROOT`, template, Python module or tool stops every command with one line that names it.
+
+## Environment
+
+| variable | read by | value |
+|---|---|---|
+| `PDK_ROOT` | tilesieve, signoff and `make` | the folder that holds `ihp-sg13g2` |
+| `PYTHON_EXE` | signoff and `make test` | the Python with the `klayout` module that runs the kit's DRC and LVS decks |
+| `PYTHON` | `make` (variable) | the Python 3.11 that sets up `.venv` (default `python3.11` on `PATH`) |
+| `JOBS` | `make` (variable) | lclayout and ngspice processes at once (default one a core) |
+
+TIMINGS
 
 ## Sign-off
 
