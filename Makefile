@@ -12,6 +12,9 @@ export PYTHONHASHSEED := 0
 # the kit's counterparts of the ti cells, one folder each with its datasheet, for reports/kit_compare.md
 KIT_CELLS := $(patsubst kit/%/,%,$(wildcard kit/*/))
 
+ifneq ($(words $(JOBS)),$(filter 0 1,$(words $(JOBS))))
+$(error JOBS must be one whole number, not "$(JOBS)")
+endif
 JOBS_OPTION := $(if $(strip $(JOBS)),--jobs $(strip $(JOBS)))
 
 .PHONY: all test environment venv layout extract char views compare compare-stages check pytest signoff pending clean
@@ -37,6 +40,7 @@ environment:
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "make: PDK_ROOT ($$PDK_ROOT) does not hold ihp-sg13g2"; exit 1; }
 
 venv: $(VENV)/.installed
+	@$(BIN)/python -c '' 2>/dev/null || { echo "make: $(VENV) is broken (its Python does not start); remove $(VENV) and run make again"; exit 1; }
 
 # lclayout 0.0.18 and klayout 0.28.17.post1 install on Python 3.11 only
 $(VENV)/.installed: pyproject.toml

@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -151,6 +152,16 @@ def test_the_code_that_makes_no_view_does_not_make_it_stale(tmp_path):
      "build/lef/ti.lef was made from build/gds/ti_tap.gds, which is missing"),
     (lambda root: (root / "build" / "lib" / "ti_typ_1p20V_25C.lib").write_text("library (ti) {\n"),
      "build/lib/ti_typ_1p20V_25C.lib cannot be read"),
+    (lambda root: (root / "build" / "lib" / "ti_typ_1p20V_25C.lib").write_bytes(b"library (ti) { \xff }\n"),
+     "build/lib/ti_typ_1p20V_25C.lib cannot be read"),
+    (lambda root: (root / "build" / "verilog" / "ti_inv_1.v").write_text(""),
+     "build/verilog/ti_inv_1.v is not a whole model of ti_inv_1"),
+    (lambda root: cut(root / "build" / "lef" / "ti.lef", "  SITE TiSite ;\n", True),
+     "build/lef/ti.lef: MACRO ti_dfq_ppc_1 has no SIZE or no END ti_dfq_ppc_1"),
+    (lambda root: cut(root / "build" / "lef" / "ti.lef", "END LIBRARY", False),
+     "build/lef/ti.lef does not end with END LIBRARY"),
+    (lambda root: emptied(root / "build" / "lib" / "ti_slow_1p08V_125C.lib", "ti_tap"),
+     "build/lib/ti_slow_1p08V_125C.lib gives no area for ti_tap"),
 ])
 def test_a_missing_or_garbled_view_is_refused(tmp_path, monkeypatch, capsys, fault, message):
     root = built(project(tmp_path))
@@ -162,6 +173,20 @@ def test_a_missing_or_garbled_view_is_refused(tmp_path, monkeypatch, capsys, fau
     assert cli.main(["views"]) == 1
     assert message in capsys.readouterr().err
     assert committed(root) == before
+
+
+def cut(path: Path, mark: str, keep_mark: bool) -> None:
+    """A file cut off at the last occurrence of mark, as a writer that was killed leaves it."""
+    text = path.read_text()
+    place = text.rindex(mark)
+    path.write_text(text[:place + (len(mark) if keep_mark else 0)])
+
+
+def emptied(path: Path, cell: str) -> None:
+    text = path.read_text()
+    start = text.index(f"  cell ({cell}) {{\n")
+    end = text.index("\n  }\n", start)
+    path.write_text(text[:start] + f"  cell ({cell}) {{" + text[end:])
 
 
 def test_a_liberty_without_a_cell_or_with_another_is_refused(tmp_path):
@@ -240,8 +265,7 @@ def test_a_failing_corner_leaves_the_earlier_liberty_pair(tmp_path, monkeypatch)
         return []
 
     monkeypatch.setattr(cells, "characterise", characterise)
-    monkeypatch.setattr(liberty, "write", lambda path, corner, *args: path.parent.mkdir(exist_ok=True)
-                        or path.write_text(f"new {corner.name}"))
+    monkeypatch.setattr(liberty, "write", lambda path, corner, *args: path.write_text(f"new {corner.name}"))
     with pytest.raises(cells.CharError, match="ss failed"):
         run.library(["nand2"], workers=1, root=root)
     assert {path.name: path.read_text() for path in library.iterdir()} == {
@@ -254,12 +278,50 @@ def test_a_failing_corner_leaves_the_earlier_liberty_pair(tmp_path, monkeypatch)
         f"{corner.library}.lib": f"new {corner.name}" for corner in CORNERS}
 
 
-def test_a_run_stopped_between_the_renames_gets_its_files_back(tmp_path):
-    out = tmp_path / "lib"
-    (tmp_path / "lib.old").mkdir()
-    (tmp_path / "lib.old" / "a.lib").write_text("earlier")
-    run.recover(out)
-    assert (out / "a.lib").read_text() == "earlier"
+def test_liberty_files_that_cannot_be_put_in_place_are_kept_and_named(tmp_path, monkeypatch):
+    root = char_project(tmp_path)
+    library = root / "build" / "lib"
+    library.mkdir()
+    for corner in CORNERS:
+        (library / f"{corner.library}.lib").write_text(f"earlier {corner.name}")
+    monkeypatch.setattr(cells, "characterise", lambda *args: [])
+    monkeypatch.setattr(liberty, "write", lambda path, corner, *args: path.write_text(f"new {corner.name}"))
+    replace = os.replace
+
+    def failing(source, target):
+        if Path(target).suffix == ".lib":
+            raise PermissionError("read-only")
+        replace(source, target)
+
+    monkeypatch.setattr(os, "replace", failing)
+    with pytest.raises(cells.CharError, match="could not be replaced .*replaced before it: none; the new files not "
+                                              "in place are kept in build/lib.new"):
+        run.library(["nand2"], workers=1, root=root)
+    assert {path.name: path.read_text() for path in library.iterdir()} == {
+        f"{corner.library}.lib": f"earlier {corner.name}" for corner in CORNERS}
+    assert sorted(path.read_text() for path in (root / "build" / "lib.new").iterdir()) == ["new ss", "new tt"]
+
+
+def test_an_unwritable_library_folder_fails_before_any_run(tmp_path, monkeypatch):
+    root = char_project(tmp_path)
+    (root / "build" / "lib").write_text("a file where the folder belongs")
+    monkeypatch.setattr(cells, "characterise", lambda *args: pytest.fail("a run started"))
+    with pytest.raises(cells.CharError, match="build/lib cannot take the new Liberty files"):
+        run.library(["nand2"], workers=1, root=root)
+    assert not (root / "build" / "lib.new").exists()
+
+
+def test_a_linked_library_folder_stays_a_link(tmp_path, monkeypatch):
+    root = char_project(tmp_path)
+    store = tmp_path / "store"
+    store.mkdir()
+    (root / "build" / "lib").symlink_to(store)
+    monkeypatch.setattr(cells, "characterise", lambda *args: [])
+    monkeypatch.setattr(liberty, "write", lambda path, corner, *args: path.write_text(f"new {corner.name}"))
+    run.library(["nand2"], workers=1, root=root)
+    run.library(["nand2"], workers=1, root=root)
+    assert (root / "build" / "lib").is_symlink()
+    assert sorted(path.read_text() for path in store.iterdir()) == ["new ss", "new tt"]
 
 
 # the environment
@@ -292,7 +354,7 @@ def test_a_pdk_root_without_the_kit_stops_every_command_with_one_line(tmp_path, 
 
 
 @pytest.mark.parametrize("command", [["layout", "--template", "none.toml"], ["template", "none.toml"],
-                                     ["layout"], ["check"]])
+                                     ["layout"], ["check"], ["try", "ti_inv_1"]])
 def test_a_missing_template_stops_with_one_line(tmp_path, command):
     root = project(tmp_path)
     (root / "template" / "ti7.toml").unlink()
@@ -382,3 +444,184 @@ def test_make_needs_python_3_11(tmp_path):
     assert result.returncode != 0
     assert result.stdout.splitlines() == [f"make: {other} is not Python 3.11, which the project needs"]
     assert not (tmp_path / "venv").exists()
+
+
+def test_a_second_characterisation_in_the_same_tree_is_refused(tmp_path, monkeypatch):
+    import fcntl
+    root = char_project(tmp_path)
+    monkeypatch.setattr(cells, "characterise", lambda *args: pytest.fail("a second run was started"))
+    with open(root / "build" / "char.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        with pytest.raises(cells.CharError, match="another tilesieve char is running on build/char"):
+            run.library(["nand2"], workers=1, root=root)
+
+
+def test_a_hidden_file_in_a_cell_folder_is_no_source(tmp_path):
+    root = built(project(tmp_path))
+    hidden = root / "cells" / "ti_tap" / ".ti_tap.v.copying"
+    hidden.write_text("left by a copy that stopped")
+    newer(hidden)
+    assert views.problems(root, LIBRARY, CORNERS) == []
+
+
+def test_a_source_dated_in_the_future_is_named_so(tmp_path):
+    root = built(project(tmp_path))
+    source = root / "cells" / "ti_inv_1" / "ti_inv_1.sp"
+    later = time.time() + 7200
+    os.utime(source, (later, later))
+    found = [line for line in views.problems(root, LIBRARY, CORNERS) if "build/lef/ti.lef" in line]
+    assert found == [f"build/lef/ti.lef is older than cells/ti_inv_1/ti_inv_1.sp, which is dated in the future "
+                     f"({time.strftime('%Y-%m-%d %H:%M:%S', time.localtime(later))}); set its time with `touch` or "
+                     f"set the clock right, because rebuilding does not help"]
+
+
+def test_a_view_that_cannot_be_put_in_place_stops_the_copy_and_says_how_far_it_went(tmp_path, monkeypatch):
+    root = built(project(tmp_path))
+    for path in (root / "build" / "verilog").iterdir():
+        path.write_text(path.read_text() + "// rebuilt\n")
+        os.utime(path, (BUILT_TIME, BUILT_TIME))
+    replace = os.replace
+
+    def failing(source, target):
+        if Path(target).name == "ti_tap.v":
+            raise PermissionError("read-only")
+        replace(source, target)
+
+    monkeypatch.setattr(os, "replace", failing)
+    with pytest.raises(views.ViewsError, match="cells/ti_tap/ti_tap.v could not be replaced .*copied before it: "
+                                               "lef/ti.lef, lef/ti_site.lef, lib/"):
+        views.copy(root, LIBRARY)
+    assert not list(root.rglob(".*.copying"))
+    assert views.problems(root, LIBRARY, CORNERS) == []
+
+
+def test_a_copy_that_cannot_be_written_copies_nothing(tmp_path, monkeypatch):
+    root = built(project(tmp_path))
+    before = committed(root)
+    (root / "cells" / "ti_tap" / ".ti_tap.v.copying").mkdir()
+    with pytest.raises(views.ViewsError, match="no view is copied, because a copy could not be written"):
+        views.copy(root, LIBRARY)
+    (root / "cells" / "ti_tap" / ".ti_tap.v.copying").rmdir()
+    assert committed(root) == before
+    assert not list(root.rglob(".*.copying"))
+
+
+def test_a_schematic_dated_in_the_future_is_named_so(tmp_path):
+    root = char_project(tmp_path)
+    schematic = root / "cells" / "nand2" / "nand2.sp"
+    later = time.time() + 7200
+    os.utime(schematic, (later, later))
+    with pytest.raises(cells.CharError, match=r"nand2.sp, which is dated in the future \(.*because rebuilding does "
+                                              r"not help$"):
+        run.library(["nand2"], workers=1, root=root)
+
+
+def test_make_refuses_jobs_of_more_than_one_word():
+    result = subprocess.run(["make", "-n", "--no-print-directory", "-C", str(ROOT), "layout", "JOBS=1 2"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert 'JOBS must be one whole number, not "1 2"' in result.stderr
+
+
+def test_make_names_a_broken_venv(tmp_path):
+    venv = tmp_path / "venv"
+    (venv / "bin").mkdir(parents=True)
+    (venv / "bin" / "python").symlink_to(tmp_path / "gone" / "python3.11")
+    (venv / ".installed").write_text("")
+    result = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "venv", f"VENV={venv}"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout.splitlines() == [f"make: {venv} is broken (its Python does not start); remove {venv} and "
+                                          f"run make again"]
+
+
+# odd environments that the probe of the repaired commands found
+
+def test_a_broken_ngspice_is_named_by_its_last_line(tmp_path, monkeypatch):
+    from tilesieve.char import spice
+    (tmp_path / "bin").mkdir()
+    fake = tmp_path / "bin" / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'ngspice: error while loading shared libraries: libnokit.so.3' >&2\nexit 127\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    job = spice.Job("x", [], [], ["a"])
+    with pytest.raises(spice.SpiceError, match="exited with 127: no error line; its last line: ngspice: error while "
+                                               "loading shared libraries: libnokit.so.3"):
+        spice.run(job, corners.Corner("tt", "tt", 1.2, 25), CASES / "char" / "extracted" / "nand2.spice",
+                  tmp_path / "x")
+
+
+def test_a_lef_that_is_not_text_is_named(tmp_path):
+    lef = tmp_path / "ti.lef"
+    lef.write_bytes(b"MACRO ti_inv_1\n\xff\xfe\n")
+    with pytest.raises(liberty.LibertyWriteError, match="ti.lef cannot be read"):
+        liberty.lef_areas(lef)
+
+
+def test_progress_goes_on_when_its_reader_has_gone():
+    program = ("import sys\nfrom tilesieve.char import cells\nfor number in range(2000):\n"
+               "    cells.say('a line of progress ' * 4)\nprint('finished', file=sys.stderr)\n")
+    reader, writer = os.pipe()
+    os.close(reader)
+    result = subprocess.run([sys.executable, "-c", program], stdout=writer, stderr=subprocess.PIPE, text=True)
+    os.close(writer)
+    assert result.returncode == 0 and result.stderr == "finished\n"
+
+
+def test_views_whose_output_is_closed_stops_with_one_line(tmp_path):
+    root = built(project(tmp_path))
+    reader, writer = os.pipe()
+    os.close(reader)
+    result = subprocess.run([sys.executable, str(IN_ROOT), str(root), "views"], stdout=writer,
+                            stderr=subprocess.PIPE, text=True, cwd=root)
+    os.close(writer)
+    assert result.returncode == 1
+    assert result.stderr == "tilesieve views: its output was closed before the end\n"
+
+
+def test_a_module_that_cannot_be_imported_stops_with_one_line(tmp_path):
+    root = project(tmp_path)
+    program = ("import sys\nsys.modules['klayout.db'] = None\nfrom tilesieve import cli\n"
+               f"cli.ROOT = cli.Path({str(root)!r})\nsys.exit(cli.main(['layout']))\n")
+    result = subprocess.run([sys.executable, "-c", program], capture_output=True, text=True, cwd=root)
+    line = one_line(result)
+    assert line.startswith("tilesieve layout: import of klayout.db halted") and line.endswith("(`make venv`)")
+
+
+def test_sigterm_stops_a_layout_once_its_running_cells_are_done(tmp_path):
+    root = project(tmp_path)
+    driver = subprocess.Popen([sys.executable, str(IN_ROOT), str(root), "layout", "--jobs", "2"],
+                              stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True, cwd=root)
+
+    def lclayout_runs() -> list[int]:
+        found = []
+        for stat in Path("/proc").glob("[0-9]*/stat"):
+            try:
+                fields = stat.read_text().rpartition(")")[2].split()
+            except OSError:
+                continue
+            if int(fields[1]) == driver.pid:
+                found.append(int(stat.parent.name))
+        return found
+
+    started = []
+    for _ in range(600):
+        started = lclayout_runs()
+        if started or driver.poll() is not None:
+            break
+        time.sleep(0.02)
+    assert started, "the layout started no lclayout run"
+    driver.send_signal(15)
+    for _ in range(1500):
+        if driver.poll() is not None:
+            break
+        time.sleep(0.02)
+    else:
+        driver.kill()
+        pytest.fail("the layout did not stop")
+    errors = driver.stderr.read()
+    assert driver.returncode == 130
+    assert errors == "tilesieve layout: interrupted\n"
+    assert not any(Path(f"/proc/{pid}").exists() and
+                   Path(f"/proc/{pid}/stat").read_text().rpartition(")")[2].split()[0] != "Z" for pid in started)
+    assert not (root / "build" / "lef").exists()

@@ -2,12 +2,15 @@
 
 import argparse
 import importlib.util
+import os
 import shutil
+import signal
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
-from tilesieve import kit
+from tilesieve import config, kit
 from tilesieve import template as row_template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,12 +20,11 @@ class Stop(RuntimeError):
     """A fault of the environment or the input that ends a command with one line."""
 
 
-def library_cells(config: Path | None = None) -> list[str]:
+def library_cells(config_path: Path | None = None) -> list[str]:
     """The ti cell list, kept once in the sign-off configuration."""
-    from tilesieve.layout import candidate
     try:
-        return list(candidate.library(config or ROOT / "signoff" / "ti.toml")["cells"])
-    except candidate.TryError as error:
+        return list(config.library(config_path or ROOT / "signoff" / "ti.toml")["cells"])
+    except config.ConfigError as error:
         raise Stop(str(error)) from None
 
 
@@ -55,9 +57,8 @@ def _layout(args) -> int:
     require_module("klayout", "reads and writes the layouts")
     require_module("lclayout", "lays out the cells that the datasheets give to lclayout")
     kit.pdk_root()
-    from tilesieve.layout import build
-    library = library_cells()
-    cells = args.cells or library
+    from tilesieve.layout import build, lef
+    cells = args.cells or library_cells()
     unknown = [cell for cell in args.place if cell not in cells]
     if unknown:
         print(f"tilesieve layout: --place names cells not being built: {', '.join(unknown)}", file=sys.stderr)
@@ -65,12 +66,12 @@ def _layout(args) -> int:
     # a part of the library, or another template, goes to a folder of its own, so that extraction,
     # characterisation and `tilesieve views` never take it for the library
     partial = bool(args.cells) or args.template is not None
-    folder = ROOT / "build" / ("layout/partial" if partial else "")
+    folder = ROOT / "build" / "layout" / "partial" if partial else ROOT / "build"
     try:
         result = build.build_all(cells, build=folder, cells_dir=ROOT / "cells",
                                  template_path=args.template or ROOT / "template" / "ti7.toml",
                                  place=tuple(args.place), jobs=args.jobs)
-    except build.BuildError as error:
+    except (build.BuildError, lef.LefError) as error:
         print(f"tilesieve layout: {error}", file=sys.stderr)
         return 1
     goals = area_goals()
@@ -78,6 +79,8 @@ def _layout(args) -> int:
     for cell, sites, area in result["areas"]:
         goal = f"{goals[cell]:>9.2f}" if cell in goals else f"{'':>9}"
         print(f"{cell:<14} {sites:>5} {area:>9.4f} {goal}")
+    for cell in args.place:
+        print(f"stored the new placement of {cell} in cells/{cell}/placement.json")
     if partial:
         print(f"a part of the library, or another template: written to {folder.relative_to(ROOT)}, and build/gds "
               f"and build/lef are left as they were")
@@ -202,7 +205,10 @@ def _views(args) -> int:
 
 
 def _template(args) -> int:
-    return row_template.main_check([str(args.template or ROOT / "template" / "ti7.toml")])
+    path = args.template or ROOT / "template" / "ti7.toml"
+    row_template.load(path)
+    kit.rule_values()
+    return row_template.main_check([str(path)])
 
 
 def _check(args) -> int:
@@ -263,15 +269,38 @@ def main(argv=None) -> int:
     command.set_defaults(run=_check)
 
     args = parser.parse_args(argv)
+    main_thread = threading.current_thread() is threading.main_thread()
+    previous = signal.signal(signal.SIGTERM, _terminate) if main_thread else None
     try:
         return args.run(args)
     except (Stop, kit.KitError, row_template.TemplateError) as error:
         print(f"tilesieve {args.command}: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:
-        left = {"char": "; its ngspice runs are stopped, and build/lib is left as it was"}
+        left = {"char": "; its ngspice runs are stopped, and the Liberty files in build/lib are replaced "
+                        "together or not at all"}
         print(f"tilesieve {args.command}: interrupted{left.get(args.command, '')}", file=sys.stderr)
         return 130
+    except BrokenPipeError:
+        # the reader of the output has gone: what is left to print goes nowhere
+        devnull = os.open(os.devnull, os.O_WRONLY)
+        os.dup2(devnull, sys.stdout.fileno())
+        os.close(devnull)
+        print(f"tilesieve {args.command}: its output was closed before the end", file=sys.stderr)
+        return 1
+    except ImportError as error:
+        print(f"tilesieve {args.command}: {error}; run tilesieve from .venv (`make venv`)", file=sys.stderr)
+        return 1
+    except (OSError, UnicodeDecodeError) as error:
+        print(f"tilesieve {args.command}: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if main_thread:
+            signal.signal(signal.SIGTERM, signal.SIG_DFL if previous is None else previous)
+
+
+def _terminate(number, frame):
+    raise KeyboardInterrupt(signal.Signals(number).name)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 
 import os
 import re
+import signal
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,11 +28,13 @@ class View:
 
 
 def cell_sources(root: Path, cell: str) -> list[Path]:
-    """Every file of a cell's folder but its generated Verilog model."""
+    """Every file of a cell's folder but its generated Verilog model and hidden files (an editor's, or a copy
+    under way)."""
     folder = root / "cells" / cell
     if not folder.is_dir():
         return [folder]
-    return sorted(path for path in folder.iterdir() if path.is_file() and path.name != f"{cell}.v")
+    return sorted(path for path in folder.iterdir()
+                  if path.is_file() and path.name != f"{cell}.v" and not path.name.startswith("."))
 
 
 def code(root: Path, *parts: str) -> list[Path]:
@@ -83,6 +87,7 @@ def problems(root: Path, cells: list[str], corner_list: list) -> list[str]:
     def shown(path: Path) -> str:
         return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
 
+    now = time.time_ns()
     for view in views:
         if not view.built.is_file():
             found.append(f"{shown(view.built)} is not built")
@@ -92,21 +97,55 @@ def problems(root: Path, cells: list[str], corner_list: list) -> list[str]:
             if not source.is_file():
                 found.append(f"{shown(view.built)} was made from {shown(source)}, which is missing")
             elif source.stat().st_mtime_ns > made:
-                found.append(f"{shown(view.built)} is older than {shown(source)}")
+                found.append(f"{shown(view.built)} is older than {shown(source)}{future(source, now)}")
 
-    # every cell of the library, and no other, in the cell LEF and in each Liberty file
+    # every cell of the library, and no other, whole in the cell LEF, in each Liberty file and in its model
     lef = root / "build" / "lef" / "ti.lef"
     if lef.is_file():
-        found += _cell_list(shown(lef), MACRO.findall(lef.read_text(errors="replace")), cells, "MACRO")
+        found += lef_problems(lef, shown(lef), cells)
     for corner in corner_list:
         path = root / "build" / "lib" / f"{corner.library}.lib"
         if path.is_file():
             try:
-                names = list(libread.cells(libread.read(path)))
-            except libread.LibertyError as error:
+                groups = libread.cells(libread.read(path))
+            except (libread.LibertyError, OSError, UnicodeDecodeError) as error:
                 found.append(f"{shown(path)} cannot be read: {error}")
                 continue
-            found += _cell_list(shown(path), names, cells, "cell")
+            found += _cell_list(shown(path), list(groups), cells, "cell")
+            bare = [name for name, group in groups.items() if "area" not in group.attrs]
+            if bare:
+                found.append(f"{shown(path)} gives no area for {', '.join(bare)}, so a cell group is cut short")
+    for cell in cells:
+        path = root / "build" / "verilog" / f"{cell}.v"
+        if path.is_file():
+            text = path.read_text(errors="replace")
+            if not re.search(rf"^\s*module\s+{re.escape(cell)}\b", text, re.MULTILINE) or \
+                    not re.search(r"^\s*endmodule\b", text, re.MULTILINE):
+                found.append(f"{shown(path)} is not a whole model of {cell} (no module {cell} or no endmodule)")
+    return found
+
+
+def future(path: Path, now: int) -> str:
+    stamp = path.stat().st_mtime_ns
+    if stamp <= now:
+        return ""
+    return (f", which is dated in the future ({time.strftime('%Y-%m-%d %H:%M:%S', time.localtime(stamp / 1e9))}); "
+            f"set its time with `touch` or set the clock right, because rebuilding does not help")
+
+
+def lef_problems(path: Path, where: str, cells: list[str]) -> list[str]:
+    """A LEF whose MACROs are the library's cells, each with its SIZE and END, and which ends with END LIBRARY."""
+    text = path.read_text(errors="replace")
+    found = _cell_list(where, MACRO.findall(text), cells, "MACRO")
+    for cell in cells:
+        start = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$", text, re.MULTILINE)
+        if start is None:
+            continue
+        end = re.search(rf"^END\s+{re.escape(cell)}\s*$", text[start.end():], re.MULTILINE)
+        if end is None or not re.search(r"^\s*SIZE\s", text[start.end():start.end() + end.start()], re.MULTILINE):
+            found.append(f"{where}: MACRO {cell} has no SIZE or no END {cell}, so it is cut short")
+    if not re.search(r"^END LIBRARY\s*\Z", text, re.MULTILINE):
+        found.append(f"{where} does not end with END LIBRARY, so it is cut short")
     return found
 
 
@@ -135,9 +174,31 @@ def copy(root: Path, cells: list[str], limits: Path | None = None) -> list[tuple
     if faults:
         raise ViewsError("the build is not complete and current, so no view is copied:\n  " + "\n  ".join(faults))
     pairs = [(view.built, view.committed) for view in plan(root, cells, corner_list) if view.committed]
-    for built, committed in pairs:
-        committed.parent.mkdir(parents=True, exist_ok=True)
-        partial = committed.with_name(committed.name + ".copying")
-        partial.write_bytes(built.read_bytes())
-        os.replace(partial, committed)
+
+    # every copy is written beside its committed file first, and they are put in place together
+    staged = []
+    try:
+        for built, committed in pairs:
+            committed.parent.mkdir(parents=True, exist_ok=True)
+            staged.append(committed.with_name(f".{committed.name}.copying"))
+            staged[-1].write_bytes(built.read_bytes())
+    except OSError as error:
+        for path in staged:
+            if path.is_file():
+                path.unlink()
+        raise ViewsError(f"no view is copied, because a copy could not be written: {error}") from None
+    blocked = {signal.SIGINT, signal.SIGTERM}
+    previous = signal.pthread_sigmask(signal.SIG_BLOCK, blocked)
+    try:
+        for number, ((_, committed), copy_path) in enumerate(zip(pairs, staged)):
+            try:
+                os.replace(copy_path, committed)
+            except OSError as error:
+                for path in staged[number:]:
+                    path.unlink(missing_ok=True)
+                done = [str(path.relative_to(root)) for _, path in pairs[:number]]
+                raise ViewsError(f"{committed.relative_to(root)} could not be replaced ({error}); copied before "
+                                 f"it: {', '.join(done) or 'none'}") from None
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, previous)
     return pairs

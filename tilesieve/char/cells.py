@@ -2,6 +2,7 @@
 
 import dataclasses
 import os
+import sys
 import time
 import tomllib
 from dataclasses import dataclass, field
@@ -104,6 +105,16 @@ def _state(cells_dir: Path, cell: str):
     return data.get("state")
 
 
+def say(line: str) -> None:
+    """Prints a line of progress; a reader that has gone away does not stop the characterisation."""
+    try:
+        print(line, flush=True)
+    except BrokenPipeError:
+        devnull = os.open(os.devnull, os.O_WRONLY)
+        os.dup2(devnull, sys.stdout.fileno())
+        os.close(devnull)
+
+
 class Progress:
     """Prints a line as each cell of a corner finishes, with the time since the corner started."""
 
@@ -129,8 +140,8 @@ class Progress:
             self.left[cell] = self.left.get(cell, 0) + 1
 
     def finish(self, cell: str) -> None:
-        print(f"  {self.corner} {cell:<{self.width}}  done at {time.monotonic() - self.start:6.1f} s  "
-              f"({self.runs[cell]} ngspice runs, {self.seconds[cell]:.1f} s in ngspice)", flush=True)
+        say(f"  {self.corner} {cell:<{self.width}}  done at {time.monotonic() - self.start:6.1f} s  "
+            f"({self.runs[cell]} ngspice runs, {self.seconds[cell]:.1f} s in ngspice)")
 
     def hook(self, owners: list[str]):
         return lambda index, seconds: self.ran(owners[index], seconds)

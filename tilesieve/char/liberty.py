@@ -23,6 +23,8 @@ def lef_areas(path: Path) -> dict[str, float]:
         text = Path(path).read_text()
     except FileNotFoundError:
         raise LibertyWriteError(f"{path} is missing; run `tilesieve layout` first") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyWriteError(f"{path} cannot be read: {error}") from None
     areas, macro = {}, None
     for match in SIZE.finditer(text):
         if match.group(1):

@@ -1,11 +1,14 @@
 """`tilesieve char`: Liberty of the library at every corner, from the netlists that `signoff extract` writes."""
 
+import fcntl
 import os
 import shutil
+import signal
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
-from tilesieve import datasheet, kit
+from tilesieve import datasheet, kit, views
 from tilesieve.char import cells, corners, liberty
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -50,36 +53,51 @@ def library(cell_list: list[str], workers: int | None = None, root: Path = ROOT,
     for cell in cell_list:
         current(extracted_dir / f"{cell}.spice", sources(cell), root)
     out = out or root / "build" / "lib"
-    recover(out)
-    staging = out.with_name(out.name + ".new")
-    if staging.exists():
-        shutil.rmtree(staging)
+    char_dir = char_dir or root / "build" / "char"
     written = []
-    try:
-        for corner in corners.read(limits or root / "signoff" / "ti.limits.toml"):
-            if only and corner.name not in only:
-                continue
-            start = time.monotonic()
-            results = cells.characterise(cell_list, corner, cells_dir, extracted_dir,
-                                         char_dir or root / "build" / "char", workers, areas)
-            name = corner.library_of(prefix)
-            liberty.write(staging / f"{name}.lib", corner, results, source, name)
-            print(f"{corner.name}: {len(results)} cells in {time.monotonic() - start:.1f} s wall with {workers} "
-                  f"workers", flush=True)
-            written.append(out / f"{name}.lib")
-        if not written:
-            raise cells.CharError(f"no corner of {', '.join(only or [])} to characterise")
-        replace(staging, out)
-    finally:
+    with alone(char_dir, root):
+        staging = out.with_name(out.name + ".new")
         if staging.exists():
             shutil.rmtree(staging)
+        writable(out, staging, root)
+        try:
+            for corner in corners.read(limits or root / "signoff" / "ti.limits.toml"):
+                if only and corner.name not in only:
+                    continue
+                start = time.monotonic()
+                results = cells.characterise(cell_list, corner, cells_dir, extracted_dir, char_dir, workers, areas)
+                name = corner.library_of(prefix)
+                liberty.write(staging / f"{name}.lib", corner, results, source, name)
+                cells.say(f"{corner.name}: {len(results)} cells in {time.monotonic() - start:.1f} s wall with "
+                          f"{workers} workers")
+                written.append(out / f"{name}.lib")
+            if not written:
+                raise cells.CharError(f"no corner of {', '.join(only or [])} to characterise")
+        except BaseException:
+            shutil.rmtree(staging, ignore_errors=True)
+            raise
+        replace(staging, out, root)
     for path in written:
-        print(f"wrote {_shown(path, root)}", flush=True)
+        cells.say(f"wrote {_shown(path, root)}")
     return written
 
 
 def _shown(path: Path, root: Path) -> str:
     return str(path.relative_to(root) if path.is_relative_to(root) else path)
+
+
+@contextmanager
+def alone(char_dir: Path, root: Path):
+    """One characterisation at a time in a tree, since every run empties the run folders it uses."""
+    lock_path = char_dir.with_name(char_dir.name + ".lock")
+    lock_path.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock_path, "w") as lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise cells.CharError(f"another tilesieve char is running on {_shown(char_dir, root)} "
+                                  f"(it holds {_shown(lock_path, root)})") from None
+        yield
 
 
 def current(netlist: Path, sources: list[Path], root: Path) -> None:
@@ -92,27 +110,42 @@ def current(netlist: Path, sources: list[Path], root: Path) -> None:
             raise cells.CharError(f"{_shown(netlist, root)} was extracted from {_shown(source, root)}, which is "
                                   f"missing; run `tilesieve layout` and `signoff extract signoff/ti.toml`")
         if source.stat().st_mtime_ns > made:
-            raise cells.CharError(f"{_shown(netlist, root)} is older than {_shown(source, root)}; run "
-                                  f"`tilesieve layout` and `signoff extract signoff/ti.toml` again")
+            dated = views.future(source, time.time_ns())
+            raise cells.CharError(f"{_shown(netlist, root)} is older than {_shown(source, root)}"
+                                  + (dated or "; run `tilesieve layout` and `signoff extract signoff/ti.toml` again"))
 
 
-def replace(staging: Path, out: Path) -> None:
-    """Puts the folder staging in place of out, so that its files replace the earlier ones together."""
-    old = out.with_name(out.name + ".old")
-    if old.exists():
-        shutil.rmtree(old)
-    if out.exists():
-        os.replace(out, old)
-    os.replace(staging, out)
-    if old.exists():
-        shutil.rmtree(old)
+def writable(out: Path, staging: Path, root: Path) -> None:
+    """Fails before any run when the Liberty files could not be put in place at the end."""
+    try:
+        staging.mkdir(parents=True)
+        out.mkdir(parents=True, exist_ok=True)
+        probe = out / ".tilesieve-write-check"
+        probe.write_text("")
+        os.replace(probe, out / ".tilesieve-write-check-2")
+        (out / ".tilesieve-write-check-2").unlink()
+    except OSError as error:
+        shutil.rmtree(staging, ignore_errors=True)
+        raise cells.CharError(f"{_shown(out, root)} cannot take the new Liberty files: {error}") from None
 
 
-def recover(out: Path) -> None:
-    """Puts back the earlier files of out when a run stopped between the two renames of replace."""
-    old = out.with_name(out.name + ".old")
-    if old.exists() and not out.exists():
-        os.replace(old, out)
+def replace(staging: Path, out: Path, root: Path) -> None:
+    """Moves every file of staging into out together: an interrupt waits until the last one is in place."""
+    names = sorted(path.name for path in staging.iterdir())
+    blocked = {signal.SIGINT, signal.SIGTERM}
+    previous = signal.pthread_sigmask(signal.SIG_BLOCK, blocked)
+    try:
+        for number, name in enumerate(names):
+            try:
+                os.replace(staging / name, out / name)
+            except OSError as error:
+                done = ", ".join(names[:number]) or "none"
+                raise cells.CharError(f"{_shown(out / name, root)} could not be replaced ({error}); replaced "
+                                      f"before it: {done}; the new files not in place are kept in "
+                                      f"{_shown(staging, root)}") from None
+        staging.rmdir()
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, previous)
 
 
 def kit_cells(kit_dir: Path) -> list[str]:

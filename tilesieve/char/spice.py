@@ -169,7 +169,9 @@ def run(job: Job, corner: Corner, netlist: Path, folder: Path) -> dict[str, floa
     (folder / "run.log").write_text(log)
     where = str(folder / "run.log")
     if process.returncode != 0:
-        first = next((line.strip() for line in log.splitlines() if ERROR.search(line)), "no error line")
+        lines = [line.strip() for line in log.splitlines() if line.strip()]
+        first = next((line for line in lines if ERROR.search(line)), None)
+        first = first or (f"no error line; its last line: {lines[-1]}" if lines else "no output")
         raise SpiceError(f"{where}: ngspice exited with {process.returncode}: {first}")
     return read_figures(log, job.expect, where)
 

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -54,8 +55,11 @@ def write_all(liberty_path, cells_dir, cells: list[str], out_dir) -> list[Path]:
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
     for cell, text in texts.items():
+        # a model is written whole or not at all, since tilesieve views takes a model it finds for a finished one
         path = out_dir / f"{cell}.v"
-        path.write_bytes(text.encode("ascii"))
+        partial = out_dir / f".{cell}.v.writing"
+        partial.write_bytes(text.encode("ascii"))
+        os.replace(partial, path)
         paths.append(path)
     return paths
 

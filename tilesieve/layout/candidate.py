@@ -11,6 +11,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from tilesieve import config as configuration
 from tilesieve import datasheet
 from tilesieve import template as row_template
 from tilesieve.layout import build, draw, fit, lctech, netlist
@@ -89,13 +90,9 @@ def copy_project(root: Path, to: Path) -> Path:
 def library(config: Path, text: str | None = None) -> dict:
     """The [library] table of a sign-off configuration, read from its file or from the text given."""
     try:
-        found = tomllib.loads(Path(config).read_text() if text is None else text)["library"]
-        cells = found["cells"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise TryError(f"cannot read the cell list from {config}: {error}") from None
-    if not isinstance(cells, list):
-        raise TryError(f"the cell list of {config} is not a list")
-    return found
+        return configuration.library(config, text)
+    except configuration.ConfigError as error:
+        raise TryError(str(error)) from None
 
 
 def add_to_library(project: Path, cell: str) -> None:

@@ -13,13 +13,13 @@ tilesieve is a set of KLayout decks that check IHP SG13G2 cell libraries beyond 
 
 `.venv/bin/tilesieve layout` lays out every cell into `build/gds/` and writes `build/lef/`. Given cell names or `--template`, it writes to `build/layout/partial/` instead, where extraction, characterisation and `tilesieve views` never take it for the library.
 
-`.venv/bin/tilesieve char [CELL ...] [--corner tt] [--jobs N]` characterises cells with ngspice on the netlists that `signoff extract signoff/ti.toml` writes, and writes `build/lib/ti_typ_1p20V_25C.lib`, `build/lib/ti_slow_1p08V_125C.lib` and `build/verilog/CELL.v` (doc/characterisation.rst). It prints a line as each cell and corner finishes. A netlist older than its cell's schematic or layout is refused. Both Liberty files replace the earlier pair together once every corner is done, so a failing or interrupted run leaves the earlier pair in `build/lib/`. Cell names or `--corner` write to `build/char/partial/` instead. With `--kit` it characterises the kit cells of `kit/` from the netlists in `build/kit/extracted` into `build/kit/lib`.
+`.venv/bin/tilesieve char [CELL ...] [--corner tt] [--jobs N]` characterises cells with ngspice on the netlists that `signoff extract signoff/ti.toml` writes, and writes `build/lib/ti_typ_1p20V_25C.lib`, `build/lib/ti_slow_1p08V_125C.lib` and `build/verilog/CELL.v` (doc/characterisation.rst). It prints a line as each cell and corner finishes. A netlist older than its cell's schematic or layout is refused. Both Liberty files replace the earlier pair together once every corner is done, so a failing or interrupted run leaves the earlier pair in `build/lib/`. A second `tilesieve char` in the same tree is refused while the first runs. Cell names or `--corner` write to `build/char/partial/` instead. With `--kit` it characterises the kit cells of `kit/` from the netlists in `build/kit/extracted` into `build/kit/lib`.
 
-`.venv/bin/tilesieve views` copies the views only from a complete and current build. Every cell of the library must be in the built LEF and in both Liberty files, and every view must be newer than the files it is made from (the cell's folder, the template, the locked limits, the layouts and netlists in `build/`, and the package's code that makes it). Otherwise it names each missing or stale file and copies nothing.
+`.venv/bin/tilesieve views` copies the views only from a complete and current build. Every cell of the library must be in the built LEF and in both Liberty files, and every view must be newer than the files it is made from (the cell's folder, the template, the locked limits, the layouts and netlists in `build/`, and the package's code that makes it). A view that is cut short (a LEF MACRO without its SIZE or END, a LEF without END LIBRARY, a Liberty cell without its area, a model without its module or endmodule) is refused too. Otherwise it names each missing, stale or cut file and copies nothing. The copies are written beside the committed files first and then put in place together. Staleness is judged by modification times, so a source put back with an earlier time (by `cp -p`, `rsync -a` or `tar`) is not seen.
 
 `.venv/bin/tilesieve try CELL --column COLUMN --placer PLACER --record` judges a layout candidate of one cell. It builds the candidate with the rest of the library in a copy of the project under `build/try/`, runs `signoff run signoff/ti.toml --only drawn` there, and records the verdict in the cell's datasheet.
 
-A missing or wrong `PDK_ROOT`, template, Python module or tool stops every command with one line that names it.
+A missing or wrong `PDK_ROOT`, template, Python module or tool stops every command with one line that names it. SIGINT or SIGTERM stops a command with the line `interrupted` and exit status 130.
 
 ## Environment
 
