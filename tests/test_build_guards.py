@@ -56,6 +56,18 @@ def newer(path: Path) -> None:
     os.utime(path, (BUILT_TIME + 1, BUILT_TIME + 1))
 
 
+def refuse_replacing(monkeypatch, refused) -> None:
+    """os.replace failing, as on a read-only file, for each target that refused picks."""
+    replace = os.replace
+
+    def failing(source, target):
+        if refused(Path(target)):
+            raise PermissionError("read-only")
+        replace(source, target)
+
+    monkeypatch.setattr(os, "replace", failing)
+
+
 def run_in(root: Path, *args: str, env: dict | None = None) -> subprocess.CompletedProcess:
     return subprocess.run([sys.executable, str(IN_ROOT), str(root), *args], capture_output=True, text=True,
                           env=env if env is not None else dict(os.environ), cwd=root)
@@ -286,14 +298,7 @@ def test_liberty_files_that_cannot_be_put_in_place_are_kept_and_named(tmp_path, 
         (library / f"{corner.library}.lib").write_text(f"earlier {corner.name}")
     monkeypatch.setattr(cells, "characterise", lambda *args: [])
     monkeypatch.setattr(liberty, "write", lambda path, corner, *args: path.write_text(f"new {corner.name}"))
-    replace = os.replace
-
-    def failing(source, target):
-        if Path(target).suffix == ".lib":
-            raise PermissionError("read-only")
-        replace(source, target)
-
-    monkeypatch.setattr(os, "replace", failing)
+    refuse_replacing(monkeypatch, lambda target: target.suffix == ".lib")
     with pytest.raises(cells.CharError, match="could not be replaced .*replaced before it: none; the new files not "
                                               "in place are kept in build/lib.new"):
         run.library(["nand2"], workers=1, root=root)
@@ -480,14 +485,7 @@ def test_a_view_that_cannot_be_put_in_place_stops_the_copy_and_says_how_far_it_w
     for path in (root / "build" / "verilog").iterdir():
         path.write_text(path.read_text() + "// rebuilt\n")
         os.utime(path, (BUILT_TIME, BUILT_TIME))
-    replace = os.replace
-
-    def failing(source, target):
-        if Path(target).name == "ti_tap.v":
-            raise PermissionError("read-only")
-        replace(source, target)
-
-    monkeypatch.setattr(os, "replace", failing)
+    refuse_replacing(monkeypatch, lambda target: target.name == "ti_tap.v")
     with pytest.raises(views.ViewsError, match="cells/ti_tap/ti_tap.v could not be replaced .*copied before it: "
                                                "lef/ti.lef, lef/ti_site.lef, lib/"):
         views.copy(root, LIBRARY)
