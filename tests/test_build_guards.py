@@ -263,13 +263,19 @@ def test_a_netlist_older_than_its_layout_or_without_it_is_refused(tmp_path):
         run.library(["nand2"], workers=1, root=root)
 
 
-def test_a_failing_corner_leaves_the_earlier_liberty_pair(tmp_path, monkeypatch):
-    # ss fails after tt succeeded: build/lib keeps the pair of the earlier run
+def earlier_pair(tmp_path: Path) -> tuple[Path, Path]:
+    """A project of one cell whose build/lib holds the Liberty pair of an earlier run."""
     root = char_project(tmp_path)
     library = root / "build" / "lib"
     library.mkdir()
     for corner in CORNERS:
         (library / f"{corner.library}.lib").write_text(f"earlier {corner.name}")
+    return root, library
+
+
+def test_a_failing_corner_leaves_the_earlier_liberty_pair(tmp_path, monkeypatch):
+    # ss fails after tt succeeded: build/lib keeps the pair of the earlier run
+    root, library = earlier_pair(tmp_path)
 
     def characterise(cell_list, corner, *args):
         if corner.name == "ss":
@@ -291,11 +297,7 @@ def test_a_failing_corner_leaves_the_earlier_liberty_pair(tmp_path, monkeypatch)
 
 
 def test_liberty_files_that_cannot_be_put_in_place_are_kept_and_named(tmp_path, monkeypatch):
-    root = char_project(tmp_path)
-    library = root / "build" / "lib"
-    library.mkdir()
-    for corner in CORNERS:
-        (library / f"{corner.library}.lib").write_text(f"earlier {corner.name}")
+    root, library = earlier_pair(tmp_path)
     monkeypatch.setattr(cells, "characterise", lambda *args: [])
     monkeypatch.setattr(liberty, "write", lambda path, corner, *args: path.write_text(f"new {corner.name}"))
     refuse_replacing(monkeypatch, lambda target: target.suffix == ".lib")
