@@ -2,7 +2,6 @@
 
 import argparse
 import importlib.util
-import os
 import shutil
 import signal
 import sys
@@ -282,10 +281,8 @@ def main(argv=None) -> int:
         print(f"tilesieve {args.command}: interrupted{left.get(args.command, '')}", file=sys.stderr)
         return 130
     except BrokenPipeError:
-        # the reader of the output has gone: what is left to print goes nowhere
-        devnull = os.open(os.devnull, os.O_WRONLY)
-        os.dup2(devnull, sys.stdout.fileno())
-        os.close(devnull)
+        from tilesieve.char import cells
+        cells.mute()
         print(f"tilesieve {args.command}: its output was closed before the end", file=sys.stderr)
         return 1
     except ImportError as error:

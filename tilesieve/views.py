@@ -60,10 +60,8 @@ def plan(root: Path, cells: list[str], corner_list: list) -> list[View]:
 
     views = [View(cell_lef, root / "lef" / "ti.lef", (root / TEMPLATE, *layout_code, *every_cell, *layouts)),
              View(build / "lef" / "ti_site.lef", root / "lef" / "ti_site.lef", (root / TEMPLATE, *layout_code))]
-    libraries = []
     for corner in corner_list:
         name = f"{corner.library}.lib"
-        libraries.append(build / "lib" / name)
         views.append(View(build / "lib" / name, root / "lib" / name,
                           (root / LIMITS, *char_code, *every_cell, cell_lef, *netlists)))
     typical = next((build / "lib" / f"{corner.library}.lib" for corner in corner_list if corner.process == "tt"),

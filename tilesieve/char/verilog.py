@@ -55,7 +55,7 @@ def write_all(liberty_path, cells_dir, cells: list[str], out_dir) -> list[Path]:
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
     for cell, text in texts.items():
-        # a model is written whole or not at all, since tilesieve views takes a model it finds for a finished one
+        # a model is written whole or not at all, so that a run killed here leaves no model cut short
         path = out_dir / f"{cell}.v"
         partial = out_dir / f".{cell}.v.writing"
         partial.write_bytes(text.encode("ascii"))
