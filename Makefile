@@ -44,8 +44,9 @@ venv: $(VENV)/.installed
 
 # lclayout 0.0.18 and klayout 0.28.17.post1 install on Python 3.11 only
 $(VENV)/.installed: pyproject.toml
-	@command -v $(PYTHON) >/dev/null 2>&1 || { echo "make: the project needs Python 3.11 as python3.11 on PATH, or PYTHON=/path/to/python3.11"; exit 1; }
+	@command -v $(PYTHON) >/dev/null 2>&1 || { echo "make: $(PYTHON) is not on PATH; the project needs Python 3.11 (python3.11 on PATH, or PYTHON=/path/to/python3.11)"; exit 1; }
 	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || { echo "make: $(PYTHON) is not Python 3.11, which the project needs"; exit 1; }
+	rm -rf $(VENV)
 	$(STAGE) set-up sh -c '$(PYTHON) -m venv $(VENV) && $(BIN)/pip install --quiet --disable-pip-version-check -e ".[test]"'
 	touch $@
 

@@ -97,6 +97,10 @@ def test_a_one_cell_layout_then_views_loses_no_cell_of_the_lef(tmp_path, monkeyp
     out = capsys.readouterr().out
     assert "build/layout/partial" in out
     assert not (root / "build" / "lef").exists()
+    # every file of the build carries the time at which it started
+    partial = root / "build" / "layout" / "partial"
+    stamps = {path.stat().st_mtime_ns for path in [*(partial / "gds").glob("*.gds"), *(partial / "lef").glob("*.lef")]}
+    assert len(stamps) == 1
     assert cli.main(["views"]) == 1
     assert "build/lef/ti.lef is not built" in capsys.readouterr().err
     assert committed(root) == before
@@ -288,7 +292,7 @@ def test_a_failing_corner_leaves_the_earlier_liberty_pair(tmp_path, monkeypatch)
         run.library(["nand2"], workers=1, root=root)
     assert {path.name: path.read_text() for path in library.iterdir()} == {
         f"{corner.library}.lib": f"earlier {corner.name}" for corner in CORNERS}
-    assert not (root / "build" / "lib.new").exists()
+    assert not (root / "build" / "lib" / ".new").exists()
 
     monkeypatch.setattr(cells, "characterise", lambda *args: [])
     run.library(["nand2"], workers=1, root=root)
@@ -302,11 +306,17 @@ def test_liberty_files_that_cannot_be_put_in_place_are_kept_and_named(tmp_path, 
     monkeypatch.setattr(liberty, "write", lambda path, corner, *args: path.write_text(f"new {corner.name}"))
     refuse_replacing(monkeypatch, lambda target: target.suffix == ".lib")
     with pytest.raises(cells.CharError, match="could not be replaced .*replaced before it: none; the new files not "
-                                              "in place are kept in build/lib.new"):
+                                              "in place are kept in build/lib/.new"):
         run.library(["nand2"], workers=1, root=root)
-    assert {path.name: path.read_text() for path in library.iterdir()} == {
+    assert {path.name: path.read_text() for path in library.glob("*.lib")} == {
         f"{corner.library}.lib": f"earlier {corner.name}" for corner in CORNERS}
-    assert sorted(path.read_text() for path in (root / "build" / "lib.new").iterdir()) == ["new ss", "new tt"]
+    assert sorted(path.read_text() for path in (library / ".new").glob("*.lib")) == ["new ss", "new tt"]
+
+    # the next run keeps them too, until they are moved or removed
+    monkeypatch.undo()
+    with pytest.raises(cells.CharError, match="build/lib/.new holds the Liberty files of an earlier run"):
+        run.library(["nand2"], workers=1, root=root)
+    assert sorted(path.read_text() for path in (library / ".new").glob("*.lib")) == ["new ss", "new tt"]
 
 
 def test_an_unwritable_library_folder_fails_before_any_run(tmp_path, monkeypatch):
@@ -315,7 +325,7 @@ def test_an_unwritable_library_folder_fails_before_any_run(tmp_path, monkeypatch
     monkeypatch.setattr(cells, "characterise", lambda *args: pytest.fail("a run started"))
     with pytest.raises(cells.CharError, match="build/lib cannot take the new Liberty files"):
         run.library(["nand2"], workers=1, root=root)
-    assert not (root / "build" / "lib.new").exists()
+    assert not (root / "build" / "lib" / ".new").exists()
 
 
 def test_a_linked_library_folder_stays_a_link(tmp_path, monkeypatch):
@@ -403,7 +413,7 @@ def test_make_without_the_kit_stops_before_the_set_up(tmp_path):
 # the number of processes
 
 @pytest.mark.parametrize("command", [["char"], ["layout"], ["try", "ti_inv_1"]])
-@pytest.mark.parametrize("jobs", ["-1", "0", "1.5", "two", ""])
+@pytest.mark.parametrize("jobs", ["-1", "0", "1.5", "two", "", "1_0", " 3", "+1", "２"])
 def test_jobs_must_be_a_whole_number_of_at_least_one(capsys, command, jobs):
     with pytest.raises(SystemExit) as stop:
         cli.main([*command, "--jobs", jobs])
@@ -444,8 +454,8 @@ def test_make_needs_python_3_11(tmp_path):
     result = subprocess.run([make, "--no-print-directory", "-C", str(ROOT), "venv", venv], capture_output=True,
                             text=True, env=environment)
     assert result.returncode != 0
-    assert result.stdout.splitlines() == ["make: the project needs Python 3.11 as python3.11 on PATH, "
-                                          "or PYTHON=/path/to/python3.11"]
+    assert result.stdout.splitlines() == ["make: python3.11 is not on PATH; the project needs Python 3.11 "
+                                          "(python3.11 on PATH, or PYTHON=/path/to/python3.11)"]
     result = subprocess.run([make, "--no-print-directory", "-C", str(ROOT), "venv", venv, f"PYTHON={other}"],
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0
@@ -625,3 +635,52 @@ def test_sigterm_stops_a_layout_once_its_running_cells_are_done(tmp_path):
     assert not any(Path(f"/proc/{pid}").exists() and
                    Path(f"/proc/{pid}/stat").read_text().rpartition(")")[2].split()[0] != "Z" for pid in started)
     assert not (root / "build" / "lef").exists()
+
+
+def test_a_netlist_changed_while_the_characterisation_runs_makes_its_liberty_stale(tmp_path, monkeypatch):
+    root = char_project(tmp_path)
+    netlist = root / "build" / "extracted" / "nand2.spice"
+
+    def characterise(cell_list, corner, *args):
+        if corner.name == "tt":
+            os.utime(netlist)
+        return []
+
+    monkeypatch.setattr(cells, "characterise", characterise)
+    monkeypatch.setattr(liberty, "write", lambda path, corner, *args: path.write_text(f"new {corner.name}"))
+    before = time.time_ns()
+    run.library(["nand2"], workers=1, root=root)
+    for path in (root / "build" / "lib").glob("*.lib"):
+        assert before <= path.stat().st_mtime_ns < netlist.stat().st_mtime_ns
+
+
+def test_views_interrupted_while_staging_leaves_no_copy(tmp_path, monkeypatch):
+    root = built(project(tmp_path))
+    before = committed(root)
+    write_bytes, calls = Path.write_bytes, []
+
+    def interrupted(path, data):
+        calls.append(path)
+        if len(calls) == 3:
+            raise KeyboardInterrupt
+        return write_bytes(path, data)
+
+    monkeypatch.setattr(Path, "write_bytes", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        views.copy(root, LIBRARY)
+    monkeypatch.undo()
+    assert committed(root) == before
+    assert not list(root.rglob(".*.copying"))
+
+
+def test_views_suggests_a_rebuild_only_where_one_helps(tmp_path, monkeypatch, capsys):
+    root = built(project(tmp_path))
+    monkeypatch.setattr(cli, "ROOT", root)
+    newer(root / "cells" / "ti_inv_1" / "ti_inv_1.sp")
+    assert cli.main(["views"]) == 1
+    assert "`make views` lays out, extracts and characterises" in capsys.readouterr().err
+    os.utime(root / "cells" / "ti_inv_1" / "ti_inv_1.sp", (SOURCES_TIME, SOURCES_TIME))
+    refuse_replacing(monkeypatch, lambda target: target.name == "ti.lef")
+    assert cli.main(["views"]) == 1
+    err = capsys.readouterr().err
+    assert "lef/ti.lef could not be replaced" in err and "make views" not in err

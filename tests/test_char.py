@@ -148,6 +148,18 @@ def test_corners_are_read_from_the_locked_limits(tmp_path):
         corners.read(path)
 
 
+@pytest.mark.parametrize("second, message", [
+    ('name = "../tt"\nprocess = "ss"\nvdd = 1.08\ntemp = 125', "'../tt' is not letters"),
+    ('name = "tt"\nprocess = "ss"\nvdd = 1.08\ntemp = 125', "corners tt and tt have the same name"),
+    ('name = "tt2"\nprocess = "tt"\nvdd = 1.2\ntemp = 25', "same name or Liberty file \\(ti_typ_1p20V_25C\\)"),
+])
+def test_corners_that_would_share_a_folder_or_a_liberty_file_are_refused(tmp_path, second, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(f'[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n[[corner]]\n{second}\n')
+    with pytest.raises(corners.CornerError, match=message):
+        corners.read(path)
+
+
 # energy, settling and leakage against worked figures
 
 def figures_of(key, **values):

@@ -214,3 +214,27 @@ def test_tilesieve_char_stops_on_sigint_to_its_python_process_and_runs_again(tmp
     assert driver.returncode == 0, errors.read_text()
     assert sorted(path.name for path in (root / "build" / "lib").iterdir()) == LIBRARIES
     assert all((root / "build" / "lib" / name).read_text().startswith("library (") for name in LIBRARIES)
+
+
+# tilesieve try
+
+def test_an_interrupted_try_stops_signoff_and_the_runs_it_started(tmp_path):
+    (tmp_path / "bin").mkdir()
+    record = tmp_path / "held"
+    fake = tmp_path / "bin" / "signoff"
+    fake.write_text(f'#!/bin/sh\nsleep 1000 &\necho $$ $! >> "{record}"\nwait\n')
+    fake.chmod(0o755)
+    (tmp_path / "project").mkdir()
+    errors = tmp_path / "stderr"
+    with errors.open("w") as stream:
+        driver = subprocess.Popen([sys.executable, str(DRIVERS / "judge_driver.py"), str(tmp_path / "project")],
+                                  env=fake_path(tmp_path), stderr=stream)
+    try:
+        assert poll(lambda: len(held(record)) == 2, 400), "the fake signoff did not start its run"
+        started = held(record)
+        os.kill(driver.pid, signal.SIGINT)
+        assert poll(lambda: driver.poll() is not None and all(gone(pid) for pid in started), 100)
+    finally:
+        clean_up(driver, record)
+    assert driver.returncode == 130
+    assert errors.read_text() == "interrupted\n"

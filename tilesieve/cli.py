@@ -2,6 +2,8 @@
 
 import argparse
 import importlib.util
+import os
+import re
 import shutil
 import signal
 import sys
@@ -33,10 +35,7 @@ def limits_path() -> Path:
 
 def whole_number(text: str) -> int:
     """A count of processes: a whole number of at least 1."""
-    try:
-        value = int(text, 10)
-    except ValueError:
-        value = 0
+    value = int(text) if re.fullmatch(r"[0-9]+", text) else 0
     if value < 1:
         raise argparse.ArgumentTypeError(f"must be a whole number of at least 1, not {text!r}")
     return value
@@ -180,7 +179,11 @@ def _char(args) -> int:
             return 1
         run.library(cell_list, workers=args.jobs, root=ROOT)
         liberty_path = ROOT / "build" / "lib" / f"{typical.library}.lib"
-        verilog.write_all(liberty_path, ROOT / "cells", cell_list, ROOT / "build" / "verilog")
+        models = verilog.write_all(liberty_path, ROOT / "cells", cell_list, ROOT / "build" / "verilog")
+        # each model is as old as the Liberty it is made from
+        stamp = liberty_path.stat().st_mtime_ns
+        for path in models:
+            os.utime(path, ns=(stamp, stamp))
     except (cells.CharError, corners.CornerError, liberty.LibertyWriteError, verilog.VerilogError,
             libread.LibertyError, datasheet.DatasheetError) as error:
         print(f"tilesieve char: {error}", file=sys.stderr)
@@ -195,8 +198,9 @@ def _views(args) -> int:
         pairs = views.copy(ROOT, library_cells(), limits_path())
     except views.ViewsError as error:
         print(f"tilesieve views: {error}", file=sys.stderr)
-        print("tilesieve views: run `make views`, which lays out, extracts and characterises the whole library "
-              "first", file=sys.stderr)
+        if error.rebuild:
+            print("tilesieve views: `make views` lays out, extracts and characterises the whole library, and "
+                  "then copies its views", file=sys.stderr)
         return 1
     for built, committed in pairs:
         print(f"copied {built.relative_to(ROOT)} to {committed.relative_to(ROOT)}")

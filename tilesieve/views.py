@@ -17,7 +17,11 @@ NOT_MAKING_VIEWS = ("compare.py",)
 
 
 class ViewsError(RuntimeError):
-    pass
+    """A build that cannot be copied; rebuild tells whether rebuilding the library would mend it."""
+
+    def __init__(self, message: str, rebuild: bool = True):
+        super().__init__(message)
+        self.rebuild = rebuild
 
 
 @dataclass(frozen=True)
@@ -67,7 +71,8 @@ def plan(root: Path, cells: list[str], corner_list: list) -> list[View]:
     typical = next((build / "lib" / f"{corner.library}.lib" for corner in corner_list if corner.process == "tt"),
                    None)
     if typical is None:
-        raise ViewsError(f"{root / LIMITS} has no typical corner, from which the Verilog models are written")
+        raise ViewsError(f"{root / LIMITS} has no typical corner, from which the Verilog models are written",
+                         rebuild=False)
     for cell in cells:
         views.append(View(build / "verilog" / f"{cell}.v", root / "cells" / cell / f"{cell}.v",
                           (typical, *char_code, *cell_sources(root, cell))))
@@ -167,7 +172,7 @@ def copy(root: Path, cells: list[str], limits: Path | None = None) -> list[tuple
     try:
         corner_list = corners.read(limits or root / LIMITS)
     except corners.CornerError as error:
-        raise ViewsError(str(error)) from None
+        raise ViewsError(str(error), rebuild=False) from None
     faults = problems(root, cells, corner_list)
     if faults:
         raise ViewsError("the build is not complete and current, so no view is copied:\n  " + "\n  ".join(faults))
@@ -180,11 +185,14 @@ def copy(root: Path, cells: list[str], limits: Path | None = None) -> list[tuple
             committed.parent.mkdir(parents=True, exist_ok=True)
             staged.append(committed.with_name(f".{committed.name}.copying"))
             staged[-1].write_bytes(built.read_bytes())
-    except OSError as error:
+    except BaseException as error:
         for path in staged:
             if path.is_file():
                 path.unlink()
-        raise ViewsError(f"no view is copied, because a copy could not be written: {error}") from None
+        if isinstance(error, OSError):
+            raise ViewsError(f"no view is copied, because a copy could not be written: {error}",
+                             rebuild=False) from None
+        raise
     blocked = {signal.SIGINT, signal.SIGTERM}
     previous = signal.pthread_sigmask(signal.SIG_BLOCK, blocked)
     try:
@@ -196,7 +204,7 @@ def copy(root: Path, cells: list[str], limits: Path | None = None) -> list[tuple
                     path.unlink(missing_ok=True)
                 done = [str(path.relative_to(root)) for _, path in pairs[:number]]
                 raise ViewsError(f"{committed.relative_to(root)} could not be replaced ({error}); copied before "
-                                 f"it: {', '.join(done) or 'none'}") from None
+                                 f"it: {', '.join(done) or 'none'}", rebuild=False) from None
     finally:
         signal.pthread_sigmask(signal.SIG_SETMASK, previous)
     return pairs

@@ -1,5 +1,6 @@
 """Process corners of the characterisation, read from the locked limits of the sign-off."""
 
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -62,6 +63,14 @@ def read(limits: Path = LIMITS) -> list[Corner]:
         if corner.process not in PROCESS_WORDS:
             raise CornerError(f"{limits}: corner {corner.name} has process {corner.process!r}, "
                               f"not one of {', '.join(PROCESS_WORDS)}")
+        # a corner's name is a folder of its runs
+        if not re.fullmatch(r"[A-Za-z0-9_]+", corner.name):
+            raise CornerError(f"{limits}: corner name {corner.name!r} is not letters, digits and underscores")
+        twin = next((other for other in corners if other.name == corner.name or other.library == corner.library),
+                    None)
+        if twin:
+            raise CornerError(f"{limits}: corners {twin.name} and {corner.name} have the same name or Liberty "
+                              f"file ({corner.library})")
         corners.append(corner)
     if not corners:
         raise CornerError(f"{limits} names no [[corner]]")

@@ -14,6 +14,8 @@ from tilesieve.char import cells, corners, liberty
 ROOT = Path(__file__).resolve().parent.parent.parent
 # the kit's counterparts of the ti cells, characterised by the same code for reports/kit_compare.md
 KIT_PREFIX = "kit"
+# the mark of Liberty files that a run could not put in place, which the next run must not remove
+KEPT = ".not-in-place"
 
 
 def library(cell_list: list[str], workers: int | None = None, root: Path = ROOT, limits: Path | None = None,
@@ -55,8 +57,14 @@ def library(cell_list: list[str], workers: int | None = None, root: Path = ROOT,
     out = out or root / "build" / "lib"
     char_dir = char_dir or root / "build" / "char"
     written = []
+    start_of_run = time.time_ns()
     with alone(char_dir, root):
-        staging = out.with_name(out.name + ".new")
+        # the new files are written inside out, so that moving them in place never crosses a file system
+        staging = out / ".new"
+        if (staging / KEPT).exists():
+            raise cells.CharError(f"{_shown(staging, root)} holds the Liberty files of an earlier run that could "
+                                  f"not be put in place; move them into {_shown(out, root)} or remove "
+                                  f"{_shown(staging, root)}")
         if staging.exists():
             shutil.rmtree(staging)
         writable(out, staging, root)
@@ -73,6 +81,10 @@ def library(cell_list: list[str], workers: int | None = None, root: Path = ROOT,
                 written.append(out / f"{name}.lib")
             if not written:
                 raise cells.CharError(f"no corner of {', '.join(only or [])} to characterise")
+            # the Liberty files carry the time the run started, so that a netlist or cell changed while it ran
+            # is newer than they are
+            for path in staging.iterdir():
+                os.utime(path, ns=(start_of_run, start_of_run))
         except BaseException:
             shutil.rmtree(staging, ignore_errors=True)
             raise
@@ -119,11 +131,10 @@ def writable(out: Path, staging: Path, root: Path) -> None:
     """Fails before any run when the Liberty files could not be put in place at the end."""
     try:
         staging.mkdir(parents=True)
-        out.mkdir(parents=True, exist_ok=True)
-        probe = out / ".tilesieve-write-check"
+        probe = staging / ".write-check"
         probe.write_text("")
-        os.replace(probe, out / ".tilesieve-write-check-2")
-        (out / ".tilesieve-write-check-2").unlink()
+        os.replace(probe, out / ".write-check")
+        (out / ".write-check").unlink()
     except OSError as error:
         shutil.rmtree(staging, ignore_errors=True)
         raise cells.CharError(f"{_shown(out, root)} cannot take the new Liberty files: {error}") from None
@@ -139,6 +150,7 @@ def replace(staging: Path, out: Path, root: Path) -> None:
             try:
                 os.replace(staging / name, out / name)
             except OSError as error:
+                (staging / KEPT).write_text(f"{error}\n")
                 done = ", ".join(names[:number]) or "none"
                 raise cells.CharError(f"{_shown(out / name, root)} could not be replaced ({error}); replaced "
                                       f"before it: {done}; the new files not in place are kept in "

@@ -4,6 +4,7 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -76,7 +77,10 @@ def lclayout_cell(cell: str, sheet: datasheet.Datasheet, template, rules, build:
         raise LclayoutError(f"{cell}: lclayout failed (exit {result.returncode}); see {shown}/lclayout.out\n{tail}",
                             result.returncode, output)
     if place:
-        shutil.copy(placement, stored)
+        # a placement is a source of the library: it is replaced whole, never left cut short
+        partial = stored.with_name(".placement.json.writing")
+        shutil.copy(placement, partial)
+        os.replace(partial, stored)
     return fit.fit(run_dir / f"{cell}.gds", cell, sheet.pins, template, rules, build / "gds" / f"{cell}.gds")
 
 
@@ -161,6 +165,16 @@ def finish(cells: list[str], template, build: Path, cells_dir: Path) -> dict:
 
 def build_all(cells: list[str], build: Path = ROOT / "build", cells_dir: Path = ROOT / "cells",
               template_path: Path | None = None, place: tuple = (), jobs: int | None = None) -> dict:
+    start = time.time_ns()
     template, rules = prepare(build, template_path)
     layout_cells(cells, template, rules, build, cells_dir, place, jobs)
-    return finish(cells, template, build, cells_dir)
+    result = finish(cells, template, build, cells_dir)
+    dated(start, [build / "gds" / f"{cell}.gds" for cell in cells] + [build / "gds" / "ti.gds"]
+          + sorted((build / "lef").glob("*.lef")))
+    return result
+
+
+def dated(start: int, paths: list[Path]) -> None:
+    """Dates the files of a step at the time the step started, so that a source edited while it ran is newer."""
+    for path in paths:
+        os.utime(path, ns=(start, start))

@@ -5,6 +5,7 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import tempfile
 import tomllib
@@ -168,13 +169,21 @@ def build_copy(candidate: Candidate, project: Path, jobs: int | None = None) -> 
 def judge(project: Path) -> Path:
     """Run signoff's drawn checks in the copy and return its report."""
     report = project / "build" / "signoff" / "ti" / "report.json"
+    # signoff runs in a process group of its own, so that an interrupt stops its DRC and LVS runs with it
     try:
-        done = subprocess.run(SIGNOFF, cwd=project, capture_output=True, text=True)
+        process = subprocess.Popen(SIGNOFF, cwd=project, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                                   start_new_session=True)
     except FileNotFoundError:
         raise TryError("signoff is not on PATH; the candidate cannot be judged") from None
-    (project.parent / "signoff.out").write_text(done.stdout + done.stderr)
+    try:
+        stdout, stderr = process.communicate()
+    except BaseException:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.wait()
+        raise
+    (project.parent / "signoff.out").write_text(stdout + stderr)
     if not report.is_file():
-        raise TryError(f"signoff wrote no report (exit {done.returncode}); see {project.parent / 'signoff.out'}")
+        raise TryError(f"signoff wrote no report (exit {process.returncode}); see {project.parent / 'signoff.out'}")
     return report
 
 

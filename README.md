@@ -19,7 +19,7 @@ tilesieve is a set of KLayout decks that check IHP SG13G2 cell libraries beyond 
 
 `.venv/bin/tilesieve try CELL --column COLUMN --placer PLACER --record` judges a layout candidate of one cell. It builds the candidate with the rest of the library in a copy of the project under `build/try/`, runs `signoff run signoff/ti.toml --only drawn` there, and records the verdict in the cell's datasheet.
 
-A missing or wrong `PDK_ROOT`, template, Python module or tool stops every command with one line that names it. SIGINT or SIGTERM stops a command with the line `interrupted` and exit status 130.
+A missing or wrong `PDK_ROOT`, template, Python module or tool stops every command with one line that names it. SIGINT or SIGTERM stops a command with the line `interrupted` and exit status 130. A command started in the background by a script inherits SIGINT ignored, as every program does, so SIGTERM is the signal that stops it.
 
 ## Environment
 
