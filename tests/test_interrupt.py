@@ -73,6 +73,15 @@ def fake_path(folder: Path) -> dict:
     return {**os.environ, "PATH": f"{folder / 'bin'}{os.pathsep}{os.environ['PATH']}"}
 
 
+def start(folder: Path, script: str, argument: Path) -> tuple[subprocess.Popen, Path]:
+    """A driver of tests/cases/interrupt with the fake tools of folder/bin first on PATH, and its stderr file."""
+    errors = folder / "stderr"
+    with errors.open("w") as stream:
+        driver = subprocess.Popen([sys.executable, str(DRIVERS / script), str(argument)], env=fake_path(folder),
+                                  stderr=stream)
+    return driver, errors
+
+
 def clean_up(driver: subprocess.Popen, record: Path) -> None:
     if driver.poll() is None:
         driver.kill()
@@ -87,10 +96,7 @@ def clean_up(driver: subprocess.Popen, record: Path) -> None:
 @pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM], ids=["sigint", "sigterm"])
 def test_an_interrupt_kills_every_run_of_the_pool_and_starts_none(tmp_path, number):
     record = fake_ngspice(tmp_path)
-    errors = tmp_path / "stderr"
-    with errors.open("w") as stream:
-        driver = subprocess.Popen([sys.executable, str(DRIVERS / "pool_driver.py"), str(tmp_path / "runs")],
-                                  env=fake_path(tmp_path), stderr=stream)
+    driver, errors = start(tmp_path, "pool_driver.py", tmp_path / "runs")
     try:
         assert poll(lambda: len(held(record)) == 2, 400), "the pool did not start its two workers' runs"
         first = held(record)
@@ -225,10 +231,7 @@ def test_an_interrupted_try_stops_signoff_and_the_runs_it_started(tmp_path):
     fake.write_text(f'#!/bin/sh\nsleep 1000 &\necho $$ $! >> "{record}"\nwait\n')
     fake.chmod(0o755)
     (tmp_path / "project").mkdir()
-    errors = tmp_path / "stderr"
-    with errors.open("w") as stream:
-        driver = subprocess.Popen([sys.executable, str(DRIVERS / "judge_driver.py"), str(tmp_path / "project")],
-                                  env=fake_path(tmp_path), stderr=stream)
+    driver, errors = start(tmp_path, "judge_driver.py", tmp_path / "project")
     try:
         assert poll(lambda: len(held(record)) == 2, 400), "the fake signoff did not start its run"
         started = held(record)
