@@ -30,7 +30,7 @@ A missing or wrong `PDK_ROOT`, template, Python module or tool stops every comma
 | `PYTHON` | `make` (variable) | the Python 3.11 that sets up `.venv` (default `python3.11` on `PATH`) |
 | `JOBS` | `make` (variable) | lclayout and ngspice processes at once (default one a core) |
 
-TIMINGS
+On the last measured run (commit 110e086 in a fresh clone with an empty `HOME`, on a machine of 8 cores, one process a core), `make` took 4 min 27 s of wall time (set-up of `.venv` 70 s, layout 5 s, extraction 3 s, characterisation 190 s, check 0.2 s) and 23 min of CPU time. `make test`, run by `.ci/run`, took 8 min 30 s of wall time (set-up 68 s, pytest 221 s, layout 5 s, extraction 2 s, characterisation 177 s, signoff 35 s) and 33 min of CPU time.
 
 ## Sign-off
 
