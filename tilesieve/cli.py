@@ -2,7 +2,6 @@
 
 import argparse
 import importlib.util
-import os
 import re
 import shutil
 import signal
@@ -11,7 +10,7 @@ import threading
 import tomllib
 from pathlib import Path
 
-from tilesieve import config, kit
+from tilesieve import config, files, kit
 from tilesieve import template as row_template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -181,9 +180,7 @@ def _char(args) -> int:
         liberty_path = ROOT / "build" / "lib" / f"{typical.library}.lib"
         models = verilog.write_all(liberty_path, ROOT / "cells", cell_list, ROOT / "build" / "verilog")
         # each model is as old as the Liberty it is made from
-        stamp = liberty_path.stat().st_mtime_ns
-        for path in models:
-            os.utime(path, ns=(stamp, stamp))
+        files.dated(liberty_path.stat().st_mtime_ns, models)
     except (cells.CharError, corners.CornerError, liberty.LibertyWriteError, verilog.VerilogError,
             libread.LibertyError, datasheet.DatasheetError) as error:
         print(f"tilesieve char: {error}", file=sys.stderr)

@@ -1,12 +1,11 @@
 """The library's committed views (LEF, Liberty, Verilog), copied from a complete and current build."""
 
-import os
 import re
-import signal
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from tilesieve import files
 from tilesieve.char import corners, libread
 
 MACRO = re.compile(r"^MACRO\s+(\S+)\s*$", re.MULTILINE)
@@ -88,7 +87,7 @@ def problems(root: Path, cells: list[str], corner_list: list) -> list[str]:
     views = plan(root, cells, corner_list)
 
     def shown(path: Path) -> str:
-        return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+        return files.shown(path, root)
 
     now = time.time_ns()
     for view in views:
@@ -100,7 +99,7 @@ def problems(root: Path, cells: list[str], corner_list: list) -> list[str]:
             if not source.is_file():
                 found.append(f"{shown(view.built)} was made from {shown(source)}, which is missing")
             elif source.stat().st_mtime_ns > made:
-                found.append(f"{shown(view.built)} is older than {shown(source)}{future(source, now)}")
+                found.append(f"{shown(view.built)} is older than {shown(source)}{files.future(source, now)}")
 
     # every cell of the library, and no other, whole in the cell LEF, in each Liberty file and in its model
     lef = root / "build" / "lef" / "ti.lef"
@@ -126,14 +125,6 @@ def problems(root: Path, cells: list[str], corner_list: list) -> list[str]:
                     not re.search(r"^\s*endmodule\b", text, re.MULTILINE):
                 found.append(f"{shown(path)} is not a whole model of {cell} (no module {cell} or no endmodule)")
     return found
-
-
-def future(path: Path, now: int) -> str:
-    stamp = path.stat().st_mtime_ns
-    if stamp <= now:
-        return ""
-    return (f", which is dated in the future ({time.strftime('%Y-%m-%d %H:%M:%S', time.localtime(stamp / 1e9))}); "
-            f"set its time with `touch` or set the clock right, because rebuilding does not help")
 
 
 def lef_problems(path: Path, where: str, cells: list[str]) -> list[str]:
@@ -193,18 +184,12 @@ def copy(root: Path, cells: list[str], limits: Path | None = None) -> list[tuple
             raise ViewsError(f"no view is copied, because a copy could not be written: {error}",
                              rebuild=False) from None
         raise
-    blocked = {signal.SIGINT, signal.SIGTERM}
-    previous = signal.pthread_sigmask(signal.SIG_BLOCK, blocked)
     try:
-        for number, ((_, committed), copy_path) in enumerate(zip(pairs, staged)):
-            try:
-                os.replace(copy_path, committed)
-            except OSError as error:
-                for path in staged[number:]:
-                    path.unlink(missing_ok=True)
-                done = [str(path.relative_to(root)) for _, path in pairs[:number]]
-                raise ViewsError(f"{committed.relative_to(root)} could not be replaced ({error}); copied before "
-                                 f"it: {', '.join(done) or 'none'}", rebuild=False) from None
-    finally:
-        signal.pthread_sigmask(signal.SIG_SETMASK, previous)
+        files.move_together([(copy_path, committed) for (_, committed), copy_path in zip(pairs, staged)])
+    except files.MoveError as error:
+        for path in staged[error.moved:]:
+            path.unlink(missing_ok=True)
+        done = [files.shown(committed, root) for _, committed in pairs[:error.moved]]
+        raise ViewsError(f"{files.shown(error.target, root)} {error}; copied before it: {', '.join(done) or 'none'}",
+                         rebuild=False) from None
     return pairs

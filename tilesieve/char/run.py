@@ -3,12 +3,11 @@
 import fcntl
 import os
 import shutil
-import signal
 import time
 from contextlib import contextmanager
 from pathlib import Path
 
-from tilesieve import datasheet, kit, views
+from tilesieve import datasheet, files, kit
 from tilesieve.char import cells, corners, liberty
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -28,6 +27,7 @@ def library(cell_list: list[str], workers: int | None = None, root: Path = ROOT,
     The Liberty files replace those in out together, once every corner is done. sources(cell) gives the
     files that a cell's extracted netlist is made from (by default its schematic and its layout in build/gds).
     """
+    start_of_run = time.time_ns()
     repeated = sorted({cell for cell in cell_list if cell_list.count(cell) > 1})
     if repeated:
         raise cells.CharError(f"cells named more than once: {', '.join(repeated)}")
@@ -57,14 +57,13 @@ def library(cell_list: list[str], workers: int | None = None, root: Path = ROOT,
     out = out or root / "build" / "lib"
     char_dir = char_dir or root / "build" / "char"
     written = []
-    start_of_run = time.time_ns()
     with alone(char_dir, root):
         # the new files are written inside out, so that moving them in place never crosses a file system
         staging = out / ".new"
         if (staging / KEPT).exists():
-            raise cells.CharError(f"{_shown(staging, root)} holds the Liberty files of an earlier run that could "
-                                  f"not be put in place; move them into {_shown(out, root)} or remove "
-                                  f"{_shown(staging, root)}")
+            raise cells.CharError(f"{files.shown(staging, root)} holds the Liberty files of an earlier run that could "
+                                  f"not be put in place; move them into {files.shown(out, root)} or remove "
+                                  f"{files.shown(staging, root)}")
         if staging.exists():
             shutil.rmtree(staging)
         writable(out, staging, root)
@@ -83,19 +82,14 @@ def library(cell_list: list[str], workers: int | None = None, root: Path = ROOT,
                 raise cells.CharError(f"no corner of {', '.join(only or [])} to characterise")
             # the Liberty files carry the time the run started, so that a netlist or cell changed while it ran
             # is newer than they are
-            for path in staging.iterdir():
-                os.utime(path, ns=(start_of_run, start_of_run))
+            files.dated(start_of_run, list(staging.iterdir()))
         except BaseException:
             shutil.rmtree(staging, ignore_errors=True)
             raise
         replace(staging, out, root)
     for path in written:
-        cells.say(f"wrote {_shown(path, root)}")
+        cells.say(f"wrote {files.shown(path, root)}")
     return written
-
-
-def _shown(path: Path, root: Path) -> str:
-    return str(path.relative_to(root) if path.is_relative_to(root) else path)
 
 
 @contextmanager
@@ -107,8 +101,8 @@ def alone(char_dir: Path, root: Path):
         try:
             fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:
-            raise cells.CharError(f"another tilesieve char is running on {_shown(char_dir, root)} "
-                                  f"(it holds {_shown(lock_path, root)})") from None
+            raise cells.CharError(f"another tilesieve char is running on {files.shown(char_dir, root)} "
+                                  f"(it holds {files.shown(lock_path, root)})") from None
         yield
 
 
@@ -119,11 +113,11 @@ def current(netlist: Path, sources: list[Path], root: Path) -> None:
     made = netlist.stat().st_mtime_ns
     for source in sources:
         if not source.is_file():
-            raise cells.CharError(f"{_shown(netlist, root)} was extracted from {_shown(source, root)}, which is "
+            raise cells.CharError(f"{files.shown(netlist, root)} was extracted from {files.shown(source, root)}, which is "
                                   f"missing; run `tilesieve layout` and `signoff extract signoff/ti.toml`")
         if source.stat().st_mtime_ns > made:
-            dated = views.future(source, time.time_ns())
-            raise cells.CharError(f"{_shown(netlist, root)} is older than {_shown(source, root)}"
+            dated = files.future(source, time.time_ns())
+            raise cells.CharError(f"{files.shown(netlist, root)} is older than {files.shown(source, root)}"
                                   + (dated or "; run `tilesieve layout` and `signoff extract signoff/ti.toml` again"))
 
 
@@ -137,27 +131,20 @@ def writable(out: Path, staging: Path, root: Path) -> None:
         (out / ".write-check").unlink()
     except OSError as error:
         shutil.rmtree(staging, ignore_errors=True)
-        raise cells.CharError(f"{_shown(out, root)} cannot take the new Liberty files: {error}") from None
+        raise cells.CharError(f"{files.shown(out, root)} cannot take the new Liberty files: {error}") from None
 
 
 def replace(staging: Path, out: Path, root: Path) -> None:
     """Moves every file of staging into out together: an interrupt waits until the last one is in place."""
     names = sorted(path.name for path in staging.iterdir())
-    blocked = {signal.SIGINT, signal.SIGTERM}
-    previous = signal.pthread_sigmask(signal.SIG_BLOCK, blocked)
     try:
-        for number, name in enumerate(names):
-            try:
-                os.replace(staging / name, out / name)
-            except OSError as error:
-                (staging / KEPT).write_text(f"{error}\n")
-                done = ", ".join(names[:number]) or "none"
-                raise cells.CharError(f"{_shown(out / name, root)} could not be replaced ({error}); replaced "
-                                      f"before it: {done}; the new files not in place are kept in "
-                                      f"{_shown(staging, root)}") from None
-        staging.rmdir()
-    finally:
-        signal.pthread_sigmask(signal.SIG_SETMASK, previous)
+        files.move_together([(staging / name, out / name) for name in names])
+    except files.MoveError as error:
+        (staging / KEPT).write_text(f"{error}\n")
+        raise cells.CharError(f"{files.shown(error.target, root)} {error}; replaced before it: "
+                              f"{', '.join(names[:error.moved]) or 'none'}; the new files not in place are kept "
+                              f"in {files.shown(staging, root)}") from None
+    staging.rmdir()
 
 
 def kit_cells(kit_dir: Path) -> list[str]:

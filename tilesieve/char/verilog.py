@@ -2,13 +2,12 @@
 
 import argparse
 import math
-import os
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from tilesieve import datasheet
+from tilesieve import datasheet, files
 from tilesieve.char import libread, logic
 
 POINT = "the centre entry of its table (index_1[len // 2], index_2[len // 2])"
@@ -55,11 +54,8 @@ def write_all(liberty_path, cells_dir, cells: list[str], out_dir) -> list[Path]:
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
     for cell, text in texts.items():
-        # a model is written whole or not at all, so that a run killed here leaves no model cut short
         path = out_dir / f"{cell}.v"
-        partial = out_dir / f".{cell}.v.writing"
-        partial.write_bytes(text.encode("ascii"))
-        os.replace(partial, path)
+        files.write_whole(path, text.encode("ascii"))
         paths.append(path)
     return paths
 

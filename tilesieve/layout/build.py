@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from tilesieve import datasheet, kit
+from tilesieve import datasheet, files, kit
 from tilesieve import template as row_template
 from tilesieve.layout import draw, fit, lctech, lef, netlist
 
@@ -77,10 +77,8 @@ def lclayout_cell(cell: str, sheet: datasheet.Datasheet, template, rules, build:
         raise LclayoutError(f"{cell}: lclayout failed (exit {result.returncode}); see {shown}/lclayout.out\n{tail}",
                             result.returncode, output)
     if place:
-        # a placement is a source of the library: it is replaced whole, never left cut short
-        partial = stored.with_name(".placement.json.writing")
-        shutil.copy(placement, partial)
-        os.replace(partial, stored)
+        # a placement is a source of the library, so it is replaced whole
+        files.write_whole(stored, placement.read_bytes())
     return fit.fit(run_dir / f"{cell}.gds", cell, sheet.pins, template, rules, build / "gds" / f"{cell}.gds")
 
 
@@ -169,12 +167,6 @@ def build_all(cells: list[str], build: Path = ROOT / "build", cells_dir: Path = 
     template, rules = prepare(build, template_path)
     layout_cells(cells, template, rules, build, cells_dir, place, jobs)
     result = finish(cells, template, build, cells_dir)
-    dated(start, [build / "gds" / f"{cell}.gds" for cell in cells] + [build / "gds" / "ti.gds"]
-          + sorted((build / "lef").glob("*.lef")))
+    files.dated(start, [build / "gds" / f"{cell}.gds" for cell in cells] + [build / "gds" / "ti.gds"]
+                + sorted((build / "lef").glob("*.lef")))
     return result
-
-
-def dated(start: int, paths: list[Path]) -> None:
-    """Dates the files of a step at the time the step started, so that a source edited while it ran is newer."""
-    for path in paths:
-        os.utime(path, ns=(start, start))
