@@ -17,7 +17,7 @@ $(error JOBS must be one whole number, not "$(JOBS)")
 endif
 JOBS_OPTION := $(if $(strip $(JOBS)),--jobs $(strip $(JOBS)))
 
-.PHONY: all test environment venv layout extract char views compare compare-stages check pytest signoff pending clean
+.PHONY: all test environment venv layout extract char views block block-stages compare compare-stages check pytest signoff pending clean
 
 all: environment venv
 	$(STAGE) layout $(BIN)/tilesieve layout $(JOBS_OPTION)
@@ -31,6 +31,7 @@ test: environment venv
 	$(STAGE) layout $(BIN)/tilesieve layout $(JOBS_OPTION)
 	$(STAGE) extraction signoff extract signoff/ti.toml
 	$(STAGE) characterisation $(BIN)/tilesieve char $(JOBS_OPTION)
+	$(STAGE) block $(MAKE) --no-print-directory block-stages
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -61,6 +62,28 @@ char: extract
 
 views: char
 	$(BIN)/tilesieve views
+
+# the test block: every row cell placed and routed by ORFS on the platform of the row template, after the
+# layout and the Liberty it reads (doc/block.rst)
+BLOCK_RESULTS := build/block/flow/results/ihp-sg13g2/ti_block/base
+FLOW_CORES := $(or $(strip $(JOBS)),$(shell nproc))
+
+block: char
+	$(STAGE) block $(MAKE) --no-print-directory block-stages
+
+block-stages:
+	@test -n "$$FLOW_HOME" || { echo "make: FLOW_HOME is not set; it must name the flow folder of OpenROAD-flow-scripts"; exit 1; }
+	@command -v openroad >/dev/null || { echo "make: openroad is not on PATH; the block is placed and routed with it"; exit 1; }
+	rm -rf build/block
+	$(BIN)/python block/gen_netlist.py
+	$(BIN)/python -m tilesieve.block.platform
+	mkdir -p build/block/flow
+	cd build/block/flow && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -f "$$FLOW_HOME/Makefile" \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(FLOW_CORES) >flow.log 2>&1 \
+	    || { tail -n 40 flow.log; echo "make: the flow failed; its log is build/block/flow/flow.log"; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
+	$(BIN)/python -m tilesieve.block.used
+	$(BIN)/python -m tilesieve.block.simulate
 
 # the ti cells and their kit counterparts through the same extraction and characterisation, then the report
 compare: environment venv

@@ -26,6 +26,13 @@ REASONS = {
     "tracks.metal1.last": "The highest track below the VDD rail.",
     "tracks.metal2.pitch": "Metal2 PITCH of the technology LEF, where Metal2 is VERTICAL.",
     "tracks.metal2.offset": "Metal2 OFFSET of the technology LEF, which puts the tracks on site edges.",
+    "tracks.metal3.pitch": "Metal3 PITCH of the technology LEF, where Metal3 is HORIZONTAL. The block's router "
+                           "takes its tracks from here.",
+    "tracks.metal3.offset": "Metal3 OFFSET of the technology LEF.",
+    "tracks.metal4.pitch": "Metal4 PITCH of the technology LEF, where Metal4 is VERTICAL.",
+    "tracks.metal4.offset": "Metal4 OFFSET of the technology LEF, on the site edges as Metal2.",
+    "tracks.metal5.pitch": "Metal5 PITCH of the technology LEF, where Metal5 is HORIZONTAL.",
+    "tracks.metal5.offset": "Metal5 OFFSET of the technology LEF.",
     "bands.nmos": "At least Act.a high. The bottom keeps the Activ edge margin, and a GatPoly endcap of Gat.c "
                   "below it keeps the GatPoly edge margin.",
     "bands.gate_contact": "Holds a Cont of Cnt.a and keeps Cnt.e from both Activ bands. The GatPoly pad, "
@@ -50,6 +57,14 @@ REASONS = {
     "ties.reach": "Together with ties.across_rows, at most LU.a and LU.b.",
     "ties.across_rows": "Kept from LU.a and LU.b for the distance to a tie in the next row.",
     "outline.layer": "Covers the cell exactly. Read by the template deck and the LEF writer.",
+    "pdn.metal3_width": "Width of the block's horizontal Metal3 straps, two Metal3 pitches.",
+    "pdn.metal3_pitch": "Six rows, so a VDD and a VSS strap every six rows.",
+    "pdn.metal3_offset": "Centre of the first strap above the core's lower edge. Each strap lies from 0.63 to "
+                         "1.47 µm above a row's lower edge, clear of the via stacks that join the Metal1 rails to "
+                         "the Metal4 straps, which pdngen cannot place under a strap of the other supply.",
+    "pdn.metal4_width": "Width of the block's vertical Metal4 straps, two Metal4 pitches.",
+    "pdn.metal4_pitch": "40 Metal4 pitches, so a VDD and a VSS strap every 19.2 µm.",
+    "pdn.metal4_offset": "Centre of the first strap, ten Metal4 pitches from the core's left edge.",
 }
 
 

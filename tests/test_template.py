@@ -66,7 +66,7 @@ def failed(tmp_path, rules, section, key, value, lef=None):
 def test_real_template_passes_every_finding(rules):
     findings = template.check_against_kit(template.load(), rules)
     assert [f for f in findings if not f.ok] == []
-    assert len({f.name for f in findings}) == len(findings) == 42
+    assert len({f.name for f in findings}) == len(findings) == 51
 
 
 # one grid step past each limit
@@ -204,7 +204,7 @@ def test_require_lists_every_failed_finding(tmp_path, rules):
 
 
 def test_require_returns_findings_of_the_real_template(rules):
-    assert len(template.require_kit_rules(template.load(), rules)) == 42
+    assert len(template.require_kit_rules(template.load(), rules)) == 51
 
 
 # inputs that cannot be read

@@ -49,6 +49,8 @@ class Template:
     tap_reach: float
     across_rows: float
     outline_layer: str
+    upper_tracks: dict  # Metal3 to Metal5: (pitch, offset) in µm
+    pdn: dict
 
     @property
     def metal1_tracks(self) -> list[float]:
@@ -159,6 +161,10 @@ def load(path: Path | str | None = None) -> Template:
         tap_reach=_get(data, "ties.reach", float, where),
         across_rows=_get(data, "ties.across_rows", float, where),
         outline_layer=_get(data, "outline.layer", str, where),
+        upper_tracks={layer: (_get(data, f"tracks.{layer.lower()}.pitch", float, where),
+                              _get(data, f"tracks.{layer.lower()}.offset", float, where))
+                      for layer in UPPER_LAYERS},
+        pdn={key: _get(data, f"pdn.{key}", float, where) for key in PDN_KEYS},
     )
     if template.kit != kit.KIT:
         raise TemplateError(f"{where}: key kit is {template.kit!r}, but tilesieve knows only the kit {kit.KIT}")
@@ -174,6 +180,11 @@ def load(path: Path | str | None = None) -> Template:
         "ties.nwell_tie_side": template.nwell_tie_side,
         "ties.reach": template.tap_reach, "ties.across_rows": template.across_rows,
     }
+    for layer, (pitch, offset) in template.upper_tracks.items():
+        lengths[f"tracks.{layer.lower()}.pitch"] = pitch
+        lengths[f"tracks.{layer.lower()}.offset"] = offset
+    for key, value in template.pdn.items():
+        lengths[f"pdn.{key}"] = value
     for key in ("nmos", "gate_contact", "pmos"):
         low, high = getattr(template, f"{key}_band")
         lengths[f"bands.{key}[0]"] = low
@@ -188,7 +199,9 @@ def load(path: Path | str | None = None) -> Template:
     for key, value in (("row.height", template.height), ("site.width", template.site_width),
                        ("rails.width", template.rail_width), ("row.metal1_pitch", template.metal1_pitch),
                        ("tracks.metal2.pitch", template.metal2_pitch), ("ties.reach", template.tap_reach),
-                       ("ties.across_rows", template.across_rows)):
+                       ("ties.across_rows", template.across_rows),
+                       *((f"tracks.{layer.lower()}.pitch", pitch) for layer, (pitch, _) in template.upper_tracks.items()),
+                       *((f"pdn.{key}", value) for key, value in template.pdn.items() if not key.endswith("_offset"))):
         if value <= 0:
             raise TemplateError(f"{where}: key {key} must be greater than 0")
     return template
@@ -226,7 +239,12 @@ KIT_RULES = {
 SIDE_SPACING = {"Activ": "Act.b", "GatPoly": "Gat.b", "Metal1": "M1.b", "Metal2": "M2.b"}
 EDGE_SPACING = {"Activ": "Act.b", "GatPoly": "Gat.b", "Cont": "Cnt.b", "Metal2": "M2.b"}
 
-LEF_DIRECTIONS = {"Metal1": "HORIZONTAL", "Metal2": "VERTICAL"}
+LEF_DIRECTIONS = {"Metal1": "HORIZONTAL", "Metal2": "VERTICAL", "Metal3": "HORIZONTAL", "Metal4": "VERTICAL",
+                  "Metal5": "HORIZONTAL"}
+
+# the block's routing layers above Metal2, and the keys of its power grid
+UPPER_LAYERS = ("Metal3", "Metal4", "Metal5")
+PDN_KEYS = ("metal3_width", "metal3_pitch", "metal3_offset", "metal4_width", "metal4_pitch", "metal4_offset")
 
 
 @dataclass(frozen=True)
@@ -263,7 +281,7 @@ def kit_rules(rules: dict) -> dict:
 
 
 def tech_lef_layers(path: Path | str | None = None) -> dict:
-    """PITCH and OFFSET in nm and DIRECTION of Metal1 and Metal2 in the kit's technology LEF."""
+    """PITCH and OFFSET in nm and DIRECTION of Metal1 to Metal5 in the kit's technology LEF."""
     path = Path(path) if path else kit.tech_lef_path()
     try:
         text = path.read_text()
@@ -364,6 +382,14 @@ def check_against_kit(template: Template, rules: dict, lef_path: Path | str | No
     findings.append(Finding("lef.Metal2.direction", metal2["DIRECTION"] == LEF_DIRECTIONS["Metal2"],
                             f"tracks VERTICAL, LEF DIRECTION {metal2['DIRECTION']}"))
     findings.append(_compare("site.width", "site width", t["site"], "=", "Metal2 pitch", t["m2_pitch"]))
+    for layer, (pitch, offset) in template.upper_tracks.items():
+        lef_layer = lef[layer]
+        findings.append(_compare(f"lef.{layer}.pitch", f"{layer} pitch", template.dbu(pitch), "=", "LEF PITCH",
+                                 lef_layer["PITCH"]))
+        findings.append(_compare(f"lef.{layer}.offset", f"{layer} offset", template.dbu(offset), "=", "LEF OFFSET",
+                                 lef_layer["OFFSET"]))
+        findings.append(Finding(f"lef.{layer}.direction", lef_layer["DIRECTION"] == LEF_DIRECTIONS[layer],
+                                f"tracks {LEF_DIRECTIONS[layer]}, LEF DIRECTION {lef_layer['DIRECTION']}"))
 
     # Via1 on the outer Metal1 tracks against the rails
     pad = rule["V1.a"] / 2 + rule["V1.c"]
