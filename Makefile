@@ -71,19 +71,22 @@ FLOW_CORES := $(or $(strip $(JOBS)),$(shell nproc))
 block: char
 	$(STAGE) block $(MAKE) --no-print-directory block-stages
 
+# The flow is called as plain make, so that make -n prints it and runs nothing. The block of an earlier
+# run is removed only once the inputs are found good, and the new one is copied only once it passes.
 block-stages:
 	@test -n "$$FLOW_HOME" || { echo "make: FLOW_HOME is not set; it must name the flow folder of OpenROAD-flow-scripts"; exit 1; }
-	@command -v openroad >/dev/null || { echo "make: openroad is not on PATH; the block is placed and routed with it"; exit 1; }
-	rm -rf build/block
-	$(BIN)/python block/gen_netlist.py
+	@for tool in openroad iverilog vvp; do command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH; the block needs it"; exit 1; }; done
 	$(BIN)/python -m tilesieve.block.platform
+	mkdir -p build/block
+	$(BIN)/python block/gen_netlist.py
+	rm -rf build/block/flow build/block/6_final.odb build/block/6_final.gds build/block/6_final.v
 	mkdir -p build/block/flow
-	cd build/block/flow && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -f "$$FLOW_HOME/Makefile" \
+	cd build/block/flow && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$$FLOW_HOME/Makefile" \
 	    DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(FLOW_CORES) >flow.log 2>&1 \
 	    || { tail -n 40 flow.log; echo "make: the flow failed; its log is build/block/flow/flow.log"; exit 1; }
+	$(BIN)/python -m tilesieve.block.used $(BLOCK_RESULTS)/6_final.odb
+	$(BIN)/python -m tilesieve.block.simulate --routed $(BLOCK_RESULTS)/6_final.v
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
-	$(BIN)/python -m tilesieve.block.used
-	$(BIN)/python -m tilesieve.block.simulate
 
 # the ti cells and their kit counterparts through the same extraction and characterisation, then the report
 compare: environment venv

@@ -26,7 +26,11 @@ STAGES = 8
 def verilog(found: dict, parts: dict, stages: int) -> str:
     if stages < 1:
         raise BlockError(f"stages must be at least 1, not {stages}")
-    inverter, buffer = parts["inverter"][0], parts["buffer"][0]
+    inverters, buffers = parts["inverter"], parts["buffer"]
+    slots = stages * len(parts["sequential"])
+    if slots < max(len(inverters), len(buffers)):
+        raise BlockError(f"{stages} stages give {slots} places between stages, fewer than the library's "
+                         f"{len(inverters)} inverters and {len(buffers)} buffers")
     pin = {cell: pins(found, cell) for cell in found}
     lines, wires = [], []
     count = {}
@@ -44,15 +48,19 @@ def verilog(found: dict, parts: dict, stages: int) -> str:
     # the clock's inverse for every second latch
     latches = [cell for cell in parts["sequential"] if found[cell][1]["kind"] == "latch"]
     if latches and stages > 1:
-        clock_bar = wire()
+        clock_bar, inverter = wire(), inverters[0]
         place(inverter, {pin[inverter]["in"]: "clk", pin[inverter]["out"]: clock_bar})
 
-    # one chain a sequential cell, stage after stage, the last buffer driving q
+    # one chain a sequential cell, stage after stage, taking each inverter and buffer in turn, the last
+    # buffer driving q
     data = "d"
     last = (parts["sequential"][-1], stages - 1)
+    slot = 0
     for cell in parts["sequential"]:
         for stage in range(stages):
             clock = clock_bar if cell in latches and stage % 2 else "clk"
+            inverter, buffer = inverters[slot % len(inverters)], buffers[slot % len(buffers)]
+            slot += 1
             stored, inverted = wire(), wire()
             place(cell, {pin[cell]["data"]: data, pin[cell]["clock"]: clock, pin[cell]["out"]: stored})
             place(inverter, {pin[inverter]["in"]: stored, pin[inverter]["out"]: inverted})

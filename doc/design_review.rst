@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was tested against concrete failing cases in eight rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. The fifth (C1 to C8) was made on the characteriser of the combinational cells, and the sixth (D1 to D7) on its latches and flip-flops, each by a reviewer that had no part in it, on ngspice runs of edited netlists and datasheets in a copy of the project. The seventh (L1 to L11) was made on the layouts of ti_dlhq_ppc_1 and ti_dfq_ppc_1 by a reviewer that had no part in them, on the kit's DRC decks over every pair of cells side by side and above each other, three blocks routed by OpenROAD, and ngspice runs of the extracted netlists. The eighth (K1 to K7) was made on the comparison with the kit, in which the kit's cells are characterised by the project's own characteriser, by a reviewer that had no part in it, on plain ngspice transients of the extracted ``sg13g2_dfrbp_1`` and ``sg13g2_dlhq_1`` and on edited datasheets in a copy of the project. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was tested against concrete failing cases in nine rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. The fifth (C1 to C8) was made on the characteriser of the combinational cells, and the sixth (D1 to D7) on its latches and flip-flops, each by a reviewer that had no part in it, on ngspice runs of edited netlists and datasheets in a copy of the project. The seventh (L1 to L11) was made on the layouts of ti_dlhq_ppc_1 and ti_dfq_ppc_1 by a reviewer that had no part in them, on the kit's DRC decks over every pair of cells side by side and above each other, three blocks routed by OpenROAD, and ngspice runs of the extracted netlists. The eighth (K1 to K7) was made on the comparison with the kit, in which the kit's cells are characterised by the project's own characteriser, by a reviewer that had no part in it, on plain ngspice transients of the extracted ``sg13g2_dfrbp_1`` and ``sg13g2_dlhq_1`` and on edited datasheets in a copy of the project. The ninth (B1 to B10) was made on the routed test block by a reviewer that had no part in it, on clean runs of the flow in a copy of the project, databases edited with OpenROAD's odb module, and the flattened GDS. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 First round
 -----------
@@ -24,7 +24,7 @@ First round
      - A row cell at the end of a row has P+ Activ 0.11 µm from its side, too close to the end of NWell and pSD.
      - blocks
      - ``ti_tap`` is the tap and end cap of every row and keeps its NWell tie at least NW.e from its sides.
-     - signoff drc (every cell between taps) and abutment; the routed block is ``library:block:routed``
+     - signoff drc (every cell between taps) and abutment; signoff routed, on a block whose every row ends in ``ti_tap`` (doc/block.rst)
    * - R3
      - A Via1 on the track at y = 0.42 µm leaves 0.175 µm to a 0.28 µm rail, below M1.b (0.18).
      - degrades
@@ -43,8 +43,8 @@ First round
    * - R6
      - The block was routed before every cell existed, and timing-driven placement removes instantiated buffers.
      - blocks
-     - Every row cell is laid out before the block, and block instances are dont_touch.
-     - ``library:block:routed``
+     - Every row cell is laid out before the block, and block instances are dont_touch, but for CTS (B1).
+     - ``make block`` runs after the layout, and ``block/gen_netlist.py`` refuses a row cell without its layout (``tests/test_block.py``); ``python -m tilesieve.block.used`` fails on a row cell missing from ``6_final.odb`` or an instance of the netlist lost (``tests/test_block.py``); signoff routed
    * - R7
      - Internal energy less ½CV² of the load reads 23 fJ too high against signoff's arcs check at 32 fF.
      - wrong result
@@ -181,7 +181,7 @@ Fourth round: judging layout candidates with signoff
      - A tap whose NWell tie no longer reaches VDD passes, because signoff judges a tap's ties only in the routed block, which a try leaves out.
      - wrong result
      - The library's tap and end cap get *open* at best, with the reason.
-     - ``tests/test_candidate.py``; the ties themselves are ``library:block:routed``
+     - ``tests/test_candidate.py``; the ties themselves are judged by signoff routed
    * - Q6
      - The cover of R5 claimed every pair above and below, where signoff's abutment check places each cell above and below itself and a sample of the others. A Metal1 tab that clashes with one other cell across a rail is caught only if that pair is sampled.
      - degrades
@@ -351,12 +351,12 @@ Seventh round: the latch and flip-flop layouts
      - The flip-flop's two Metal2 clock wires are obstructions across 9 of its 20 vertical Metal2 tracks.
      - degrades
      - None in this drive (as for L1). Three blocks of the reviewer, two placed by OpenROAD at 75% and 90% utilisation and one with a fixed placement of every flip, routed with no violation and every pin reached.
-     - ``ti:routed``
+     - signoff routed
    * - L4
      - The flip-flop's CLK and D share the Metal2 track at x = 0.96 µm, at y = 1.26 and 1.68 µm. With the Via1 variants that take the end enclosure across the track, their Metal2 pads are 0.13 µm apart, below M2.b. In a routed block the router placed D's via at (0.96, 1.89).
      - note
      - D's pin reaches up to y = 1.90 µm so that its via fits above CLK's, and ``cells/ti_dfq_ppc_1/draw.py`` says so.
-     - ``tests/test_stage_cells.py`` (every pin holds its access point); ``ti:routed``
+     - ``tests/test_stage_cells.py`` (every pin holds its access point); signoff routed
    * - L5
      - Most gate contacts of the two cells lie outside the template's gate-contact band (1.16 to 1.50 µm), and no rule checks the band. A stage of wider devices cannot keep Cnt.e at those heights.
      - note
@@ -444,3 +444,68 @@ Eighth round: the comparison with the kit from one characteriser
      - ``tests/test_kit_cells.py``
 
 The eighth round found the project's Liberty of the kit cells within 1.5% of the reviewer's own transients in the three energies of the comparison (``sg13g2_dfrbp_1`` at tt: clock energy 21.49 against 21.44 fJ, clock cost per cycle 26.26 against 26.22 fJ, internal energy per cycle 52.54 against 52.88 fJ; ``sg13g2_dlhq_1``: 18.83 against 18.79, 23.02 against 22.98 and 36.91 against 37.47 fJ), no edge swapped, missed or counted twice in that Liberty, every malformed ``[held]`` table refused before any run, ``RESET_B`` held at 0 refused by the behaviour run, the group that a power tool would use picked for every edge of both kit cells, and the leakage of both Liberty files read only from the states with ``RESET_B`` high.
+
+Ninth round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - With every instance dont_touch (R6), CTS stops with ODB-0370, because it must reconnect the clock inverter's input to its tree.
+     - blocks
+     - The marks are lifted for CTS alone and set again after it, with the new clock buffers joined to the supplies first. CTS's timing repair is skipped. CTS replaces the clock inverter ``inv_1_1`` by clones and adds clock buffers and a dummy load, all of the row's cells. The reviewer found every other instance of the netlist in ``6_final.odb`` under its name with its cell, and every instance marked at the end.
+     - ``python -m tilesieve.block.used`` (B3); ``python -m tilesieve.block.simulate``
+   * - B2
+     - The template's tests read a technology LEF without Metal3 to Metal5, which the template now checks, so eight of them failed.
+     - blocks
+     - The tests' LEF has the five routing layers, with a case of a missing Metal4 and of a Metal3, Metal4 and Metal5 that disagrees.
+     - ``tests/test_template.py``
+   * - B3
+     - Three buffers deleted from ``6_final.odb`` passed, because the three clock buffers of CTS made up the count of ``ti_buf_1``, and a missing buffer changes no logic.
+     - wrong result
+     - Every instance of the netlist must be in the block under its name with its cell, but an inverter or buffer on the clock port, which CTS may rebuild. The counts must still not fall.
+     - ``tests/test_block.py`` (a lost buffer with a CTS buffer added, a changed cell, a lost instance through the command)
+   * - B4
+     - A block that failed ``tilesieve.block.used`` or ``tilesieve.block.simulate`` stayed in ``build/block``, where ``[routed]`` points.
+     - degrades
+     - Both checks run on the flow's results, and the block is copied only after both pass.
+     - ``tests/test_block.py`` (order of the recipe)
+   * - B5
+     - ``make -n block-stages`` ran the whole flow, because a recipe line with ``$(MAKE)`` runs under ``-n`` and the flow's make was given no flags.
+     - degrades
+     - The flow is called as plain make.
+     - ``tests/test_block.py`` (``make -n`` of the recipe)
+   * - B6
+     - A second inverter in the cell list (as ``ti_inv_4`` of release 2) was left out of the netlist, to be found only after the flow.
+     - blocks
+     - The places between stages take each inverter and buffer of the library in turn, and too few places are refused.
+     - ``tests/test_block.py``
+   * - B7
+     - A correct block of 24 stages failed the simulation, which looked for the delay from d to q only below 32 cycles. Release 2 at 8 stages comes to about 40.
+     - wrong result
+     - The trace runs twice the netlist's instance count and 4 more cycles, at least 64.
+     - ``tests/test_block.py`` (8, 2 and 24 stages against the worked delays 11, 2 and 35)
+   * - B8
+     - The block took a LEF and Liberty older than a cell's schematic.
+     - degrades
+     - The platform refuses a LEF or Liberty older than a file it is made from, by the rule of ``tilesieve views``.
+     - ``tests/test_block.py``
+   * - B9
+     - A wrong ``FLOW_HOME`` or ``PDK_ROOT`` removed the last good block before it stopped.
+     - cosmetic
+     - The tools are checked first, then the platform and the netlist are written, and only then is the old block removed.
+     - ``tests/test_block.py`` (order of the recipe)
+   * - B10
+     - ``doc/block.rst`` and the README's commands were missing, and the SDC's comment claimed slack at the slow corner, where the flow reads only the typical Liberty.
+     - cosmetic
+     - Written and reworded.
+     - ``doc/block.rst``; ``README.md``
+
+The ninth round found the platform sound where it was probed. Every row of the block starts and ends in ``ti_tap``. Taps stand 25.92 µm apart in a row and shift by half that in the next, and on the flattened GDS the farthest transistor lies 6.0 µm from a tie of its own well, or 12.4 µm counting only its own row, both within the 15 µm reach. ``check_power_grid`` found both supplies in one piece, and the Metal3 straps at least 0.5 µm from the via stacks on the rails. Every instance lies on the site and row grid in all four orientations, on tracks drawn from the die's origin. A cell GDS changed after routing failed signoff routed, and a clock with two more buffers of skew still simulated without a race.

@@ -27,6 +27,27 @@ LAYER Metal2
   OFFSET 0.0 ;
 END Metal2
 
+LAYER Metal3
+  TYPE ROUTING ;
+  DIRECTION HORIZONTAL ;
+  PITCH 0.42 ;
+  OFFSET 0.0 ;
+END Metal3
+
+LAYER Metal4
+  TYPE ROUTING ;
+  DIRECTION VERTICAL ;
+  PITCH 0.48 ;
+  OFFSET 0.0 ;
+END Metal4
+
+LAYER Metal5
+  TYPE ROUTING ;
+  DIRECTION HORIZONTAL ;
+  PITCH 0.42 ;
+  OFFSET 0.0 ;
+END Metal5
+
 VIA Via1_XX DEFAULT
   LAYER Metal1 ;
     RECT -0.145 -0.105 0.145 0.105 ;
@@ -151,6 +172,10 @@ def test_a_tighter_kit_rule_fails_its_finding(rules, key, value, name):
     ("DIRECTION HORIZONTAL", "DIRECTION VERTICAL", "lef.Metal1.direction"),
     ("PITCH 0.48", "PITCH 0.475", "lef.Metal2.pitch"),
     ("DIRECTION VERTICAL", "DIRECTION HORIZONTAL", "lef.Metal2.direction"),
+    ("PITCH 0.42 ;\n  OFFSET 0.0 ;\nEND Metal3", "PITCH 0.425 ;\n  OFFSET 0.0 ;\nEND Metal3", "lef.Metal3.pitch"),
+    ("OFFSET 0.0 ;\nEND Metal4", "OFFSET 0.005 ;\nEND Metal4", "lef.Metal4.offset"),
+    ("DIRECTION HORIZONTAL ;\n  PITCH 0.42 ;\n  OFFSET 0.0 ;\nEND Metal5",
+     "DIRECTION VERTICAL ;\n  PITCH 0.42 ;\n  OFFSET 0.0 ;\nEND Metal5", "lef.Metal5.direction"),
 ])
 def test_lef_disagreement_fails_its_finding(tmp_path, rules, old, new, name):
     lef = tmp_path / "tech.lef"
@@ -177,6 +202,13 @@ def test_garbled_lef_raises(tmp_path, rules, old, new, message):
     lef = tmp_path / "tech.lef"
     lef.write_text(LEF.replace(old, new, 1))
     with pytest.raises(kit.KitError, match=message):
+        template.check_against_kit(template.load(), rules, lef)
+
+
+def test_lef_without_an_upper_routing_layer_raises(tmp_path, rules):
+    lef = tmp_path / "tech.lef"
+    lef.write_text(LEF.replace("LAYER Metal4\n", "LAYER Metal9\n", 1))
+    with pytest.raises(kit.KitError, match="no LAYER Metal4"):
         template.check_against_kit(template.load(), rules, lef)
 
 
@@ -231,6 +263,14 @@ def test_missing_template(tmp_path):
     ("ties", "reach", 15.002, "key ties.reach = 15.002 is off the 0.005 µm grid"),
     ("rails", "width", '"0.26"', "key rails.width must be a number"),
     (None, "kit", '"nokit"', "key kit is 'nokit', but tilesieve knows only the kit ihp-sg13g2"),
+    ("tracks.metal4", "pitch", None, "key tracks.metal4.pitch is missing"),
+    ("tracks.metal3", "offset", 0.002, "key tracks.metal3.offset = 0.002 is off the 0.005 µm grid"),
+    ("tracks.metal5", "pitch", 0, "key tracks.metal5.pitch must be greater than 0"),
+    ("pdn", "metal3_offset", None, "key pdn.metal3_offset is missing"),
+    ("pdn", "metal4_width", 0.962, "key pdn.metal4_width = 0.962 is off the 0.005 µm grid"),
+    ("pdn", "metal4_pitch", 0, "key pdn.metal4_pitch must be greater than 0"),
+    ("pdn", "metal3_width", -0.84, "key pdn.metal3_width must not be negative"),
+    ("pdn", "metal4_offset", '"4.8"', "key pdn.metal4_offset must be a number"),
 ])
 def test_bad_template_key_is_named(tmp_path, section, key, value, message):
     with pytest.raises(TemplateError, match=re.escape(message)):
@@ -247,15 +287,15 @@ def test_checker_refuses_another_kit(rules):
 def test_main_check_prints_every_finding(capsys):
     assert template.main_check([]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 43 and all(line.startswith("PASS  ") for line in lines[:42])
-    assert lines[-1] == "42 passed, 0 failed"
+    assert len(lines) == 52 and all(line.startswith("PASS  ") for line in lines[:51])
+    assert lines[-1] == "51 passed, 0 failed"
 
 
 def test_main_check_fails_on_a_failed_finding(tmp_path, capsys):
     assert template.main_check([str(edited(tmp_path, "wells", "nwell_bottom", 1.335))]) == 1
     out = capsys.readouterr().out
     assert re.search(r"^FAIL  NW\.c +PMOS bottom 1\.64 - NWell bottom 1\.335 = 0\.305 < NW\.c 0\.31$", out, re.M)
-    assert out.splitlines()[-1] == "41 passed, 1 failed"
+    assert out.splitlines()[-1] == "50 passed, 1 failed"
 
 
 @pytest.mark.parametrize("text, message", [

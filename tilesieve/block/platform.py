@@ -13,8 +13,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-from tilesieve import config, kit, template as row_template
+from tilesieve import config, files, kit, template as row_template, views
 from tilesieve.block import cells as block_cells
+from tilesieve.char import corners
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 ORFS_PLATFORM = "ihp-sg13g2"
@@ -193,6 +194,25 @@ def write(root: Path = ROOT, out: Path | None = None, template_path: Path | None
         if not needed.is_file():
             raise PlatformError(f"{needed} is missing")
 
+    # the views the block reads must be newer than every file they are made from, as tilesieve views requires
+    try:
+        corner_list = corners.read(root / views.LIMITS)
+        made = views.plan(root, cells, corner_list)
+    except (corners.CornerError, views.ViewsError) as error:
+        raise PlatformError(str(error)) from None
+    stale = []
+    for view in made:
+        if view.built not in (lef, root / "build" / "lef" / "ti_site.lef", liberty) or not view.built.is_file():
+            continue
+        for source in view.sources:
+            if not source.is_file():
+                stale.append(f"{files.shown(view.built, root)} was made from {files.shown(source, root)}, "
+                             f"which is missing")
+            elif source.stat().st_mtime_ns > view.built.stat().st_mtime_ns:
+                stale.append(f"{files.shown(view.built, root)} is older than {files.shown(source, root)}")
+    if stale:
+        raise PlatformError("the block would be built on stale views (run make char): " + "; ".join(stale))
+
     ports = {cell: block_cells.pins(found, cell) for cell in found}
     named = {
         "buffer": f"{parts['buffer'][0]} {ports[parts['buffer'][0]]['in']} {ports[parts['buffer'][0]]['out']}",
@@ -200,7 +220,7 @@ def write(root: Path = ROOT, out: Path | None = None, template_path: Path | None
         "tielo": f"{parts['tielo'][0]} {ports[parts['tielo'][0]]['out']}",
         "tap": parts["tap"], "fill": parts["fill"],
     }
-    files = {
+    written = {
         "config.mk": config_mk(root, out, template, cells, named, liberty, home),
         "make_tracks.tcl": make_tracks(template),
         "pdn.tcl": pdn(template),
@@ -210,7 +230,7 @@ def write(root: Path = ROOT, out: Path | None = None, template_path: Path | None
         "setRC.tcl": f"source {{{home / 'platforms' / ORFS_PLATFORM / 'setRC.tcl'}}}\n",
     }
     out.mkdir(parents=True, exist_ok=True)
-    for name, text in files.items():
+    for name, text in written.items():
         (out / name).write_text(text)
     return out
 

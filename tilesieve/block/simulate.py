@@ -15,6 +15,7 @@ import tempfile
 from pathlib import Path
 
 from tilesieve import config
+from tilesieve.block import used
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 BENCH = ROOT / "block" / "tb_block.v"
@@ -91,6 +92,11 @@ def judge(source: list[tuple], routed: list[tuple] | None) -> list[str]:
     return faults
 
 
+def cycles_for(instances: int) -> int:
+    """Cycles enough that the delay from d to q, at most a cycle an instance, lies in the trace's first half."""
+    return max(CYCLES, 2 * instances + 4)
+
+
 def models(config_path: Path, root: Path) -> list[Path]:
     library = config.library(config_path)
     pattern = library.get("verilog")
@@ -108,9 +114,10 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         cell_models = models(Path(args.config), ROOT)
-        source = run(Path(args.netlist), cell_models)
-        routed = run(Path(args.routed), cell_models)
-    except (SimulationError, config.ConfigError) as error:
+        cycles = cycles_for(len(used.netlist_instances(Path(args.netlist))))
+        source = run(Path(args.netlist), cell_models, cycles)
+        routed = run(Path(args.routed), cell_models, cycles)
+    except (SimulationError, config.ConfigError, used.UsedError) as error:
         print(f"block simulation: {error}", file=sys.stderr)
         return 2
     faults = judge(source, routed)

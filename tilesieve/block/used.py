@@ -24,8 +24,10 @@ END = "end of instances"
 INSTANCE = re.compile(r"instance (\S+) (\S+)")
 FIGURE = re.compile(r"figure (die_um|core_um|wire_um) (\S+)(?: (\S+))?")
 MASTER = re.compile(r"master (\S+) (\S+) (\S+)")
-CELL_LINE = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s+([A-Za-z_][A-Za-z0-9_]*)\s*\(")
+CELL_LINE = re.compile(r"  ([A-Za-z_]\w*) ([A-Za-z_]\w*) \((.*)\);")
+CONNECTION = re.compile(r"\.(\w+)\((\w+)\)")
 KEYWORDS = {"module", "input", "output", "inout", "wire", "assign", "endmodule"}
+CLOCK = "clk"
 
 # run by openroad's Python: every instance with its master, the size of each master, the die, the core and
 # the length of the signal wires
@@ -59,6 +61,7 @@ class UsedError(RuntimeError):
 
 @dataclass
 class Block:
+    instances: dict  # name: master
     masters: Counter  # instances of each master
     sizes: dict  # master: (width, height) in µm
     figures: dict  # die_um, core_um: [x, y]; wire_um: [length]
@@ -86,7 +89,7 @@ def read_odb(odb: Path) -> Block:
 
 def parse(text: str, where: str) -> Block:
     """The reader's output. Every instance, master and figure line must parse, and the end line must come last."""
-    block, ended = Block(Counter(), {}, {}), False
+    block, ended = Block({}, Counter(), {}, {}), False
     for line in text.splitlines():
         if ended and line.strip():
             raise UsedError(f"{where}: a line after the end of the instances: {line!r}")
@@ -103,6 +106,9 @@ def parse(text: str, where: str) -> Block:
         except ValueError:
             values = None
         if kind == "instance" and found:
+            if found.group(1) in block.instances:
+                raise UsedError(f"{where}: instance {found.group(1)} is named twice")
+            block.instances[found.group(1)] = found.group(2)
             block.masters[found.group(2)] += 1
         elif kind == "master" and values and len(values) == 2:
             block.sizes[found.group(1)] = tuple(values)
@@ -122,29 +128,46 @@ def parse(text: str, where: str) -> Block:
     return block
 
 
-def netlist_counts(verilog: Path) -> Counter:
-    """Instances of each cell in the generated structural Verilog."""
+def netlist_instances(verilog: Path) -> dict:
+    """Each instance of the generated structural Verilog: its cell and the net on each of its pins."""
     try:
         text = verilog.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise UsedError(f"cannot read the block's netlist {verilog}: {error}") from None
-    counts = Counter()
+    found = {}
     for line in text.splitlines():
-        found = CELL_LINE.match(line)
-        if found and found.group(1) not in KEYWORDS:
-            counts[found.group(1)] += 1
-    if not counts:
+        words = line.split()
+        if not words or words[0] in KEYWORDS or line.startswith("//"):
+            continue
+        match = CELL_LINE.fullmatch(line)
+        pins = dict(CONNECTION.findall(match.group(3))) if match else {}
+        if not match or ", ".join(f".{pin}({net})" for pin, net in pins.items()) != match.group(3):
+            raise UsedError(f"{verilog}: a line that is no instance of the generated form: {line!r}")
+        if match.group(2) in found:
+            raise UsedError(f"{verilog}: instance {match.group(2)} is named twice")
+        found[match.group(2)] = (match.group(1), pins)
+    if not found:
         raise UsedError(f"{verilog} instantiates no cell")
-    return counts
+    return found
 
 
-def compare(used: Counter, row_cells: list[str], wanted: Counter) -> list[str]:
-    """Each fault: a row cell the block does not use, a master that is no row cell, an instance count that fell."""
-    faults = [f"{cell}: not used in the block" for cell in row_cells if used[cell] == 0]
-    faults += [f"{master}: in the block, but not a cell of the library" for master in sorted(used)
+def compare(used: dict, row_cells: list[str], netlist: dict, rebuilt_by_cts: set) -> list[str]:
+    """Each fault: a row cell the block does not use, a master that is no row cell, a cell with fewer instances
+    than the netlist gives it, and an instance of the netlist that is gone or changed. CTS may replace an
+    inverter or buffer on the clock port by its own tree, so only those instances may be gone."""
+    counts, wanted = Counter(used.values()), Counter(cell for cell, _ in netlist.values())
+    faults = [f"{cell}: not used in the block" for cell in row_cells if counts[cell] == 0]
+    faults += [f"{master}: in the block, but not a cell of the library" for master in sorted(counts)
                if master not in row_cells]
-    faults += [f"{cell}: {used[cell]} in the block, {count} in the netlist" for cell, count in sorted(wanted.items())
-               if used[cell] < count]
+    faults += [f"{cell}: {counts[cell]} in the block, {count} in the netlist" for cell, count in sorted(wanted.items())
+               if counts[cell] < count]
+    for name, (cell, pins) in netlist.items():
+        if cell in rebuilt_by_cts and CLOCK in pins.values():
+            continue
+        if name not in used:
+            faults.append(f"{name} ({cell}): an instance of the netlist that the block lost")
+        elif used[name] != cell:
+            faults.append(f"{name}: {cell} in the netlist, {used[name]} in the block")
     return faults
 
 
@@ -158,8 +181,10 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         row_cells = list(config.library(Path(args.config))["cells"])
-        fills = block_cells.roles(block_cells.read_cells(row_cells, Path(args.cells), None))["fill"]
-        wanted = netlist_counts(Path(args.netlist))
+        parts = block_cells.roles(block_cells.read_cells(row_cells, Path(args.cells), None))
+        fills, rebuilt_by_cts = parts["fill"], set(parts["inverter"] + parts["buffer"])
+        netlist = netlist_instances(Path(args.netlist))
+        wanted = Counter(cell for cell, _ in netlist.values())
         block = read_odb(Path(args.odb))
     except (UsedError, config.ConfigError, block_cells.BlockError) as error:
         print(f"block cells: {error}", file=sys.stderr)
@@ -174,7 +199,7 @@ def main(argv: list[str] | None = None) -> int:
     print(f"die {die[0]:.3f} x {die[1]:.3f} um, core {core[0]:.3f} x {core[1]:.3f} um, "
           f"cells but fillers {placed:.1f} um2 ({100 * placed / (core[0] * core[1]):.1f}% of the core), "
           f"signal wire {block.figures['wire_um'][0]:.0f} um")
-    faults = compare(block.masters, row_cells, wanted)
+    faults = compare(block.instances, row_cells, netlist, rebuilt_by_cts)
     for fault in faults:
         print(f"FAIL {fault}")
     print(f"block cells: {'FAIL' if faults else 'PASS'}, {sum(block.masters.values())} instances of "

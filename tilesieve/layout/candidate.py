@@ -30,7 +30,7 @@ IDENTITY = ("generator", "column", "placer")
 # lclayout 0.0.18's placers
 PLACERS = ("meta", "flat", "hierarchical", "smt")
 TIES_NOT_JUDGED = ("its ties to the wells, which signoff judges only in the routed block "
-                   "(library:block:routed); a try leaves routed out")
+                   "(make block); a try leaves routed out")
 
 
 class TryError(RuntimeError):

@@ -7,9 +7,10 @@ tilesieve is a set of KLayout decks that check IHP SG13G2 cell libraries beyond 
 | command | what it does |
 |---|---|
 | `make` | sets up `.venv`, lays out every ti cell into `build/`, extracts and characterises it, and runs `tilesieve check` |
-| `make test` | sets up `.venv`, runs pytest, lays out, extracts and characterises every cell, runs `signoff run signoff/ti.toml`, and prints `signoff/pending` |
+| `make test` | sets up `.venv`, runs pytest, lays out, extracts and characterises every cell, places and routes the test block, runs `signoff run signoff/ti.toml`, and prints `signoff/pending` |
+| `make block` | lays out, extracts and characterises the library, then places and routes the test block with ORFS into `build/block/` and checks its cells and its netlist (doc/block.rst) |
 
-`make JOBS=N` runs N lclayout and N ngspice processes at once. Without it, each stage starts one a core, as CI does. `make views` lays out, extracts and characterises the whole library and then copies the rebuilt LEF from `build/lef/` to `lef/`, the Liberty files from `build/lib/` to `lib/` and the Verilog models from `build/verilog/` to `cells/CELL/CELL.v`, after which the change is committed. `make compare`, which CI does not run, characterises the ti cells and their kit counterparts with the same extraction and characteriser and writes `reports/kit_compare.md` (doc/characterisation.rst). Every stage prints its wall and CPU time.
+`make JOBS=N` runs N lclayout and N ngspice processes at once, and gives the block's flow N threads. Without it, each stage starts one a core, as CI does. `make views` lays out, extracts and characterises the whole library and then copies the rebuilt LEF from `build/lef/` to `lef/`, the Liberty files from `build/lib/` to `lib/` and the Verilog models from `build/verilog/` to `cells/CELL/CELL.v`, after which the change is committed. `make compare`, which CI does not run, characterises the ti cells and their kit counterparts with the same extraction and characteriser and writes `reports/kit_compare.md` (doc/characterisation.rst). Every stage prints its wall and CPU time.
 
 `.venv/bin/tilesieve layout` lays out every cell into `build/gds/` and writes `build/lef/`. Given cell names or `--template`, it writes to `build/layout/partial/` instead, where extraction, characterisation and `tilesieve views` never take it for the library.
 
@@ -28,7 +29,8 @@ A missing or wrong `PDK_ROOT`, template, Python module or tool stops every comma
 | `PDK_ROOT` | tilesieve, signoff and `make` | the folder that holds `ihp-sg13g2` |
 | `PYTHON_EXE` | signoff and `make test` | the Python with the `klayout` module that runs the kit's DRC and LVS decks |
 | `PYTHON` | `make` (variable) | the Python 3.11 that sets up `.venv` (default `python3.11` on `PATH`) |
-| `JOBS` | `make` (variable) | lclayout and ngspice processes at once (default one a core) |
+| `JOBS` | `make` (variable) | lclayout and ngspice processes at once, and the threads of the block's flow (default one a core) |
+| `FLOW_HOME` | `make block` and `make test` | the flow folder of OpenROAD-flow-scripts, whose ihp-sg13g2 platform gives the block its KLayout layer files and RC values |
 
 On the last measured run (commit 110e086 in a fresh clone with an empty `HOME`, on a machine of 8 cores, one process a core), `make` took 4 min 27 s of wall time (set-up of `.venv` 70 s, layout 5 s, extraction 3 s, characterisation 190 s, check 0.2 s) and 23 min of CPU time. `make test`, run by `.ci/run`, took 8 min 30 s of wall time (set-up 68 s, pytest 221 s, layout 5 s, extraction 2 s, characterisation 177 s, signoff 35 s) and 33 min of CPU time.
 
@@ -44,6 +46,8 @@ On the last measured run (commit 110e086 in a fresh clone with an empty `HOME`, 
 | Python 3.11 | tilesieve, lclayout 0.0.18 and klayout 0.28.17.post1 in `.venv` |
 | KLayout and the Python at `$PYTHON_EXE` | the kit's DRC and LVS decks |
 | Magic, Netgen, ngspice | used by signoff for extraction, LVS and simulation |
+| OpenROAD-flow-scripts at `$FLOW_HOME`, with OpenROAD and KLayout | places and routes the test block |
+| Icarus Verilog (`iverilog`, `vvp`) | simulates the block's netlist before and after the flow |
 | IHP SG13G2 PDK under `$PDK_ROOT` | rule values, technology LEF, models and decks |
 
 lclayout 0.0.18 stops in its notch filler under klayout 0.30, so `.venv` pins klayout 0.28.17.post1. The kit's decks run under the machine's own KLayout.
@@ -55,6 +59,7 @@ lclayout 0.0.18 stops in its notch filler under klayout 0.30, so `.venv` pins kl
 | `template/ti7.toml` | the row template, the one file that holds the row's numbers |
 | `tilesieve/` | the package: template, layout generators, LEF writer, characteriser and the `tilesieve` command |
 | `cells/CELL/` | schematic `CELL.sp`, datasheet `CELL.toml`, `placement.json` (lclayout) or `draw.py` (klayout.db), and the generated Verilog model `CELL.v` |
+| `block/` | the test block's netlist generator, ORFS design configuration, SDC, dont_touch hooks and testbench |
 | `kit/CELL/` | datasheets of the kit cells that reports/kit_compare.md characterises beside the ti cells |
 | `lef/` | committed LEF abstracts, compared with the rebuilt ones by signoff |
 | `lib/` | committed Liberty files of the tt and ss corners, compared with the rebuilt ones by signoff |
