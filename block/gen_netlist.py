@@ -1,12 +1,4 @@
-"""Write the structural Verilog of the test block from the library's row cells.
-
-Each latch and flip-flop forms a chain of --stages instances, with an inverter and a
-buffer between stages, and the chains follow each other from the port d to the
-port q. Latches alternate between the clock and its inverse, so a chain of them
-moves one bit each half cycle. Each tie drives the data input of one more
-instance of the first sequential cell, whose output is a port of its own. The tap
-and the filler are placed by the flow, so they are not instantiated here.
-"""
+"""Write the structural Verilog of the test block from the library's row cells (doc/block.rst)."""
 
 import argparse
 import sys

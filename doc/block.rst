@@ -52,7 +52,7 @@ Platform
    * - cells
      - ``build/lef``, the typical Liberty in ``build/lib`` and ``build/gds/CELL.gds``, with ``ti_fill_1`` as filler and ``ti_tiehi`` and ``ti_tielo`` as ties
 
-OpenROAD's tapcell puts taps two distances apart in a row and shifts them by one distance in the next, so every transistor lies within one distance of a tap of its own row. The Metal3 straps lie inside rows, from 0.63 to 1.47 µm above a row's lower edge, because pdngen cannot place the via stack from a Metal1 rail to a Metal4 strap under a strap of the other supply.
+OpenROAD's tapcell puts the taps of a row about two distances apart and shifts them by half that in the next row, so every transistor lies within about one distance of a tap of its own row. In the block of commit 08cedc6 the taps of a row stood 25.92 µm apart, and on its flattened GDS the farthest transistor lay 12.4 µm from a tie of its own row (design review, ninth round). The Metal3 straps lie inside rows, from 0.63 to 1.47 µm above a row's lower edge, because pdngen cannot place the via stack from a Metal1 rail to a Metal4 strap under a strap of the other supply.
 
 Flow
 ----
@@ -77,3 +77,24 @@ Checks
      - in Icarus Verilog with the cells' models, ``q`` repeats ``d`` after one fixed number of cycles, ``q_tiehi`` is 1 and ``q_tielo`` 0, and the routed netlist ``6_final.v`` gives the same trace as the generated one
 
 The clock inverter and buffers on ``clk`` are exempt from the name rule because CTS may replace them by a tree of its own, and the count rule still fails a cell of which fewer instances remain. The trace runs for twice the netlist's instances and 4 more cycles, at least 64, so that the delay from ``d`` to ``q``, at most a cycle an instance, falls in its first half, and the delay must be the only one that fits the second half. ``tilesieve.block.used`` gives the utilisation as the area of the placed cells but the fillers over the core area, which agrees with the design area that ORFS reports. It gives the wire length as the length of every signal net's routed wire in the database, which runs about 2% above the total that the detailed router prints.
+
+Figures
+-------
+
+.. list-table:: The block in the CI run of commit bd8678a (``.ci/run`` in a fresh clone, 8 cores)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - die, core
+     - 46.755 µm by 46.755 µm, core 37.92 µm by 35.28 µm in 12 rows
+   * - instances
+     - 488: the netlist's 53 less its clock inverter, 4 clones of it, 3 clock buffers and a dummy load of CTS, 38 taps and 390 fillers
+   * - utilisation
+     - 787.4 µm² of cells but fillers, 58.9% of the core
+   * - signal wire
+     - 487 µm in the database, 476 µm by the detailed router's count, on Metal2 to Metal4
+   * - verdict
+     - signoff routed passed its 10 items (DRC, LVS and every row cell as now drawn); the simulations agreed over 110 cycles with a delay of 11 cycles from ``d`` to ``q``
+   * - stage time
+     - 130 s of wall time and 209 s of CPU time, for the netlist, platform, flow and both checks

@@ -1,11 +1,5 @@
-"""The ORFS platform of the ti row, written into build/platform/ti at run time.
-
-The kit's technology LEF is read where it lies under PDK_ROOT, and its KLayout layer
-files and RC values where they lie in ORFS's ihp-sg13g2 platform under FLOW_HOME.
-The site, tracks, power grid and taps come from the row template, and the cells
-from the library's built LEF, Liberty and GDS. Nothing of the kit or of ORFS is
-copied.
-"""
+"""The ORFS platform of the ti row, written into build/platform/ti at run time from the template and the
+library's built views, reading the kit and ORFS where they lie."""
 
 import argparse
 import os

@@ -1,10 +1,4 @@
-"""The test block's netlist in Icarus Verilog, before and after the flow.
-
-The generated netlist and the routed one (6_final.v, with the clock tree that CTS
-built) are run with the cells' Verilog models on the same testbench, and their
-traces must be equal. The generated netlist's own trace must move data from d to q,
-hold q_tiehi high and q_tielo low.
-"""
+"""The block's netlist in Icarus Verilog, as generated and as routed."""
 
 import argparse
 import re

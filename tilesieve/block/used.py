@@ -1,10 +1,4 @@
-"""The row cells used in the routed block, compared with the library and the block's netlist.
-
-Every row cell must be in build/block/6_final.odb, no other master may be, and no
-cell may have fewer instances than the generated netlist gives it. CTS adds clock
-buffers and clones the clock inverter next to its loads, so counts may grow; a
-count that falls means the flow removed an instance of the netlist.
-"""
+"""The cells of the routed block, against the library's row cells and the block's netlist."""
 
 import argparse
 import re

@@ -32,7 +32,7 @@ A missing or wrong `PDK_ROOT`, template, Python module or tool stops every comma
 | `JOBS` | `make` (variable) | lclayout and ngspice processes at once, and the threads of the block's flow (default one a core) |
 | `FLOW_HOME` | `make block` and `make test` | the flow folder of OpenROAD-flow-scripts, whose ihp-sg13g2 platform gives the block its KLayout layer files and RC values |
 
-On the last measured run (commit 110e086 in a fresh clone with an empty `HOME`, on a machine of 8 cores, one process a core), `make` took 4 min 27 s of wall time (set-up of `.venv` 70 s, layout 5 s, extraction 3 s, characterisation 190 s, check 0.2 s) and 23 min of CPU time. `make test`, run by `.ci/run`, took 8 min 30 s of wall time (set-up 68 s, pytest 221 s, layout 5 s, extraction 2 s, characterisation 177 s, signoff 35 s) and 33 min of CPU time.
+On the last measured run of `make` (commit 110e086 in a fresh clone with an empty `HOME`, on a machine of 8 cores, one process a core), it took 4 min 27 s of wall time (set-up of `.venv` 70 s, layout 5 s, extraction 3 s, characterisation 190 s, check 0.2 s) and 23 min of CPU time. `make test`, run by `.ci/run` on commit bd8678a in the same way, took 11 min 9 s of wall time (set-up 72 s, pytest 215 s, layout 5 s, extraction 2 s, characterisation 197 s, block 130 s, signoff 46 s) and 38 min of CPU time.
 
 ## Sign-off
 
