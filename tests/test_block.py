@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from collections import Counter
 from pathlib import Path
 
@@ -284,9 +285,15 @@ def test_the_platform_reads_the_kit_and_orfs_where_they_lie(tmp_path):
 
 def test_the_platform_refuses_views_older_than_their_sources(tmp_path):
     root = project(tmp_path)
+    # every source older than the build, and then the schematic newer, all in the past
+    code = max(path.stat().st_mtime_ns for path in (ROOT / "tilesieve").rglob("*.py"))
+    now = time.time_ns()
+    for path in [*(root / "cells").rglob("*"), *(root / "signoff").iterdir(), *(root / "template").iterdir()]:
+        os.utime(path, ns=(code, code))
+    for path in (root / "build").rglob("*"):
+        os.utime(path, ns=(code + (now - code) // 3,) * 2)
     schematic = root / "cells" / "ti_buf_1" / "ti_buf_1.sp"
-    later = (root / "build" / "lef" / "ti.lef").stat().st_mtime_ns + 1_000_000_000
-    os.utime(schematic, ns=(later, later))
+    os.utime(schematic, ns=(code + 2 * (now - code) // 3,) * 2)
     with pytest.raises(platform.PlatformError, match=r"stale views .*build/lef/ti\.lef is older than "
                                                      r"cells/ti_buf_1/ti_buf_1\.sp; build/lib/ti_typ_1p20V_25C\.lib "
                                                      r"is older than cells/ti_buf_1/ti_buf_1\.sp$"):

@@ -91,15 +91,7 @@ def problems(root: Path, cells: list[str], corner_list: list) -> list[str]:
 
     now = time.time_ns()
     for view in views:
-        if not view.built.is_file():
-            found.append(f"{shown(view.built)} is not built")
-            continue
-        made = view.built.stat().st_mtime_ns
-        for source in view.sources:
-            if not source.is_file():
-                found.append(f"{shown(view.built)} was made from {shown(source)}, which is missing")
-            elif source.stat().st_mtime_ns > made:
-                found.append(f"{shown(view.built)} is older than {shown(source)}{files.future(source, now)}")
+        found += stale(view, root, now)
 
     # every cell of the library, and no other, whole in the cell LEF, in each Liberty file and in its model
     lef = root / "build" / "lef" / "ti.lef"
@@ -124,6 +116,21 @@ def problems(root: Path, cells: list[str], corner_list: list) -> list[str]:
             if not re.search(rf"^\s*module\s+{re.escape(cell)}\b", text, re.MULTILINE) or \
                     not re.search(r"^\s*endmodule\b", text, re.MULTILINE):
                 found.append(f"{shown(path)} is not a whole model of {cell} (no module {cell} or no endmodule)")
+    return found
+
+
+def stale(view: View, root: Path, now: int) -> list[str]:
+    """A built file that is missing, or older than a file it is made from, one line each."""
+    if not view.built.is_file():
+        return [f"{files.shown(view.built, root)} is not built"]
+    made = view.built.stat().st_mtime_ns
+    found = []
+    for source in view.sources:
+        if not source.is_file():
+            found.append(f"{files.shown(view.built, root)} was made from {files.shown(source, root)}, which is missing")
+        elif source.stat().st_mtime_ns > made:
+            found.append(f"{files.shown(view.built, root)} is older than {files.shown(source, root)}"
+                         f"{files.future(source, now)}")
     return found
 
 

@@ -4,10 +4,11 @@ library's built views, reading the kit and ORFS where they lie."""
 import argparse
 import os
 import sys
+import time
 import tomllib
 from pathlib import Path
 
-from tilesieve import config, files, kit, template as row_template, views
+from tilesieve import config, kit, template as row_template, views
 from tilesieve.block import cells as block_cells
 from tilesieve.char import corners
 
@@ -194,16 +195,9 @@ def write(root: Path = ROOT, out: Path | None = None, template_path: Path | None
         made = views.plan(root, cells, corner_list)
     except (corners.CornerError, views.ViewsError) as error:
         raise PlatformError(str(error)) from None
-    stale = []
-    for view in made:
-        if view.built not in (lef, root / "build" / "lef" / "ti_site.lef", liberty) or not view.built.is_file():
-            continue
-        for source in view.sources:
-            if not source.is_file():
-                stale.append(f"{files.shown(view.built, root)} was made from {files.shown(source, root)}, "
-                             f"which is missing")
-            elif source.stat().st_mtime_ns > view.built.stat().st_mtime_ns:
-                stale.append(f"{files.shown(view.built, root)} is older than {files.shown(source, root)}")
+    now = time.time_ns()
+    stale = [line for view in made if view.built in (lef, root / "build" / "lef" / "ti_site.lef", liberty)
+             for line in views.stale(view, root, now)]
     if stale:
         raise PlatformError("the block would be built on stale views (run make char): " + "; ".join(stale))
 
