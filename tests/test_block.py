@@ -497,7 +497,7 @@ def small_odb(tmp_path: Path, **counts) -> Path:
 def test_a_database_is_read_through_openroad(tmp_path):
     block = used.read_odb(small_odb(tmp_path, ti_inv_1=2, ti_buf_1=1))
     assert block.instances == {"ti_inv_1_0": "ti_inv_1", "ti_inv_1_1": "ti_inv_1", "ti_buf_1_0": "ti_buf_1"}
-    # by hand: 2 x 1.44 x 2.94 + 2.40 x 2.94 = 15.5232 um2 on a core of 16 x 24 um, and the one 10 um wire
+    # worked out: 2 x 1.44 x 2.94 + 2.40 x 2.94 = 15.5232 um2 on a core of 16 x 24 um, and the one 10 um wire
     assert block.area(["ti_inv_1", "ti_buf_1"]) == pytest.approx(15.5232)
     assert block.figures == {"die_um": [20.0, 30.0], "core_um": [16.0, 24.0], "wire_um": [10.0]}
 
@@ -510,7 +510,7 @@ def test_the_command_fails_on_a_missing_row_cell(tmp_path, capsys):
     assert used.main([str(odb), "--netlist", str(netlist)]) == 1
     out = capsys.readouterr().out
     assert "FAIL ti_tielo: not used in the block" in out and out.splitlines()[-1].startswith("block cells: FAIL")
-    # by hand: the cells but the filler, 1.44 + 2.40 + 1.44 + 1.44 + 4.80 + 9.60 = 21.12 um by 2.94 um = 62.09 um2,
+    # worked out: the cells but the filler, 1.44 + 2.40 + 1.44 + 1.44 + 4.80 + 9.60 = 21.12 um by 2.94 um = 62.09 um2,
     # 16.2% of the 384 um2 core
     assert "cells but fillers 62.1 um2 (16.2% of the core), signal wire 10 um" in out
 

@@ -3,7 +3,7 @@
 usage: openroad -python -exit make_odb.py TECH_LEF SITE_LEF CELL_LEF OUT.odb MASTER=COUNT ...
 Each instance of the masters is placed in a row of its own from x = 0. One Metal2 wire of
 10 um runs on the net w1, the die is 20 um by 30 um and the core 16 um by 24 um, so that
-the figures the reader gives can be worked out by hand.
+the figures that the reader gives can be worked out beside them.
 """
 
 import sys
