@@ -1,6 +1,5 @@
 """The row cells' parts in the test block, read from their datasheets."""
 
-import tomllib
 from pathlib import Path
 
 from tilesieve import datasheet
@@ -23,7 +22,7 @@ def read_cells(cells: list[str], cells_dir: Path, gds: str | None) -> dict:
         path = datasheet.path_of(cells_dir, cell)
         try:
             sheet = datasheet.read(path, cell)
-            state = tomllib.loads(path.read_text()).get("state")
+            state = sequential.datasheet_state(cells_dir, cell)
             if state is not None:
                 state = sequential.check_state(state, sheet)
         except (datasheet.DatasheetError, sequential.SequentialError) as error:
@@ -54,8 +53,6 @@ def roles(found: dict) -> dict:
         if not parts[needed]:
             raise BlockError(f"the library has no {needed} cell, which the block's chains need")
     return parts
-
-
 
 
 def pins(found: dict, cell: str) -> dict:

@@ -4,7 +4,6 @@ import dataclasses
 import os
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -61,7 +60,7 @@ def plan(cell: str, cells_dir: Path, extracted_dir: Path) -> Plan:
     except extracted.NetlistError as error:
         raise CharError(str(error)) from None
     inputs = [pin for pin, direction in sheet.pins.items() if direction == "input"]
-    state = _state(cells_dir, cell)
+    state = sequential.datasheet_state(cells_dir, cell)
     if state is not None:
         try:
             state = sequential.check_state(state, sheet)
@@ -98,11 +97,6 @@ def plan(cell: str, cells_dir: Path, extracted_dir: Path) -> Plan:
     if sheet.kind not in NO_LOGIC and netlist.transistors == 0:
         raise CharError(f"{cell}: {netlist.path} has no transistor")
     return Plan(cell, sheet, netlist, inputs, arcs)
-
-
-def _state(cells_dir: Path, cell: str):
-    data = tomllib.loads(datasheet.path_of(cells_dir, cell).read_text())
-    return data.get("state")
 
 
 def say(line: str) -> None:

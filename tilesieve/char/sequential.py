@@ -1,7 +1,10 @@
 """Clock-to-Q, setup, hold, pulse width, pin capacitance, energy and leakage of latches and flip-flops."""
 
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
+from tilesieve import datasheet
 from tilesieve.char import combinational, logic
 from tilesieve.char.combinational import (QUIET_NS, RAMP_PER_SLEW, SETTLE_NS, SETTLE_NS_PER_FF, SETTLED_SHARE,
                                           START_NS, Point)
@@ -42,6 +45,11 @@ class SequentialError(ValueError):
 
 
 # the datasheet's [state] table
+
+def datasheet_state(cells_dir: Path, cell: str) -> dict | None:
+    """The [state] table of a cell's datasheet as written, or None for a cell without one."""
+    return tomllib.loads(datasheet.path_of(cells_dir, cell).read_text()).get("state")
+
 
 def check_state(state: dict, sheet) -> dict:
     if not isinstance(state, dict):
