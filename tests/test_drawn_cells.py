@@ -1,3 +1,6 @@
+import os
+import shutil
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -183,6 +186,23 @@ def test_build_writes_the_cell(template, tmp_path):
     layout.read(str(path))
     assert [cell.name for cell in layout.top_cells()] == ["ti_fill_1"]
     assert layout.dbu == pytest.approx(0.001)
+
+
+def test_a_source_changed_within_the_second_is_drawn_from_its_new_text(template, tmp_path, monkeypatch):
+    monkeypatch.setattr(sys, "dont_write_bytecode", False)
+    source = tmp_path / "cells" / "ti_fill_1" / "draw.py"
+    source.parent.mkdir(parents=True)
+    shutil.copy(Path(draw.__file__).parent.parent.parent / "cells" / "ti_fill_1" / "draw.py", source)
+    draw.build("ti_fill_1", template, tmp_path / "one", cells_dir=tmp_path / "cells")
+
+    # the same size and the same time stamp, so that only the text tells the two apart
+    stamp = source.stat().st_mtime_ns
+    source.write_text(source.read_text().replace('"ti_fill_1", 1,', '"ti_fill_1", 2,'))
+    os.utime(source, ns=(stamp, stamp))
+    layout = db.Layout()
+    layout.read(str(draw.build("ti_fill_1", template, tmp_path / "two", cells_dir=tmp_path / "cells")))
+    assert draw.cell_width(layout.cell("ti_fill_1")) == pytest.approx(2 * template.site_width)
+    assert not (source.parent / "__pycache__").exists()
 
 
 @pytest.mark.parametrize("case, message", [

@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 
 import pytest
 
@@ -17,6 +18,12 @@ RULES = ["Gat.b", "Gat.c", "Gat.d", "Act.a", "Act.b", "Cnt.a", "Cnt.b", "Cnt.c",
 @pytest.fixture(scope="module")
 def rules():
     return kit.rule_values()
+
+
+@pytest.fixture(autouse=True)
+def cached_bytecode(monkeypatch):
+    """Python writes its bytecode cache here whatever PYTHONDONTWRITEBYTECODE says, as on a user's machine."""
+    monkeypatch.setattr(sys, "dont_write_bytecode", False)
 
 
 def loaded(tmp_path, rules, column):

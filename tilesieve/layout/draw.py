@@ -5,7 +5,7 @@ template's grid before it is drawn.
 """
 
 import functools
-import importlib.util
+import types
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -304,10 +304,12 @@ def _load(cell_name: str, cells_dir: Path):
     source = Path(cells_dir) / cell_name / "draw.py"
     if not source.is_file():
         raise DrawError(f"{cell_name}: no layout source {source}")
-    spec = importlib.util.spec_from_file_location(f"tilesieve_cells_{cell_name}_draw", source)
-    module = importlib.util.module_from_spec(spec)
+    module = types.ModuleType(f"tilesieve_cells_{cell_name}_draw")
+    module.__file__ = str(source)
     try:
-        spec.loader.exec_module(module)
+        # compiled from its text on every build, because an import would take a bytecode cache written in
+        # the same second for a draw.py of the same size
+        exec(compile(source.read_bytes(), str(source), "exec"), module.__dict__)
     except Exception as error:
         raise DrawError(f"{cell_name}: {source} cannot be loaded: {type(error).__name__}: {error}") from error
     if not callable(getattr(module, "draw", None)):

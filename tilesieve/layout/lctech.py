@@ -1,5 +1,6 @@
 """The lclayout technology file, written from the row template and the kit's rule values."""
 
+import importlib.util
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -225,4 +226,7 @@ def write(template: Template, rules: dict, column: Column, path: Path) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(TEXT.format(template=template.path.name, **values(template, rules, column)))
+    # lclayout imports this file, and Python would take a cached copy written in the same second with the
+    # same size for it, so any cache of the file it replaces goes
+    Path(importlib.util.cache_from_source(str(path))).unlink(missing_ok=True)
     return path
