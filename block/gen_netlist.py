@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from tilesieve import config  # noqa: E402
+from tilesieve import config, files  # noqa: E402
 from tilesieve.block.cells import BlockError, pins, read_cells, roles  # noqa: E402
 
 MODULE = "ti_block"
@@ -102,4 +102,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(files.run_command("gen_netlist", main))

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -87,6 +88,25 @@ def test_a_complete_and_current_build_is_copied(tmp_path, monkeypatch, capsys):
     assert "copied build/lef/ti.lef to lef/ti.lef" in capsys.readouterr().out
 
 
+def test_views_are_refused_while_a_characterisation_runs_and_copied_after(tmp_path, monkeypatch, capsys):
+    root = built(project(tmp_path))
+    for path in (root / "build" / "lib").glob("*.lib"):
+        path.write_text(path.read_text() + "/* rebuilt */\n")
+        os.utime(path, (BUILT_TIME, BUILT_TIME))
+    before = committed(root)
+    monkeypatch.setattr(cli, "ROOT", root)
+    with run.alone(root / "build" / "char", root):
+        assert cli.main(["views"]) == 1
+    assert capsys.readouterr().err == ("tilesieve views: another tilesieve char is running on build/char (it holds "
+                                       "build/char.lock); no view is copied while it runs\n")
+    assert committed(root) == before
+
+    # the lock is free again once views are copied
+    assert cli.main(["views"]) == 0
+    with run.alone(root / "build" / "char", root):
+        pass
+
+
 def test_a_one_cell_layout_then_views_loses_no_cell_of_the_lef(tmp_path, monkeypatch, capsys):
     # `tilesieve layout ti_inv_1`, then `tilesieve views`: the committed LEF kept its 8 MACROs
     root = built(project(tmp_path))
@@ -104,6 +124,44 @@ def test_a_one_cell_layout_then_views_loses_no_cell_of_the_lef(tmp_path, monkeyp
     assert cli.main(["views"]) == 1
     assert "build/lef/ti.lef is not built" in capsys.readouterr().err
     assert committed(root) == before
+
+
+def layout_files(root: Path) -> dict:
+    build = root / "build"
+    return {path: (path.read_bytes(), path.stat().st_mtime_ns) for folder in ("tech", "gds", "lef")
+            for path in (build / folder).rglob("*") if path.is_file()}
+
+
+@pytest.mark.parametrize("source, old, new, message", [
+    ("cells/ti_tielo/ti_tielo.toml", "[pins]", "[pins", r"ti_tielo: datasheet .*ti_tielo.toml is not valid TOML"),
+    ("cells/ti_dlhq_ppc_1/ti_dlhq_ppc_1.sp", "w=0.45u", "w=0",
+     r"ti_dlhq_ppc_1.sp:\d+: XMP\w* has w=0; a channel's W must be above zero"),
+])
+def test_a_failed_layout_of_the_library_leaves_the_earlier_build(tmp_path, monkeypatch, capsys, source, old, new,
+                                                                  message):
+    root = built(project(tmp_path))
+    (root / "build" / "tech").mkdir()
+    (root / "build" / "tech" / "lclayout_narrow.py").write_text("the earlier run")
+    before = layout_files(root)
+    text = (root / source).read_text()
+    assert old in text
+    (root / source).write_text(text.replace(old, new, 1))
+    monkeypatch.setattr(cli, "ROOT", root)
+    assert cli.main(["layout", "--jobs", "2"]) == 1
+    err = capsys.readouterr().err
+    assert re.search(message, err), err
+    assert err.endswith("tilesieve layout: build/tech, build/gds and build/lef are left as they were; this run's "
+                        "files are in build/layout/new\n")
+    assert layout_files(root) == before
+
+    # the next run that can be built replaces every file together
+    (root / source).write_text(text)
+    assert cli.main(["layout", "--jobs", "2"]) == 0
+    after = layout_files(root)
+    assert {path.name for path in after} >= {path.name for path in before} | {"ti.gds", "ti_site.lef"}
+    assert all(after[path][1] > before[path][1] for path in before)
+    assert not (root / "build" / "layout" / "new").exists()
+    assert (root / "build" / "lclayout" / "narrow" / "ti_inv_1" / "lclayout.out").is_file()
 
 
 def test_a_one_cell_lef_is_refused_and_nothing_is_written(tmp_path, monkeypatch, capsys):
@@ -413,16 +471,20 @@ def test_make_without_the_kit_stops_before_the_set_up(tmp_path):
 # the number of processes
 
 @pytest.mark.parametrize("command", [["char"], ["layout"], ["try", "ti_inv_1"]])
-@pytest.mark.parametrize("jobs", ["-1", "0", "1.5", "two", "", "1_0", " 3", "+1", "２"])
-def test_jobs_must_be_a_whole_number_of_at_least_one(capsys, command, jobs):
+@pytest.mark.parametrize("jobs", ["-1", "0", "1.5", "two", "", "1_0", " 3", "+1", "２", "257", "99999"])
+def test_jobs_must_be_a_whole_number_from_one_to_the_limit(capsys, command, jobs):
     with pytest.raises(SystemExit) as stop:
         cli.main([*command, "--jobs", jobs])
     assert stop.value.code == 2
-    assert "must be a whole number of at least 1" in capsys.readouterr().err
+    assert f"must be a whole number from 1 to 256, not {jobs!r}" in capsys.readouterr().err
 
 
-def test_one_job_is_accepted(capsys):
+def test_one_job_and_the_limit_are_accepted(capsys):
+    assert cli.JOBS_LIMIT == 256
     assert cli.whole_number("1") == 1
+    assert cli.whole_number("256") == 256
+    assert cli.main(["char", "--jobs", "256", "--corner", "nokit"]) == 2
+    assert "no corner nokit" in capsys.readouterr().err
     assert cli.main(["char", "--jobs", "1", "--corner", "nokit"]) == 2
     assert "no corner nokit" in capsys.readouterr().err
     with pytest.raises(cells.CharError, match="at least 1, not 0"):
@@ -578,15 +640,42 @@ def test_progress_goes_on_when_its_reader_has_gone():
     assert result.returncode == 0 and result.stderr == "finished\n"
 
 
-def test_views_whose_output_is_closed_stops_with_one_line(tmp_path):
-    root = built(project(tmp_path))
+# Python buffers the output of a pipe unless PYTHONUNBUFFERED is set, and a buffered write to a closed
+# pipe fails only when the buffer is flushed
+BUFFERING = {"buffered": {}, "unbuffered": {"PYTHONUNBUFFERED": "1"}}
+
+
+def closed_output(command: list[str], cwd: Path, buffering: str) -> subprocess.CompletedProcess:
+    environment = {key: value for key, value in os.environ.items() if key != "PYTHONUNBUFFERED"}
+    environment.update(BUFFERING[buffering])
     reader, writer = os.pipe()
     os.close(reader)
-    result = subprocess.run([sys.executable, str(IN_ROOT), str(root), "views"], stdout=writer,
-                            stderr=subprocess.PIPE, text=True, cwd=root)
+    result = subprocess.run(command, stdout=writer, stderr=subprocess.PIPE, text=True, cwd=cwd, env=environment)
     os.close(writer)
-    assert result.returncode == 1
-    assert result.stderr == "tilesieve views: its output was closed before the end\n"
+    return result
+
+
+@pytest.mark.parametrize("buffering", BUFFERING)
+@pytest.mark.parametrize("arguments", [["views"], ["template"], ["check"], ["--help"], ["char", "--help"]])
+def test_a_command_whose_output_is_closed_stops_with_one_line(tmp_path, buffering, arguments):
+    root = built(project(tmp_path))
+    result = closed_output([sys.executable, str(IN_ROOT), str(root), *arguments], root, buffering)
+    name = "tilesieve" + (f" {arguments[0]}" if arguments[0] in cli.COMMANDS else "")
+    assert (result.returncode, result.stderr) == (1, f"{name}: its output was closed before the end\n")
+
+
+@pytest.mark.parametrize("buffering", BUFFERING)
+def test_a_module_whose_output_is_closed_stops_with_one_line(tmp_path, buffering):
+    result = closed_output([sys.executable, "-m", "tilesieve.template"], tmp_path, buffering)
+    assert (result.returncode, result.stderr) == (1, "template: its output was closed before the end\n")
+
+
+@pytest.mark.parametrize("buffering", BUFFERING)
+def test_the_helper_of_every_module_stops_a_closed_output_with_one_line(tmp_path, buffering):
+    program = ("import sys\nfrom tilesieve import files\n"
+               "sys.exit(files.run_command('block cells', lambda: print('cell ' * 20) or 0))\n")
+    result = closed_output([sys.executable, "-c", program], tmp_path, buffering)
+    assert (result.returncode, result.stderr) == (1, "block cells: its output was closed before the end\n")
 
 
 def test_a_module_that_cannot_be_imported_stops_with_one_line(tmp_path):
@@ -631,7 +720,7 @@ def test_sigterm_stops_a_layout_once_its_running_cells_are_done(tmp_path):
         pytest.fail("the layout did not stop")
     errors = driver.stderr.read()
     assert driver.returncode == 130
-    assert errors == "tilesieve layout: interrupted\n"
+    assert errors == "tilesieve layout: interrupted; build/tech, build/gds and build/lef are left as they were\n"
     assert not any(Path(f"/proc/{pid}").exists() and
                    Path(f"/proc/{pid}/stat").read_text().rpartition(")")[2].split()[0] != "Z" for pid in started)
     assert not (root / "build" / "lef").exists()

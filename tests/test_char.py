@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from tilesieve.char import cells, combinational, corners, extracted, liberty, logic, spice
+from tilesieve.char import cells, combinational, corners, extracted, liberty, logic, sequential, spice
 from tilesieve.char.combinational import LOADS_FF, SLEWS_NS, Point
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -253,9 +253,10 @@ def test_internal_energy_hardly_moves_with_the_load(tmp_path):
 def test_two_input_cell_end_to_end(tmp_path, capsys):
     results = cells.characterise(["nand2"], TT, CASES / "cells", CASES / "extracted", tmp_path, 8, {"nand2": 2.8})
     result = results[0]
-    # one line as the cell finishes, with its time and its runs: the operating points, and five input
-    # slews of each of two arcs, whose side inputs have one state each
-    [line] = capsys.readouterr().out.splitlines()
+    # a line at the tenth run and one as the cell finishes, with its time and its runs: the operating points,
+    # and five input slews of each of two arcs, whose side inputs have one state each
+    [tenth, line] = capsys.readouterr().out.splitlines()
+    assert tenth.startswith("  tt nand2  10 of 11 ngspice runs at ") and tenth.endswith(" s")
     assert line.startswith("  tt nand2  done at ") and line.endswith(" s in ngspice)")
     assert "(11 ngspice runs, " in line
     assert [record.arc.related for record in result.arcs] == ["A", "B"]
@@ -417,3 +418,38 @@ def test_a_cell_is_reported_done_with_its_last_run(capsys):
     hook(2, 0.5)
     line = capsys.readouterr().out
     assert line.startswith("  tt nand2  done at") and line.endswith("(2 ngspice runs, 2.5 s in ngspice)\n")
+
+
+def test_a_line_is_printed_every_tenth_run_of_a_cell_with_the_runs_planned(capsys):
+    progress = cells.Progress(TT, ["inv", "nand2"])
+    progress.plan("nand2", 21)
+    progress.plan("inv", 9)
+    progress.plan("nand2", 2)
+    owners = ["nand2"] * 23 + ["inv"] * 9
+    hook = progress.hook(owners)
+    progress.expect(owners)
+    for index in range(9):
+        hook(index, 0.1)
+    assert capsys.readouterr().out == ""
+    hook(9, 0.1)
+    assert capsys.readouterr().out.split(" ngspice runs at ")[0] == "  tt nand2  10 of 23"
+    for index in range(23, 32):
+        hook(index, 0.1)
+    assert capsys.readouterr().out.split("done at")[0] == "  tt inv    "
+    for index in range(10, 20):
+        hook(index, 0.1)
+    assert capsys.readouterr().out.split(" ngspice runs at ")[0] == "  tt nand2  20 of 23"
+    for index in range(20, 23):
+        hook(index, 0.1)
+    line = capsys.readouterr().out
+    assert line.startswith("  tt nand2  done at") and "(23 ngspice runs, " in line
+
+
+def test_the_runs_planned_are_those_of_each_batch():
+    nand2 = cells.plan("nand2", CASES / "cells", CASES / "extracted")
+    assert cells.planned_runs(nand2, []) == 1 + 2 * len(SLEWS_NS)
+    sequential_cases = CASES.parent / "sequential"
+    flip_flop = cells.plan("ti_case_dfq", sequential_cases / "cells", sequential_cases / "extracted")
+    jobs = sequential.jobs(flip_flop, TT)
+    # the run through its events, then clock-to-Q, setup and hold, pulse width and leakage
+    assert cells.planned_runs(flip_flop, jobs) == 1 + len(jobs) == 1 + 5 + 2 * 2 * 9 + 2 * 3 + 1

@@ -241,3 +241,32 @@ def test_an_interrupted_try_stops_signoff_and_the_runs_it_started(tmp_path):
         clean_up(driver, record)
     assert driver.returncode == 130
     assert errors.read_text() == "interrupted\n"
+
+
+# the start of every command
+
+HEAVY = ("argparse", "tomllib", "klayout", "tilesieve.kit", "tilesieve.template", "tilesieve.config")
+
+
+def test_the_command_module_imports_nothing_heavy_before_its_handlers():
+    program = f"import sys\nimport tilesieve.cli\nprint(sorted(set({HEAVY!r}) & set(sys.modules)))\n"
+    result = subprocess.run([sys.executable, "-c", program], capture_output=True, text=True)
+    assert (result.returncode, result.stdout, result.stderr) == (0, "[]\n", "")
+
+
+@pytest.mark.parametrize("module", ["tomllib", "tilesieve.kit", "argparse"])
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM], ids=["sigint", "sigterm"])
+def test_a_signal_among_the_first_imports_stops_the_command_with_one_line(tmp_path, module, number):
+    # a finder that signals the process as the module is first imported, which is where a signal in the
+    # first tenth of a second of a command lands
+    program = (f"import os, sys\n"
+               f"class Signal:\n"
+               f"    def find_spec(self, name, path=None, target=None):\n"
+               f"        if name == {module!r}:\n"
+               f"            os.kill(os.getpid(), {int(number)})\n"
+               f"sys.meta_path.insert(0, Signal())\n"
+               f"from tilesieve import cli\n"
+               f"cli.ROOT = cli.Path({str(tmp_path)!r})\n"
+               f"sys.exit(cli.main(['views']))\n")
+    result = subprocess.run([sys.executable, "-c", program], capture_output=True, text=True, cwd=tmp_path)
+    assert (result.returncode, result.stderr) == (130, "tilesieve views: interrupted\n")

@@ -87,6 +87,13 @@ def test_two_fingers_become_two_cards_of_half_width(tmp_path):
     pytest.param(edited("ng=1", "ng=two"), r"ng=two is not a whole number", id="ng-word"),
     pytest.param(edited("ng=1", "ng=0"), r"ng must be at least 1", id="ng-zero"),
     pytest.param(INVERTER + ".ends ti_case\n", r"a second \.ends", id="two-ends"),
+    pytest.param(edited("w=0.60u", "w=0"), r"ti_case\.sp:\d+: XMN has w=0; a channel's W must be above zero",
+                 id="w-zero"),
+    pytest.param(edited("w=0.60u", "w=0n"), r"XMN has w=0n; a channel's W must be above zero", id="w-zero-nm"),
+    pytest.param(edited("w=0.60u", "w=0.000u"), r"XMN has w=0\.000u; a channel's W must", id="w-zero-points"),
+    pytest.param(edited("l=0.13u ng=1\nXMP", "l=0 ng=1\nXMP"), r"XMN has l=0; a channel's L must be above zero",
+                 id="l-zero"),
+    pytest.param(edited("w=0.60u", "w=-0.60u"), r"length '-0\.60u' is not a number", id="w-negative"),
     pytest.param(edited("w=0.60u l=0.13u ng=1", "w=0.605u l=0.13u ng=2"), r"not a whole number of nm",
                  id="finger-off-nm"),
     pytest.param(edited("XMP", "XMN"), r"device names repeat", id="repeated-name"),
@@ -109,3 +116,10 @@ def test_other_cell_name_fails(tmp_path):
     path.write_text(INVERTER)
     with pytest.raises(NetlistError, match=r"holds ti_case, expected ti_inv_1"):
         netlist.read(path, "ti_inv_1")
+
+
+def test_the_least_channel_above_zero_is_read(tmp_path):
+    path = tmp_path / "ti_case.sp"
+    path.write_text(edited("w=0.60u l=0.13u", "w=1n l=1n"))
+    device = netlist.read(path, "ti_case").devices[0]
+    assert (device.name, device.w, device.l) == ("XMN", pytest.approx(0.001), pytest.approx(0.001))

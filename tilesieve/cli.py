@@ -1,19 +1,15 @@
 """The tilesieve command."""
 
-import argparse
-import importlib.util
-import re
-import shutil
 import signal
 import sys
-import threading
-import tomllib
 from pathlib import Path
 
-from tilesieve import config, files, kit
-from tilesieve import template as row_template
+from tilesieve import files
 
 ROOT = Path(__file__).resolve().parent.parent
+COMMANDS = ("template", "layout", "try", "char", "views", "check")
+# the most lclayout or ngspice processes that --jobs starts at once
+JOBS_LIMIT = 256
 
 
 class Stop(RuntimeError):
@@ -22,6 +18,7 @@ class Stop(RuntimeError):
 
 def library_cells(config_path: Path | None = None) -> list[str]:
     """The ti cell list, kept once in the sign-off configuration."""
+    from tilesieve import config
     try:
         return list(config.library(config_path or ROOT / "signoff" / "ti.toml")["cells"])
     except config.ConfigError as error:
@@ -33,19 +30,23 @@ def limits_path() -> Path:
 
 
 def whole_number(text: str) -> int:
-    """A count of processes: a whole number of at least 1."""
+    """A count of processes: a whole number from 1 to JOBS_LIMIT."""
+    import argparse
+    import re
     value = int(text) if re.fullmatch(r"[0-9]+", text) else 0
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"must be a whole number of at least 1, not {text!r}")
+    if not 1 <= value <= JOBS_LIMIT:
+        raise argparse.ArgumentTypeError(f"must be a whole number from 1 to {JOBS_LIMIT}, not {text!r}")
     return value
 
 
 def require_tool(name: str, use: str) -> None:
+    import shutil
     if shutil.which(name) is None:
         raise Stop(f"{name} is not on PATH; it {use}")
 
 
 def require_module(name: str, use: str) -> None:
+    import importlib.util
     if importlib.util.find_spec(name) is None:
         raise Stop(f"the Python module {name} is not installed in {sys.executable}; it {use} (run `make venv`)")
 
@@ -53,6 +54,7 @@ def require_module(name: str, use: str) -> None:
 def _layout(args) -> int:
     require_module("klayout", "reads and writes the layouts")
     require_module("lclayout", "lays out the cells that the datasheets give to lclayout")
+    from tilesieve import kit
     kit.pdk_root()
     from tilesieve.layout import build, lef
     cells = args.cells or library_cells()
@@ -67,9 +69,12 @@ def _layout(args) -> int:
     try:
         result = build.build_all(cells, build=folder, cells_dir=ROOT / "cells",
                                  template_path=args.template or ROOT / "template" / "ti7.toml",
-                                 place=tuple(args.place), jobs=args.jobs)
+                                 place=tuple(args.place), jobs=args.jobs, staged=not partial)
     except (build.BuildError, lef.LefError) as error:
         print(f"tilesieve layout: {error}", file=sys.stderr)
+        if not partial:
+            print("tilesieve layout: build/tech, build/gds and build/lef are left as they were; this run's files "
+                  "are in build/layout/new", file=sys.stderr)
         return 1
     goals = area_goals()
     print(f"{'cell':<14} {'sites':>5} {'area µm²':>9} {'goal µm²':>9}")
@@ -86,6 +91,7 @@ def _layout(args) -> int:
 
 def area_goals(limits: Path | None = None) -> dict[str, float]:
     """The locked area goals, printed beside each cell's area as soon as it is laid out."""
+    import tomllib
     limits = limits or limits_path()
     try:
         data = tomllib.loads(limits.read_text())
@@ -103,8 +109,8 @@ def _try(args) -> int:
     require_module("klayout", "reads and writes the layouts")
     require_module("lclayout", "lays out the cells that the datasheets give to lclayout")
     require_tool("signoff", "judges the candidate")
+    from tilesieve import datasheet, kit
     kit.pdk_root()
-    from tilesieve import datasheet
     from tilesieve.layout import candidate
     wanted = candidate.Candidate(args.cell, args.column, args.placer)
     try:
@@ -205,6 +211,8 @@ def _views(args) -> int:
 
 
 def _template(args) -> int:
+    from tilesieve import kit
+    from tilesieve import template as row_template
     path = args.template or ROOT / "template" / "ti7.toml"
     row_template.load(path)
     kit.rule_values()
@@ -212,6 +220,8 @@ def _template(args) -> int:
 
 
 def _check(args) -> int:
+    from tilesieve import kit
+    from tilesieve import template as row_template
     path = ROOT / "template" / "ti7.toml"
     kit.rule_values()
     row_template.load(path)
@@ -222,8 +232,17 @@ def _check(args) -> int:
     return status
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="tilesieve")
+def argument_parser():
+    import argparse
+
+    class Parser(argparse.ArgumentParser):
+        # argparse drops a failed write of its help or usage, which would end a command on a closed output
+        # with status 0 and no word
+        def _print_message(self, message, file=None):
+            if message:
+                (file or sys.stderr).write(message)
+
+    parser = Parser(prog="tilesieve")
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("template", help="check the row template against the kit's rule values")
@@ -236,7 +255,8 @@ def main(argv=None) -> int:
     command.add_argument("--place", action="append", default=[], metavar="CELL",
                          help="run lclayout's placer for CELL and store its placement.json")
     command.add_argument("--template", type=Path, help="another row template, into build/layout/partial")
-    command.add_argument("--jobs", type=whole_number, help="lclayout processes at once (default: one a core)")
+    command.add_argument("--jobs", type=whole_number,
+                         help=f"lclayout processes at once, at most {JOBS_LIMIT} (default: one a core)")
     command.set_defaults(run=_layout)
 
     command = commands.add_parser("try", help="build a layout candidate of one cell in a copy of the project "
@@ -246,7 +266,8 @@ def main(argv=None) -> int:
     command.add_argument("--placer", help="lay the cell out with lclayout from a new placement by this placer")
     command.add_argument("--record", action="store_true",
                          help="write the verdict into the cell's [[layout.tried]] entries")
-    command.add_argument("--jobs", type=whole_number, help="lclayout processes at once (default: one a core)")
+    command.add_argument("--jobs", type=whole_number,
+                         help=f"lclayout processes at once, at most {JOBS_LIMIT} (default: one a core)")
     command.set_defaults(run=_try)
 
     command = commands.add_parser("char", help="characterise cells on the netlists of `signoff extract` into "
@@ -255,7 +276,8 @@ def main(argv=None) -> int:
                                                   "(default: the library's list, into build/lib)")
     command.add_argument("--corner", action="append", default=[],
                          help="only this corner, into build/char/partial (default: every one)")
-    command.add_argument("--jobs", type=whole_number, help="ngspice processes at once (default: one a core)")
+    command.add_argument("--jobs", type=whole_number,
+                         help=f"ngspice processes at once, at most {JOBS_LIMIT} (default: one a core)")
     command.add_argument("--kit", action="store_true",
                          help="characterise the kit's cells of kit/ from build/kit/extracted into build/kit/lib, "
                               "for reports/kit_compare.md (cells or --corner: into build/kit/char/partial)")
@@ -268,33 +290,62 @@ def main(argv=None) -> int:
     command = commands.add_parser("check", help="run every tilesieve deck on a library")
     command.set_defaults(run=_check)
 
-    args = parser.parse_args(argv)
-    main_thread = threading.current_thread() is threading.main_thread()
-    previous = signal.signal(signal.SIGTERM, _terminate) if main_thread else None
+    return parser
+
+
+def main(argv=None) -> int:
+    """Runs one command. SIGINT and SIGTERM stop it with one line from the moment it starts, before the
+    modules that take most of its start-up time are imported."""
+    argv = sys.argv[1:] if argv is None else list(argv)
+    command = argv[0] if argv and argv[0] in COMMANDS else None
+    name = f"tilesieve {command}" if command else "tilesieve"
+    # a command started in the background by a script keeps the SIGINT ignored that it inherits
+    wanted = {signal.SIGTERM: _terminate}
+    if signal.getsignal(signal.SIGINT) is not signal.SIG_IGN:
+        wanted[signal.SIGINT] = signal.default_int_handler
     try:
-        return args.run(args)
+        previous = {number: signal.signal(number, handler) for number, handler in wanted.items()}
+    except ValueError:
+        previous = {}  # a thread other than the main one takes no signal
+    try:
+        return _run(argv)
+    except KeyboardInterrupt:
+        left = {"char": "; its ngspice runs are stopped, and the Liberty files in build/lib are replaced "
+                        "together or not at all",
+                "layout": "; build/tech, build/gds and build/lef are left as they were"}
+        print(f"{name}: interrupted{left.get(command, '')}", file=sys.stderr)
+        return 130
+    except BrokenPipeError:
+        files.mute()
+        print(f"{name}: its output was closed before the end", file=sys.stderr)
+        return 1
+    except ImportError as error:
+        print(f"{name}: {error}; run tilesieve from .venv (`make venv`)", file=sys.stderr)
+        return 1
+    except (OSError, UnicodeDecodeError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, signal.SIG_DFL if handler is None else handler)
+
+
+def _run(argv: list[str]) -> int:
+    from tilesieve import kit
+    from tilesieve import template as row_template
+    try:
+        args = argument_parser().parse_args(argv)
+    finally:
+        # the help and usage that argparse prints before it exits reach a closed output here
+        sys.stdout.flush()
+    try:
+        status = args.run(args)
+        # a buffered output that its reader has closed fails here, not at exit
+        sys.stdout.flush()
+        return status
     except (Stop, kit.KitError, row_template.TemplateError) as error:
         print(f"tilesieve {args.command}: {error}", file=sys.stderr)
         return 1
-    except KeyboardInterrupt:
-        left = {"char": "; its ngspice runs are stopped, and the Liberty files in build/lib are replaced "
-                        "together or not at all"}
-        print(f"tilesieve {args.command}: interrupted{left.get(args.command, '')}", file=sys.stderr)
-        return 130
-    except BrokenPipeError:
-        from tilesieve.char import cells
-        cells.mute()
-        print(f"tilesieve {args.command}: its output was closed before the end", file=sys.stderr)
-        return 1
-    except ImportError as error:
-        print(f"tilesieve {args.command}: {error}; run tilesieve from .venv (`make venv`)", file=sys.stderr)
-        return 1
-    except (OSError, UnicodeDecodeError) as error:
-        print(f"tilesieve {args.command}: {error}", file=sys.stderr)
-        return 1
-    finally:
-        if main_thread:
-            signal.signal(signal.SIGTERM, signal.SIG_DFL if previous is None else previous)
 
 
 def _terminate(number, frame):

@@ -1,5 +1,6 @@
 """The datasheet cells/CELL/CELL.toml: what the schematic cannot say about a cell."""
 
+import math
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -74,6 +75,7 @@ def read(path: Path | str, cell: str) -> Datasheet:
             raise DatasheetError(f"{cell}: [held] in {path} names {name}, which is not an input pin")
         if isinstance(level, bool) or not isinstance(level, int) or level not in (0, 1):
             raise DatasheetError(f"{cell}: [held] in {path} holds {name} at {level!r}, not at 0 or 1")
+    _check_counts(data.get("clock_gates", {}), pins, cell, path)
 
     library = data.get("library")
     layout = data.get("layout")
@@ -90,7 +92,39 @@ def read(path: Path | str, cell: str) -> Datasheet:
     if generator not in GENERATORS:
         raise DatasheetError(f"{cell}: [layout] generator {generator!r} in {path} is not one of "
                              f"{', '.join(GENERATORS)}")
+    _check_tried(layout.get("tried", []), cell, path)
     return Datasheet(cell, dict(pins), kind, dict(function), generator, dict(layout), dict(held))
+
+
+def _whole(value) -> bool:
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def _check_counts(counts, pins: dict, cell: str, path: Path) -> None:
+    """[clock_gates]: the transistor gates on each clock pin's net, a whole number of at least 1."""
+    if not isinstance(counts, dict):
+        raise DatasheetError(f"{cell}: [clock_gates] in {path} must map input pins to counts of transistor gates")
+    for pin, count in counts.items():
+        if pins.get(pin) != "input":
+            raise DatasheetError(f"{cell}: [clock_gates] in {path} names {pin}, which is not an input pin")
+        if not _whole(count) or count < 1:
+            raise DatasheetError(f"{cell}: [clock_gates] in {path} gives {pin} = {count!r}; it must be a whole "
+                                 f"number of at least 1")
+
+
+def _check_tried(tried, cell: str, path: Path) -> None:
+    """[[layout.tried]]: the sites and area of each candidate that was laid out."""
+    if not isinstance(tried, list) or not all(isinstance(entry, dict) for entry in tried):
+        raise DatasheetError(f"{cell}: [[layout.tried]] in {path} must be tables, one a candidate")
+    for number, entry in enumerate(tried, 1):
+        sites, area = entry.get("sites"), entry.get("area_um2")
+        if sites is not None and (not _whole(sites) or sites < 1):
+            raise DatasheetError(f"{cell}: [[layout.tried]] entry {number} in {path} gives sites = {sites!r}; it "
+                                 f"must be a whole number of at least 1")
+        if area is not None and (not isinstance(area, (int, float)) or isinstance(area, bool)
+                                 or not math.isfinite(area) or area <= 0):
+            raise DatasheetError(f"{cell}: [[layout.tried]] entry {number} in {path} gives area_um2 = {area!r}; it "
+                                 f"must be a number of square micrometres above zero")
 
 
 def path_of(cells_dir: Path | str, cell: str) -> Path:

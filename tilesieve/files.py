@@ -1,7 +1,8 @@
-"""Files that tilesieve writes: named from the project's root, dated, and put in place whole."""
+"""Files that tilesieve writes: named from the project's root, dated, and put in place whole; and its output."""
 
 import os
 import signal
+import sys
 import time
 from pathlib import Path
 
@@ -53,3 +54,23 @@ def move_together(moves: list[tuple[Path, Path]]) -> None:
                 raise MoveError(number, target, error) from None
     finally:
         signal.pthread_sigmask(signal.SIG_SETMASK, previous)
+
+
+def mute() -> None:
+    """Sends what is left to print to /dev/null, once the reader of the output has gone."""
+    devnull = os.open(os.devnull, os.O_WRONLY)
+    os.dup2(devnull, sys.stdout.fileno())
+    os.close(devnull)
+
+
+def run_command(name: str, main) -> int:
+    """Runs a command's main() and flushes its output, so that a reader gone before the end stops it with
+    one line and exit status 1, whether the output is buffered or not."""
+    try:
+        status = main()
+        sys.stdout.flush()
+        return status
+    except BrokenPipeError:
+        mute()
+        print(f"{name}: its output was closed before the end", file=sys.stderr)
+        return 1

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from tilesieve import kit
+from tilesieve import files, kit
 
 DEFAULT = Path(__file__).resolve().parent.parent / "template" / "ti7.toml"
 
@@ -508,4 +508,4 @@ def main_check(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main_check())
+    sys.exit(files.run_command("template", main_check))

@@ -6,7 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tilesieve import files
-from tilesieve.char import corners, libread
+from tilesieve.char import cells as cells_module
+from tilesieve.char import corners, libread, run
 
 MACRO = re.compile(r"^MACRO\s+(\S+)\s*$", re.MULTILINE)
 TEMPLATE = Path("template") / "ti7.toml"
@@ -171,6 +172,18 @@ def copy(root: Path, cells: list[str], limits: Path | None = None) -> list[tuple
         corner_list = corners.read(limits or root / LIMITS)
     except corners.CornerError as error:
         raise ViewsError(str(error), rebuild=False) from None
+    build = root / "build"
+    if not build.is_dir():
+        return _copy(root, cells, corner_list)
+    # a characterisation under way writes the Liberty files, so the lock of tilesieve char is held meanwhile
+    try:
+        with run.alone(build / "char", root):
+            return _copy(root, cells, corner_list)
+    except cells_module.CharError as error:
+        raise ViewsError(f"{error}; no view is copied while it runs", rebuild=False) from None
+
+
+def _copy(root: Path, cells: list[str], corner_list: list) -> list[tuple[Path, Path]]:
     faults = problems(root, cells, corner_list)
     if faults:
         raise ViewsError("the build is not complete and current, so no view is copied:\n  " + "\n  ".join(faults))

@@ -8,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from tilesieve import config, kit, template as row_template, views
+from tilesieve import config, files, kit, template as row_template, views
 from tilesieve.block import cells as block_cells
 from tilesieve.char import corners
 
@@ -239,4 +239,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(files.run_command("platform", main))

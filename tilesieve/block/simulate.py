@@ -8,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from tilesieve import config
+from tilesieve import config, files
 from tilesieve.block import used
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -123,4 +123,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(files.run_command("block simulation", main))

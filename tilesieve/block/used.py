@@ -10,7 +10,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from tilesieve import config
+from tilesieve import config, files
 from tilesieve.block import cells as block_cells
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -202,4 +202,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(files.run_command("block cells", main))

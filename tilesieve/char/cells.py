@@ -2,12 +2,11 @@
 
 import dataclasses
 import os
-import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tilesieve import datasheet
+from tilesieve import datasheet, files
 from tilesieve.char import combinational, extracted, logic, sequential, spice
 from tilesieve.char.combinational import LOADS_FF, SLEWS_NS, Point
 from tilesieve.char.corners import Corner
@@ -104,26 +103,27 @@ def say(line: str) -> None:
     try:
         print(line, flush=True)
     except BrokenPipeError:
-        mute()
-
-
-def mute() -> None:
-    """Sends what is left to print to /dev/null, once the reader of the output has gone."""
-    devnull = os.open(os.devnull, os.O_WRONLY)
-    os.dup2(devnull, sys.stdout.fileno())
-    os.close(devnull)
+        files.mute()
 
 
 class Progress:
-    """Prints a line as each cell of a corner finishes, with the time since the corner started."""
+    """Prints a line every EVERY ngspice runs of a cell, with the runs done and planned, and a line as each
+    cell of a corner finishes, with the time since the corner started."""
+
+    EVERY = 10
 
     def __init__(self, corner: Corner, cells: list[str]):
         self.corner = corner.name
         self.start = time.monotonic()
         self.runs = {cell: 0 for cell in cells}
+        self.planned = {cell: 0 for cell in cells}
         self.seconds = {cell: 0.0 for cell in cells}
         self.left = {}
         self.width = max((len(cell) for cell in cells), default=0)
+
+    def plan(self, cell: str, runs: int) -> None:
+        """Adds runs to those planned for the cell."""
+        self.planned[cell] += runs
 
     def ran(self, cell: str, seconds: float) -> None:
         self.runs[cell] += 1
@@ -132,6 +132,10 @@ class Progress:
             self.left[cell] -= 1
             if not self.left[cell]:
                 self.finish(cell)
+                return
+        if self.runs[cell] % self.EVERY == 0:
+            say(f"  {self.corner} {cell:<{self.width}}  {self.runs[cell]} of {self.planned[cell]} ngspice runs at "
+                f"{time.monotonic() - self.start:6.1f} s")
 
     def expect(self, owners: list[str]) -> None:
         """The cells of the last batch: each finishes with its last run of the batch."""
@@ -185,6 +189,9 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
                  workers: int, areas: dict) -> list[CellResult]:
     plans = [plan(cell, cells_dir, extracted_dir) for cell in cells]
     progress = Progress(corner, cells)
+    sequential_jobs = {plan_.cell: sequential.jobs(plan_, corner) for plan_ in plans if plan_.state is not None}
+    for plan_ in plans:
+        progress.plan(plan_.cell, planned_runs(plan_, sequential_jobs.get(plan_.cell, [])))
     results = [CellResult(plan_.cell, plan_.sheet.kind, areas[plan_.cell], plan_.sheet.pins, plan_.sheet.function)
                for plan_ in plans]
     logical = [(plan_, result) for plan_, result in zip(plans, results)
@@ -228,7 +235,7 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
             continue
         if plan_.state is not None:
             indices = {}
-            for job in sequential.jobs(plan_, corner):
+            for job in sequential_jobs[plan_.cell]:
                 if isinstance(job, spice.Follow):
                     job = dataclasses.replace(job, after=tuple(indices[name] for name in job.after))
                 indices[job.name] = len(entries)
@@ -247,6 +254,8 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
                     distinct.append(side)
             record = ArcResult(arc, edge_sides, combinational.Tables())
             result.arcs.append(record)
+            # planned_runs counted one side state an arc
+            progress.plan(plan_.cell, (len(distinct) - 1) * len(SLEWS_NS))
             for number, side in enumerate(distinct):
                 tag = f"_state{number}" if len(distinct) > 1 else ""
                 for slew in range(len(SLEWS_NS)):
@@ -301,6 +310,16 @@ def characterise(cells: list[str], corner: Corner, cells_dir: Path, extracted_di
                         raise CharError(f"{result.cell}: {record.arc.related} to {record.arc.output} lacks "
                                         f"{len(missing)} {edge} {name} points")
     return results
+
+
+def planned_runs(plan_: Plan, sequential_jobs: list) -> int:
+    """The ngspice runs of a cell at one corner, counting one side state for each arc."""
+    if plan_.sheet.kind in NO_LOGIC:
+        return 0
+    if plan_.state is not None:
+        return 1 + len(sequential_jobs)
+    sides = sum(len(arc.sides) for arc in plan_.arcs if len(arc.sides) > 1)
+    return 1 + sides + len(plan_.arcs) * len(SLEWS_NS)
 
 
 def _run(entries: list, workers: int, finished=None) -> list:

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tilesieve import datasheet, kit
+from tilesieve import datasheet, files, kit
 from tilesieve.char import libread, logic
 from tilesieve.char.libread import LibertyError
 
@@ -608,4 +608,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(files.run_command("compare", main))

@@ -86,6 +86,8 @@ def layout_cell(cell: str, template, rules, build: Path, cells_dir: Path, place:
                 column: str | None = None, placer: str | None = None) -> Path:
     """Lay out one cell as its datasheet says, or with lclayout when a column or placer is given."""
     sheet = datasheet.read(datasheet.path_of(cells_dir, cell), cell)
+    # a drawn cell does not use its schematic, which is still read so that a garbled one stops the build
+    netlist.read(cells_dir / cell / f"{cell}.sp", cell)
     if sheet.generator == "lclayout" or column or placer:
         return lclayout_cell(cell, sheet, template, rules, build, cells_dir, column=column,
                              place=place or bool(placer), placer=placer)
@@ -162,11 +164,44 @@ def finish(cells: list[str], template, build: Path, cells_dir: Path) -> dict:
 
 
 def build_all(cells: list[str], build: Path = ROOT / "build", cells_dir: Path = ROOT / "cells",
-              template_path: Path | None = None, place: tuple = (), jobs: int | None = None) -> dict:
+              template_path: Path | None = None, place: tuple = (), jobs: int | None = None,
+              staged: bool = False) -> dict:
+    """Lays out the cells into build. Staged, the whole build is made in build/layout/new first and its
+    technology files, GDS and LEF are put in place together once every cell is done, so that a failed or
+    interrupted run leaves those of the earlier run as they were."""
     start = time.time_ns()
-    template, rules = prepare(build, template_path)
-    layout_cells(cells, template, rules, build, cells_dir, place, jobs)
-    result = finish(cells, template, build, cells_dir)
-    files.dated(start, [build / "gds" / f"{cell}.gds" for cell in cells] + [build / "gds" / "ti.gds"]
-                + sorted((build / "lef").glob("*.lef")))
+    out = build / "layout" / "new" if staged else build
+    if staged and out.exists():
+        shutil.rmtree(out)
+    template, rules = prepare(out, template_path)
+    layout_cells(cells, template, rules, out, cells_dir, place, jobs)
+    result = finish(cells, template, out, cells_dir)
+    files.dated(start, [out / "gds" / f"{cell}.gds" for cell in cells] + [out / "gds" / "ti.gds"]
+                + sorted((out / "lef").glob("*.lef")))
+    if staged:
+        put_in_place(out, build)
     return result
+
+
+# the folders of a staged build that replace the earlier run's, file by file
+PLACED = ("tech", "gds", "lef")
+
+
+def put_in_place(staging: Path, build: Path) -> None:
+    """Moves the technology files, GDS and LEF of a staged build into build together, and its lclayout runs
+    in place of the earlier ones."""
+    moves = []
+    for folder in PLACED:
+        (build / folder).mkdir(parents=True, exist_ok=True)
+        moves += [(path, build / folder / path.name) for path in sorted((staging / folder).iterdir())]
+    try:
+        files.move_together(moves)
+    except files.MoveError as error:
+        raise BuildError(f"{files.shown(error.target, build.parent)} {error}; the new layout is left in "
+                         f"{files.shown(staging, build.parent)}, and {error.moved} of its {len(moves)} files were "
+                         f"put in place before it") from None
+    runs = staging / "lclayout"
+    if runs.exists():
+        shutil.rmtree(build / "lclayout", ignore_errors=True)
+        os.replace(runs, build / "lclayout")
+    shutil.rmtree(staging)

@@ -105,9 +105,14 @@ def read(path: Path | str, cell: str | None = None) -> Schematic:
             if "m" in params and params["m"] != "1":
                 raise NetlistError(f"{where}: m= is not used in ti schematics; draw fingers with ng=")
             w = _length(params["w"], where)
+            l = _length(params["l"], where)
+            for key, value in (("w", w), ("l", l)):
+                if value <= 0:
+                    raise NetlistError(f"{where}: {words[0]} has {key}={params[key]}; a channel's {key.upper()} "
+                                       f"must be above zero")
             if abs(w * 1000 / ng - round(w * 1000 / ng)) > 1e-6:
                 raise NetlistError(f"{where}: w={params['w']} over ng={ng} fingers is not a whole number of nm")
-            devices.append(Device(words[0], drain, gate, source, bulk, model, w, _length(params["l"], where), ng))
+            devices.append(Device(words[0], drain, gate, source, bulk, model, w, l, ng))
         else:
             raise NetlistError(f"{where}: unexpected card {words[0]!r}")
 
