@@ -27,7 +27,7 @@ all: environment venv
 
 test: environment venv
 	@test -n "$$PYTHON_EXE" || { echo "make: PYTHON_EXE is not set; it must name the Python that runs the kit's DRC and LVS decks"; exit 1; }
-	$(STAGE) pytest $(BIN)/pytest -q
+	$(STAGE) pytest $(BIN)/pytest -q $(if $(strip $(JOBS)),-n $(strip $(JOBS)))
 	$(STAGE) layout $(BIN)/tilesieve layout $(JOBS_OPTION)
 	$(STAGE) extraction signoff extract signoff/ti.toml
 	$(STAGE) characterisation $(BIN)/tilesieve char $(JOBS_OPTION)
@@ -104,7 +104,7 @@ check: environment venv
 	$(BIN)/tilesieve check
 
 pytest: venv
-	$(BIN)/pytest -q
+	$(BIN)/pytest -q $(if $(strip $(JOBS)),-n $(strip $(JOBS)))
 
 signoff:
 	signoff run signoff/ti.toml

@@ -251,7 +251,8 @@ def test_internal_energy_hardly_moves_with_the_load(tmp_path):
 
 
 def test_two_input_cell_end_to_end(tmp_path, capsys):
-    results = cells.characterise(["nand2"], TT, CASES / "cells", CASES / "extracted", tmp_path, 8, {"nand2": 2.8})
+    results = cells.characterise(["nand2"], TT, CASES / "cells", CASES / "extracted", tmp_path, cells.workers(),
+                                 {"nand2": 2.8})
     result = results[0]
     # one line as the cell finishes, with its time and its runs: the operating points, and five input
     # slews of each of two arcs, whose side inputs have one state each
@@ -347,7 +348,7 @@ def test_output_too_slow_for_its_window_fails(tmp_path, monkeypatch):
 def test_function_that_the_netlist_does_not_do_fails(tmp_path):
     # C3: the operating point of every state must agree with the stated function
     with pytest.raises(cells.CharError, match="netlist drives it"):
-        cells.characterise(["nor_as_nand"], TT, CASES / "cells", CASES / "extracted", tmp_path, 8,
+        cells.characterise(["nor_as_nand"], TT, CASES / "cells", CASES / "extracted", tmp_path, cells.workers(),
                            {"nor_as_nand": 2.8})
 
 

@@ -42,18 +42,26 @@ def small_grid():
     patch.undo()
 
 
+# made once for every worker of a parallel run (made_once in conftest.py); its tests run on one worker, all
+# but the longest, which reads it on another
+CHARACTERISED = pytest.mark.xdist_group("sequential_characterised")
+
+
 @pytest.fixture(scope="module")
-def characterised(small_grid, tmp_path_factory):
-    base = tmp_path_factory.mktemp("char")
-    results = cells.characterise([LATCH, FLIP_FLOP], tt(), CASES / "cells", CASES / "extracted", base,
-                                 cells.workers(), AREAS)
-    path = base / "ti_case_typ.lib"
-    liberty.write(path, tt(), results, "tests/cases/sequential")
-    return {result.cell: result for result in results}, path
+def characterised(small_grid, made_once):
+    def build(base):
+        results = cells.characterise([LATCH, FLIP_FLOP], tt(), CASES / "cells", CASES / "extracted", base,
+                                     cells.workers(), AREAS)
+        path = base / "ti_case_typ.lib"
+        liberty.write(path, tt(), results, "tests/cases/sequential")
+        return {result.cell: result for result in results}, path
+
+    return made_once("sequential_characterised", build)
 
 
 # end to end at tt
 
+@CHARACTERISED
 def test_opensta_reads_the_ff_and_latch_groups_without_a_warning(characterised, tmp_path):
     _, path = characterised
     sta = shutil.which("sta")
@@ -75,6 +83,7 @@ def test_opensta_reads_the_ff_and_latch_groups_without_a_warning(characterised, 
             assert role in reports[cell], f"{cell}: no {role!r} in\n{reports[cell]}"
 
 
+@CHARACTERISED
 def test_yosys_reads_the_liberty_without_a_warning(characterised):
     _, path = characterised
     yosys = shutil.which("yosys")
@@ -83,6 +92,7 @@ def test_yosys_reads_the_liberty_without_a_warning(characterised):
     assert run.returncode == 0 and "warning" not in (run.stdout + run.stderr).lower()
 
 
+@CHARACTERISED
 def test_liberty_groups_and_units(characterised):
     results, path = characterised
     library = libread.read(path)
@@ -120,6 +130,7 @@ def test_liberty_groups_and_units(characterised):
     assert len(whens) == 6 and "!D&GATE&Q" not in whens and "D&GATE&!Q" not in whens
 
 
+@CHARACTERISED
 def test_setup_and_hold_lie_inside_the_window_and_meet_the_pushout(characterised):
     results, _ = characterised
     low, high = sequential.constraint_window(*POINT)
@@ -138,6 +149,7 @@ def test_setup_and_hold_lie_inside_the_window_and_meet_the_pushout(characterised
                 assert 0 < found.reference < found.delay <= PUSHOUT * found.reference * (1 + 1e-5), where
 
 
+@CHARACTERISED
 def test_clock_to_q_pulse_width_capacitance_and_leakage_are_physical(characterised):
     results, _ = characterised
     for cell, clock in ((LATCH, "GATE"), (FLIP_FLOP, "CLK")):
@@ -157,6 +169,7 @@ def test_clock_to_q_pulse_width_capacitance_and_leakage_are_physical(characteris
 
 # searches at and past their bounds
 
+@CHARACTERISED
 def test_a_window_that_does_not_bracket_the_boundary_fails_and_the_tightest_one_that_does_passes(
         characterised, tmp_path):
     results, _ = characterised
@@ -363,6 +376,7 @@ def neighbour_table(small_grid, tmp_path_factory):
     return found
 
 
+@pytest.mark.xdist_group("sequential_neighbours")
 def test_searches_from_neighbours_hold_their_start_and_end_finer_in_fewer_steps(neighbour_table):
     centre, _ = neighbour_table[(1, 1)]
     assert centre.start is None and centre.steps == MAX_STEPS
@@ -377,6 +391,7 @@ def test_searches_from_neighbours_hold_their_start_and_end_finer_in_fewer_steps(
         assert started.steps < MAX_STEPS and whole.steps == MAX_STEPS, point
 
 
+@pytest.mark.xdist_group("sequential_searches")
 def test_a_start_bracket_that_does_not_hold_is_widened_and_finds_the_boundary(characterised, tmp_path):
     results, _ = characterised
     whole = results[FLIP_FLOP].constraints[("setup", "rise")][POINT]
@@ -470,6 +485,7 @@ def test_the_case_datasheets_give_a_latch_and_a_flip_flop():
 
 # cases of the sixth design review (doc/design_review.rst, D1 to D4)
 
+@CHARACTERISED
 def test_the_data_pin_carries_its_own_energy_while_the_clock_is_low(characterised):
     # D1: data edges that store nothing draw energy, which the data pin's internal_power holds
     results, path = characterised
@@ -535,6 +551,7 @@ def plain_transient(tmp_path, name, cell, sources, control, corner=None):
             if line.startswith("@@ ") and len(line.split()) == 3}
 
 
+@CHARACTERISED
 def test_one_clock_to_q_entry_against_a_plain_transient(characterised, tmp_path):
     # clock slew 0.11 ns and 4 fF: the clock rises at 3 ns to store 1 and at 6 ns to store 0
     results, _ = characterised
@@ -572,6 +589,7 @@ def capture_deck(edge, data_at_ns):
     return [clock, data], control, old
 
 
+@pytest.mark.xdist_group("sequential_delayed")
 def test_a_delayed_data_input_gives_a_negative_hold_that_a_plain_transient_confirms(small_grid, tmp_path):
     delayed, corner = plan(DELAYED), tt()
     jobs = {edge: sequential.constraint_job(delayed, corner, "hold", edge, *POINT) for edge in ("rise", "fall")}
@@ -656,13 +674,15 @@ RESET = "ti_case_dfrq"
 
 
 @pytest.fixture(scope="module")
-def reset_characterised(small_grid, tmp_path_factory):
-    base = tmp_path_factory.mktemp("held")
-    results = cells.characterise([RESET], tt(), CASES / "cells", CASES / "extracted", base, cells.workers(),
-                                 {RESET: 16.0})
-    path = base / "ti_case_typ.lib"
-    liberty.write(path, tt(), results, "tests/cases/sequential")
-    return results[0], path
+def reset_characterised(small_grid, made_once):
+    def build(base):
+        results = cells.characterise([RESET], tt(), CASES / "cells", CASES / "extracted", base, cells.workers(),
+                                     {RESET: 16.0})
+        path = base / "ti_case_typ.lib"
+        liberty.write(path, tt(), results, "tests/cases/sequential")
+        return results[0], path
+
+    return made_once("sequential_held", build)
 
 
 def test_a_held_pin_is_driven_at_its_level_in_every_deck():
@@ -678,6 +698,7 @@ def test_a_held_pin_is_driven_at_its_level_in_every_deck():
     assert all(vector["RESET_B"] == 1 for vector in sequential.leakage_states(reset.state, ["D", "CLK", "RESET_B"]))
 
 
+@pytest.mark.xdist_group("sequential_held")
 def test_a_flip_flop_with_its_reset_held_high_is_characterised(reset_characterised, tmp_path):
     result, path = reset_characterised
     library = libread.read(path)

@@ -10,7 +10,9 @@ tilesieve is a set of KLayout decks that check IHP SG13G2 cell libraries beyond 
 | `make test` | sets up `.venv`, runs pytest, lays out, extracts and characterises every cell, places and routes the test block, runs `signoff run signoff/ti.toml`, and prints `signoff/pending` |
 | `make block` | lays out, extracts and characterises the library, then places and routes the test block with ORFS into `build/block/` and checks its cells and its netlist (doc/block.rst) |
 
-`make JOBS=N` runs N lclayout and N ngspice processes at once, and gives the block's flow N threads. Without it, each stage starts one a core, as CI does. `make views` lays out, extracts and characterises the whole library and then copies the rebuilt LEF from `build/lef/` to `lef/`, the Liberty files from `build/lib/` to `lib/` and the Verilog models from `build/verilog/` to `cells/CELL/CELL.v`, after which the change is committed. `make compare`, which CI does not run, characterises the ti cells and their kit counterparts with the same extraction and characteriser and writes `reports/kit_compare.md` (doc/characterisation.rst). Every stage prints its wall and CPU time.
+`make JOBS=N` runs N lclayout and N ngspice processes at once, gives pytest N workers and the block's flow N threads. Without it, each stage starts one a core, as CI does. `make views` lays out, extracts and characterises the whole library and then copies the rebuilt LEF from `build/lef/` to `lef/`, the Liberty files from `build/lib/` to `lib/` and the Verilog models from `build/verilog/` to `cells/CELL/CELL.v`, after which the change is committed. `make compare`, which CI does not run, characterises the ti cells and their kit counterparts with the same extraction and characteriser and writes `reports/kit_compare.md` (doc/characterisation.rst). Every stage prints its wall and CPU time.
+
+`.venv/bin/pytest` runs the tests with pytest-xdist, one worker for each core that it may run on (the cores that `taskset` leaves it, not the machine's count), and each test module on one worker, so that its module fixtures are made once. `-n N` sets the number of workers and `-n 0` runs every test in one process. The ngspice runs of the tests share the cores among the workers, and a characterisation that tests on several workers read is made once under a lock in pytest's temporary folder (`tests/conftest.py`).
 
 `.venv/bin/tilesieve layout` lays out every cell into `build/gds/` and writes `build/lef/`. Given cell names or `--template`, it writes to `build/layout/partial/` instead, where extraction, characterisation and `tilesieve views` never take it for the library.
 
@@ -29,7 +31,7 @@ A missing or wrong `PDK_ROOT`, template, Python module or tool stops every comma
 | `PDK_ROOT` | tilesieve, signoff and `make` | the folder that holds `ihp-sg13g2` |
 | `PYTHON_EXE` | signoff and `make test` | the Python with the `klayout` module that runs the kit's DRC and LVS decks |
 | `PYTHON` | `make` (variable) | the Python 3.11 that sets up `.venv` (default `python3.11` on `PATH`) |
-| `JOBS` | `make` (variable) | lclayout and ngspice processes at once, and the threads of the block's flow (default one a core) |
+| `JOBS` | `make` (variable) | lclayout and ngspice processes at once, the workers of pytest and the threads of the block's flow (default one a core) |
 | `FLOW_HOME` | `make block` and `make test` | the flow folder of OpenROAD-flow-scripts, whose ihp-sg13g2 platform gives the block its KLayout layer files and RC values |
 
 On the last measured run of `make` (commit 110e086 in a fresh clone with an empty `HOME`, on a machine of 8 cores, one process a core), it took 4 min 27 s of wall time (set-up of `.venv` 70 s, layout 5 s, extraction 3 s, characterisation 190 s, check 0.2 s) and 23 min of CPU time. `make test`, run by `.ci/run` on commit bd8678a in the same way, took 11 min 9 s of wall time (set-up 72 s, pytest 215 s, layout 5 s, extraction 2 s, characterisation 197 s, block 130 s, signoff 46 s) and 38 min of CPU time.
