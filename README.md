@@ -14,15 +14,15 @@ tilesieve is a set of KLayout decks that check IHP SG13G2 cell libraries beyond 
 
 `.venv/bin/pytest` runs the tests with pytest-xdist, one worker for each core that it may run on (the cores that `taskset` leaves it, not the machine's count), and each test module on one worker, so that its module fixtures are made once. `-n N` sets the number of workers and `-n 0` runs every test in one process. The ngspice runs of the tests share the cores among the workers, and a characterisation that tests on several workers read is made once under a lock in pytest's temporary folder (`tests/conftest.py`).
 
-`.venv/bin/tilesieve layout` lays out every cell into `build/gds/` and writes `build/lef/`. Given cell names or `--template`, it writes to `build/layout/partial/` instead, where extraction, characterisation and `tilesieve views` never take it for the library.
+`.venv/bin/tilesieve layout` lays out every cell into `build/gds/` and writes `build/lef/` and the technology files in `build/tech/`. The whole run is built in `build/layout/new/` first, and its files are put in place together once every cell is done, so a failing or interrupted run leaves `build/gds/`, `build/lef/` and `build/tech/` as they were. Every cell's schematic is read, also that of a cell drawn by `draw.py`, and a device with a W or L of zero or less stops the run with the device and file named. Given cell names or `--template`, it writes to `build/layout/partial/` instead, where extraction, characterisation and `tilesieve views` never take it for the library.
 
-`.venv/bin/tilesieve char [CELL ...] [--corner tt] [--jobs N]` characterises cells with ngspice on the netlists that `signoff extract signoff/ti.toml` writes, and writes `build/lib/ti_typ_1p20V_25C.lib`, `build/lib/ti_slow_1p08V_125C.lib` and `build/verilog/CELL.v` (doc/characterisation.rst). It prints a line as each cell and corner finishes. A netlist older than its cell's schematic or layout is refused. Both Liberty files replace the earlier pair together once every corner is done, so a failing or interrupted run leaves the earlier pair in `build/lib/`. A second `tilesieve char` in the same tree is refused while the first runs. Cell names or `--corner` write to `build/char/partial/` instead. With `--kit` it characterises the kit cells of `kit/` from the netlists in `build/kit/extracted` into `build/kit/lib`.
+`.venv/bin/tilesieve char [CELL ...] [--corner tt] [--jobs N]` characterises cells with ngspice on the netlists that `signoff extract signoff/ti.toml` writes, and writes `build/lib/ti_typ_1p20V_25C.lib`, `build/lib/ti_slow_1p08V_125C.lib` and `build/verilog/CELL.v` (doc/characterisation.rst). It prints a line every ten ngspice runs of a cell, with the runs done and planned, and a line as each cell and corner finishes. A netlist older than its cell's schematic or layout is refused. Both Liberty files replace the earlier pair together once every corner is done, so a failing or interrupted run leaves the earlier pair in `build/lib/`. A second `tilesieve char` in the same tree, and `tilesieve views`, are refused while the first runs. Cell names or `--corner` write to `build/char/partial/` instead. With `--kit` it characterises the kit cells of `kit/` from the netlists in `build/kit/extracted` into `build/kit/lib`.
 
 `.venv/bin/tilesieve views` copies the views only from a complete and current build. Every cell of the library must be in the built LEF and in both Liberty files, and every view must be newer than the files it is made from (the cell's folder, the template, the locked limits, the layouts and netlists in `build/`, and the package's code that makes it). A view that is cut short (a LEF MACRO without its SIZE or END, a LEF without END LIBRARY, a Liberty cell without its area, a model without its module or endmodule) is refused too. Otherwise it names each missing, stale or cut file and copies nothing. The copies are written beside the committed files first and then put in place together. Staleness is judged by modification times, so a source put back with an earlier time (by `cp -p`, `rsync -a` or `tar`) is not seen.
 
 `.venv/bin/tilesieve try CELL --column COLUMN --placer PLACER --record` judges a layout candidate of one cell. It builds the candidate with the rest of the library in a copy of the project under `build/try/`, runs `signoff run signoff/ti.toml --only drawn` there, and records the verdict in the cell's datasheet.
 
-A missing or wrong `PDK_ROOT`, template, Python module or tool stops every command with one line that names it. SIGINT or SIGTERM stops a command with the line `interrupted` and exit status 130. A command started in the background by a script inherits SIGINT ignored, as every program does, so SIGTERM is the signal that stops it.
+A missing or wrong `PDK_ROOT`, template, Python module or tool stops every command with one line that names it, and so does an output that its reader closes before the end (exit status 1). `--jobs` takes a whole number from 1 to 256. SIGINT or SIGTERM stops a command with the line `interrupted` and exit status 130, from the moment the command's own code starts; a signal in the first few hundredths of a second, while Python itself starts, still ends it with Python's own traceback. A command started in the background by a script inherits SIGINT ignored, as every program does, so SIGTERM is the signal that stops it.
 
 ## Environment
 
