@@ -12,12 +12,16 @@ export PYTHONHASHSEED := 0
 # the kit's counterparts of the ti cells, one folder each with its datasheet, for reports/kit_compare.md
 KIT_CELLS := $(patsubst kit/%/,%,$(wildcard kit/*/))
 
-ifneq ($(words $(JOBS)),$(filter 0 1,$(words $(JOBS))))
-$(error JOBS must be one whole number, not "$(JOBS)")
+# a whole number up to the bound that tilesieve --jobs takes, refused before any stage
+JOBS_LIMIT := 256
+ifneq ($(strip $(JOBS)),)
+ifneq ($(words $(JOBS)) $(filter $(JOBS),$(shell seq $(JOBS_LIMIT))),1 $(strip $(JOBS)))
+$(error JOBS must be a whole number from 1 to $(JOBS_LIMIT), not "$(JOBS)")
+endif
 endif
 JOBS_OPTION := $(if $(strip $(JOBS)),--jobs $(strip $(JOBS)))
 
-.PHONY: all test environment venv layout extract char views block block-stages compare compare-stages check pytest signoff pending clean
+.PHONY: all test environment block-environment venv venv-install layout extract char views block block-stages compare compare-stages check pytest signoff pending clean
 
 all: environment venv
 	$(STAGE) layout $(BIN)/tilesieve layout $(JOBS_OPTION)
@@ -25,20 +29,32 @@ all: environment venv
 	$(STAGE) characterisation $(BIN)/tilesieve char $(JOBS_OPTION)
 	$(STAGE) check $(BIN)/tilesieve check
 
-test: environment venv
-	@test -n "$$PYTHON_EXE" || { echo "make: PYTHON_EXE is not set; it must name the Python that runs the kit's DRC and LVS decks"; exit 1; }
+# Every long command is started by make itself, never by a shell that would die on SIGTERM without passing it
+# on. -k prints the pending list after a failed sign-off too.
+test: environment block-environment venv
 	$(STAGE) pytest $(BIN)/pytest -q
 	$(STAGE) layout $(BIN)/tilesieve layout $(JOBS_OPTION)
 	$(STAGE) extraction signoff extract signoff/ti.toml
 	$(STAGE) characterisation $(BIN)/tilesieve char $(JOBS_OPTION)
 	$(STAGE) block $(MAKE) --no-print-directory block-stages
-	$(STAGE) signoff $(MAKE) --no-print-directory signoff; status=$$?; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	$(STAGE) signoff $(MAKE) --no-print-directory -k signoff pending
 
 # the kit, before the minute that setting up .venv takes
 environment:
 	@test -n "$$PDK_ROOT" || { echo "make: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "make: PDK_ROOT ($$PDK_ROOT) does not hold ihp-sg13g2"; exit 1; }
+
+# the block's flow, the Python that it and the kit's decks run, and its tools, before the first stage
+block-environment:
+	@test -n "$$FLOW_HOME" || { echo "make: FLOW_HOME is not set; it must name the flow folder of OpenROAD-flow-scripts"; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "make: FLOW_HOME ($$FLOW_HOME) holds no Makefile of the flow"; exit 1; }
+	@test -d "$$FLOW_HOME/platforms/ihp-sg13g2" || { echo "make: FLOW_HOME ($$FLOW_HOME) has no platforms/ihp-sg13g2"; exit 1; }
+	@test -n "$$PYTHON_EXE" || { echo "make: PYTHON_EXE is not set; it must name the Python with the klayout module that runs the kit's DRC and LVS decks and the flow's scripts"; exit 1; }
+	@"$$PYTHON_EXE" -c '' 2>/dev/null || { echo "make: PYTHON_EXE ($$PYTHON_EXE) does not run"; exit 1; }
+	@"$$PYTHON_EXE" -c 'import klayout.db' 2>/dev/null || { echo "make: PYTHON_EXE ($$PYTHON_EXE) cannot import klayout, which the kit's DRC and LVS decks need"; exit 1; }
+	@"$$PYTHON_EXE" -c 'import yaml' 2>/dev/null || { echo "make: PYTHON_EXE ($$PYTHON_EXE) cannot import yaml, with which the flow reads its defaults"; exit 1; }
+	@for tool in openroad yosys klayout iverilog vvp; do command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH; the block needs it"; exit 1; }; done
+	@env time true >/dev/null 2>&1 || { echo "make: time is not on PATH; the block's flow times every step with it"; exit 1; }
 
 venv: $(VENV)/.installed
 	@$(BIN)/python -c '' 2>/dev/null || { echo "make: $(VENV) is broken (its Python does not start); remove $(VENV) and run make again"; exit 1; }
@@ -48,8 +64,12 @@ $(VENV)/.installed: pyproject.toml
 	@command -v $(PYTHON) >/dev/null 2>&1 || { echo "make: $(PYTHON) is not on PATH; the project needs Python 3.11 (python3.11 on PATH, or PYTHON=/path/to/python3.11)"; exit 1; }
 	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || { echo "make: $(PYTHON) is not Python 3.11, which the project needs"; exit 1; }
 	rm -rf $(VENV)
-	$(STAGE) set-up sh -c '$(PYTHON) -m venv $(VENV) && $(BIN)/pip install --quiet --disable-pip-version-check -e ".[test]"'
+	$(STAGE) set-up $(MAKE) --no-print-directory venv-install
 	touch $@
+
+venv-install:
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e ".[test]"
 
 layout: environment venv
 	$(BIN)/tilesieve layout $(JOBS_OPTION)
@@ -68,22 +88,21 @@ views: char
 BLOCK_RESULTS := build/block/flow/results/ihp-sg13g2/ti_block/base
 FLOW_CORES := $(or $(strip $(JOBS)),$(shell nproc))
 
-block: char
+block: environment block-environment venv
+	$(STAGE) layout $(BIN)/tilesieve layout $(JOBS_OPTION)
+	$(STAGE) extraction signoff extract signoff/ti.toml
+	$(STAGE) characterisation $(BIN)/tilesieve char $(JOBS_OPTION)
 	$(STAGE) block $(MAKE) --no-print-directory block-stages
 
-# The flow is called as plain make, so that make -n prints it and runs nothing. The block of an earlier
-# run is removed only once the inputs are found good, and the new one is copied only once it passes.
-block-stages:
-	@test -n "$$FLOW_HOME" || { echo "make: FLOW_HOME is not set; it must name the flow folder of OpenROAD-flow-scripts"; exit 1; }
-	@for tool in openroad iverilog vvp; do command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH; the block needs it"; exit 1; }; done
+# The block of an earlier run is removed only once the inputs are found good, and the new one is copied only
+# once it passes. tilesieve.block.flow runs ORFS's make in a session of its own and stops all of it on SIGTERM
+# or SIGINT.
+block-stages: block-environment
 	$(BIN)/python -m tilesieve.block.platform
 	mkdir -p build/block
 	$(BIN)/python block/gen_netlist.py
 	rm -rf build/block/flow build/block/6_final.odb build/block/6_final.gds build/block/6_final.v
-	mkdir -p build/block/flow
-	cd build/block/flow && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$$FLOW_HOME/Makefile" \
-	    DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(FLOW_CORES) >flow.log 2>&1 \
-	    || { tail -n 40 flow.log; echo "make: the flow failed; its log is build/block/flow/flow.log"; exit 1; }
+	$(BIN)/python -m tilesieve.block.flow --cores $(FLOW_CORES) $(CURDIR)/block/config.mk build/block/flow
 	$(BIN)/python -m tilesieve.block.used $(BLOCK_RESULTS)/6_final.odb
 	$(BIN)/python -m tilesieve.block.simulate --routed $(BLOCK_RESULTS)/6_final.v
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/

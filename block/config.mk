@@ -1,5 +1,5 @@
-# ORFS design of the test block: `make block` writes the platform and the netlist, then runs
-# make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/config.mk from the project's root.
+# ORFS design of the test block: `make block` writes the platform and the netlist, then tilesieve.block.flow
+# runs make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/config.mk in build/block/flow.
 TI_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 export DESIGN_NAME = ti_block

@@ -57,7 +57,7 @@ OpenROAD's tapcell puts the taps of a row about two distances apart and shifts t
 Flow
 ----
 
-``make block`` lays out, extracts and characterises the library first. ``make block-stages`` then writes the platform and the netlist, which refuse missing inputs and a LEF or Liberty older than a file it is made from, removes the block of an earlier run, runs ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk`` in ``build/block/flow``, runs ``tilesieve.block.used`` and ``tilesieve.block.simulate`` (below) on the flow's results, and only then copies ``6_final.odb``, ``6_final.gds`` and ``6_final.v`` to ``build/block``, where ``[routed]`` points. A failed run therefore leaves no block there. The netlist is given to ORFS as ``SYNTH_NETLIST_FILES``, so Yosys does not run. The core is sized for 40% utilisation before taps and CTS, with a placement density of 0.55, and ``block/constraint.sdc`` sets one clock of 2 ns at the typical corner.
+``make block`` lays out, extracts and characterises the library first. ``make block-stages`` then writes the platform and the netlist, which refuse missing inputs and a LEF or Liberty older than a file it is made from, removes the block of an earlier run, runs ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk`` in ``build/block/flow`` through ``python -m tilesieve.block.flow``, runs ``tilesieve.block.used`` and ``tilesieve.block.simulate`` (below) on the flow's results, and only then copies ``6_final.odb``, ``6_final.gds`` and ``6_final.v`` to ``build/block``, where ``[routed]`` points. A failed run therefore leaves no block there. ``tilesieve.block.flow`` writes the flow's output to ``build/block/flow/flow.log`` and prints each step of the flow as it starts. It gives ORFS the ``openroad``, ``yosys`` and ``klayout`` found on ``PATH``, and runs the flow in a session of its own, which it stops as a whole on SIGTERM or SIGINT. A failed flow prints the last 40 lines of the log. The netlist is given to ORFS as ``SYNTH_NETLIST_FILES``, so Yosys starts but only copies it. The core is sized for 40% utilisation before taps and CTS, with a placement density of 0.55, and ``block/constraint.sdc`` sets one clock of 2 ns at the typical corner.
 
 ORFS's timing-driven placement and repairs remove or resize instantiated buffers, so ``block/dont_touch.tcl`` marks every instance dont_touch before the floorplan. ``global_connect`` skips an instance marked so, and the hook therefore joins the supplies first. CTS must reconnect every sink of a clock net and refuses a dont_touch instance, so ``block/cts_open.tcl`` lifts the marks for CTS alone and ``block/cts_keep.tcl`` joins the new clock buffers to the supplies and sets the marks again. The timing repair inside CTS is skipped. CTS replaces the netlist's clock inverter by clones next to its latches and adds clock buffers, both of the row's own cells. The block's timing, antennas and metal density are not judged, and signoff says so in a note of its routed check.
 
