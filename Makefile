@@ -50,7 +50,7 @@ block-environment:
 	@test -f "$$FLOW_HOME/Makefile" || { echo "make: FLOW_HOME ($$FLOW_HOME) holds no Makefile of the flow"; exit 1; }
 	@test -d "$$FLOW_HOME/platforms/ihp-sg13g2" || { echo "make: FLOW_HOME ($$FLOW_HOME) has no platforms/ihp-sg13g2"; exit 1; }
 	@test -n "$$PYTHON_EXE" || { echo "make: PYTHON_EXE is not set; it must name the Python with the klayout module that runs the kit's DRC and LVS decks and the flow's scripts"; exit 1; }
-	@"$$PYTHON_EXE" -c '' 2>/dev/null || { echo "make: PYTHON_EXE ($$PYTHON_EXE) does not run"; exit 1; }
+	@test "$$("$$PYTHON_EXE" -c 'print("python")' 2>/dev/null)" = python || { echo "make: PYTHON_EXE ($$PYTHON_EXE) does not run as a Python"; exit 1; }
 	@"$$PYTHON_EXE" -c 'import klayout.db' 2>/dev/null || { echo "make: PYTHON_EXE ($$PYTHON_EXE) cannot import klayout, which the kit's DRC and LVS decks need"; exit 1; }
 	@"$$PYTHON_EXE" -c 'import yaml' 2>/dev/null || { echo "make: PYTHON_EXE ($$PYTHON_EXE) cannot import yaml, with which the flow reads its defaults"; exit 1; }
 	@for tool in openroad yosys klayout iverilog vvp; do command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH; the block needs it"; exit 1; }; done

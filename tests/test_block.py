@@ -548,7 +548,7 @@ def test_the_old_block_goes_only_after_the_inputs_and_the_new_one_comes_only_aft
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     order = [next(i for i, line in enumerate(lines) if word in line)
-             for word in ("tilesieve.block.platform", "gen_netlist.py", "rm -rf build/block/flow", "FLOW_HOME/Makefile",
+             for word in ("tilesieve.block.platform", "gen_netlist.py", "rm -rf build/block/flow", "tilesieve.block.flow",
                           "tilesieve.block.used", "tilesieve.block.simulate", "cp build/block/flow/results")]
     assert order == sorted(order)
 

@@ -530,7 +530,7 @@ def test_make_refuses_jobs_of_more_than_one_word():
     result = subprocess.run(["make", "-n", "--no-print-directory", "-C", str(ROOT), "layout", "JOBS=1 2"],
                             capture_output=True, text=True)
     assert result.returncode != 0
-    assert 'JOBS must be one whole number, not "1 2"' in result.stderr
+    assert 'JOBS must be a whole number from 1 to 256, not "1 2"' in result.stderr
 
 
 def test_make_names_a_broken_venv(tmp_path):

@@ -17,7 +17,8 @@ PAUSE = 0.05
 STAGE_LINE = re.compile(r"stage (\S+): wall \d+\.\d{3} s, cpu \d+\.\d{3} s user \+ \d+\.\d{3} s system")
 
 # what the Makefile, tools/stage and the fakes call besides the fakes, linked into the bench's only PATH folder
-BASICS = ["make", "bash", "env", "seq", "nproc", "time", "true", "rm", "mkdir", "cp", "touch", "cat", "tee", "tail", "sleep"]
+BASICS = ["make", "bash", "env", "seq", "nproc", "time", "true", "rm", "mkdir", "cp", "touch", "cat", "tee", "tail",
+          "sleep"]
 FLOW_TOOLS = ["openroad", "yosys", "klayout", "iverilog", "vvp"]
 
 FLOW_MAKEFILE = """\
@@ -32,8 +33,10 @@ all:
 \t(klayout -zz -rd out_file=$(RESULTS)/6_1_merged.gds) 2>&1 | tee $(CURDIR)/$(LOGS)/6_1_merge.log
 \ttouch $(RESULTS)/6_final.odb $(RESULTS)/6_final.gds $(RESULTS)/6_final.v
 """
-FLOW_STEPS = ["block flow: 1_1_yosys_canonicalize (synth_canonicalize.tcl)", "block flow: 2_1_floorplan (floorplan.tcl)",
-              "block flow: 5_2_route (detail_route.tcl)", "block flow: 6_1_merge"]
+FLOW_STEPS = ["block flow: 1_1_yosys_canonicalize (synth_canonicalize.tcl)",
+              "block flow: 2_1_floorplan (floorplan.tcl)",
+              "block flow: 5_2_route (detail_route.tcl)",
+              "block flow: 6_1_merge"]
 
 
 def poll(condition, count: int) -> bool:
@@ -72,6 +75,12 @@ def script(path: Path, text: str) -> None:
     path.chmod(0o755)
 
 
+def fake_python(path: Path, missing: str = "") -> None:
+    """A PYTHON_EXE that answers make's check of a running Python, and fails to import the module missing."""
+    fails = f'case "$*" in *{missing}*) exit 1;; esac\n' if missing else ""
+    script(path, f'#!/bin/sh\n{fails}[ "$*" != "-c print(\\"python\\")" ] || echo python\n')
+
+
 class Bench:
     """A copy of the Makefile and tools/stage in folder/project, with fake tools on folder/bin alone.
 
@@ -84,7 +93,7 @@ class Bench:
         self.folder = folder
         self.project = folder / "project"
         self.bin = folder / "bin"
-        self.mark = f"TILESIEVE_MAKE_TEST={uuid.uuid4().hex}"
+        self.mark_name, self.mark_value = "TILESIEVE_MAKE_TEST", uuid.uuid4().hex
         self.calls = folder / "calls"
         self.record = folder / "held"
         self.stdout = folder / "stdout"
@@ -112,7 +121,7 @@ if [ -e "{folder}/hold-$1" ]; then echo $$ >> "{self.record}"; exec "{folder}/ho
 [ ! -e "{folder}/fail-$1" ]
 """)
         script(self.bin / "signoff", f'#!/bin/sh\necho "signoff $*" >> "{self.calls}"\n')
-        script(self.bin / "python-exe", "#!/bin/sh\nexit 0\n")
+        fake_python(self.bin / "python-exe")
 
         venv = folder / "venv"
         script(venv / "bin" / "python", f"""#!/bin/sh
@@ -137,7 +146,7 @@ fi
         script(home / "scripts" / "synth.sh", '#!/bin/sh\nyosys "$1"\n')
 
         self.env = {"PATH": str(self.bin), "PDK_ROOT": str(folder / "pdk"), "FLOW_HOME": str(home),
-                    "PYTHON_EXE": str(self.bin / "python-exe"), self.mark.partition("=")[0]: self.mark.partition("=")[2]}
+                    "PYTHON_EXE": str(self.bin / "python-exe"), self.mark_name: self.mark_value}
 
     def start(self, *arguments: str, env: dict | None = None) -> subprocess.Popen:
         """make in the project, in a process group of its own as a terminal's foreground job would be."""
@@ -166,7 +175,7 @@ fi
         return self.calls.read_text().splitlines() if self.calls.exists() else []
 
     def left(self) -> list[int]:
-        return marked(self.mark.encode())
+        return marked(f"{self.mark_name}={self.mark_value}".encode())
 
     def clean_up(self) -> None:
         for process in self.made:
@@ -273,6 +282,35 @@ def test_a_step_is_read_from_the_line_that_starts_it(line, printed):
     assert flow.step(line) == printed
 
 
+def test_the_flow_is_given_the_tools_of_path_and_none_of_the_calling_make_s_flags(tmp_path):
+    for name in FLOW_TOOLS:
+        script(tmp_path / name, "#!/bin/sh\n")
+    base = {"PATH": str(tmp_path), "MAKEFLAGS": "-j4", "MFLAGS": "-j4", "MAKELEVEL": "1", "OPENROAD_EXE": "given"}
+    env = flow.environment(base)
+    assert env == {"PATH": str(tmp_path), "OPENROAD_EXE": "given", "YOSYS_EXE": str(tmp_path / "yosys"),
+                   "KLAYOUT_CMD": str(tmp_path / "klayout")}
+    (tmp_path / "yosys").unlink()
+    with pytest.raises(flow.FlowError, match=r"^yosys is not on PATH; the block's flow runs it$"):
+        flow.environment(base)
+
+
+@pytest.mark.parametrize("home, line", [
+    (None, "block flow: FLOW_HOME is not set; it must name the flow folder of OpenROAD-flow-scripts"),
+    ("empty", "block flow: FLOW_HOME ({home}) has no platforms/ihp-sg13g2"),
+    ("no-makefile", "block flow: FLOW_HOME ({home}) holds no Makefile of the flow"),
+])
+def test_the_flow_module_refuses_a_wrong_flow_home_with_one_line(tmp_path, monkeypatch, capsys, home, line):
+    folder = tmp_path / "flow"
+    (folder / "platforms" / ("ihp-sg13g2" if home == "no-makefile" else "other")).mkdir(parents=True)
+    if home is None:
+        monkeypatch.delenv("FLOW_HOME", raising=False)
+    else:
+        monkeypatch.setenv("FLOW_HOME", str(folder))
+    assert flow.main([str(tmp_path / "config.mk"), str(tmp_path / "run")]) == 1
+    assert capsys.readouterr().err == line.format(home=folder) + "\n"
+    assert not (tmp_path / "run").exists()
+
+
 # the environment, before the first stage
 
 def flow_home_without(bench, name: str) -> str:
@@ -298,13 +336,15 @@ def without(bench, variable: str) -> dict:
     ("block", {"FLOW_HOME": "platform"}, "make: FLOW_HOME ({home}) has no platforms/ihp-sg13g2"),
     ("test", {"PYTHON_EXE": None}, "make: PYTHON_EXE is not set; it must name the Python with the klayout module "
                                    "that runs the kit's DRC and LVS decks and the flow's scripts"),
-    ("test", {"PYTHON_EXE": "/nokit-python"}, "make: PYTHON_EXE (/nokit-python) does not run"),
+    ("test", {"PYTHON_EXE": "/nokit-python"}, "make: PYTHON_EXE (/nokit-python) does not run as a Python"),
+    ("test", {"PYTHON_EXE": "true"}, "make: PYTHON_EXE ({python}) does not run as a Python"),
     ("test", {"PYTHON_EXE": "klayout"},
      "make: PYTHON_EXE ({python}) cannot import klayout, which the kit's DRC and LVS decks need"),
     ("block", {"PYTHON_EXE": "yaml"},
      "make: PYTHON_EXE ({python}) cannot import yaml, with which the flow reads its defaults"),
 ], ids=["block-flow-home", "block-stages-flow-home", "test-flow-home", "flow-home-unset", "no-platform",
-        "python-exe-unset", "python-exe-missing", "python-exe-without-klayout", "python-exe-without-yaml"])
+        "python-exe-unset", "python-exe-missing", "python-exe-not-python", "python-exe-without-klayout",
+        "python-exe-without-yaml"])
 def test_a_wrong_environment_stops_make_with_one_line_before_the_first_stage(bench, target, change, line):
     env = dict(bench.env)
     python = bench.bin / "python-without"
@@ -314,7 +354,10 @@ def test_a_wrong_environment_stops_make_with_one_line_before_the_first_stage(ben
         elif value == "platform":
             env[name] = flow_home_without(bench, "platform")
         elif value in ("klayout", "yaml"):
-            script(python, f'#!/bin/sh\ncase "$*" in *{value}*) exit 1;; esac\n')
+            fake_python(python, value)
+            env[name] = str(python)
+        elif value == "true":
+            script(python, "#!/bin/sh\nexit 0\n")
             env[name] = str(python)
         else:
             env[name] = value
