@@ -35,6 +35,15 @@ def pytest_collection_modifyitems(config, items):
 
 
 @pytest.fixture(scope="session", autouse=True)
+def make_of_its_own():
+    """The tests' own runs of make see none of the variables of a make that runs pytest (make test JOBS=2)."""
+    with pytest.MonkeyPatch.context() as patch:
+        for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "JOBS"):
+            patch.delenv(name, raising=False)
+        yield
+
+
+@pytest.fixture(scope="session", autouse=True)
 def ngspice_share():
     """Shares the cores among the workers of a parallel run, so that the pools of all of them take a core each."""
     count = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))
