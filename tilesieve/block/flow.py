@@ -10,6 +10,7 @@ import sys
 import time
 from pathlib import Path
 
+from tilesieve import files
 from tilesieve.block import platform
 
 LOG = "flow.log"
@@ -160,4 +161,4 @@ def _terminate(number, frame):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(files.run_command("block flow", main))
