@@ -1,7 +1,7 @@
 Layout
 ======
 
-Each ti cell is generated from its schematic ``cells/CELL/CELL.sp``. Logic cells are placed and routed by lclayout 0.0.18 and then fitted to the row template. Taps, fills and ties are drawn with klayout.db by ``cells/CELL/draw.py``. The datasheet ``cells/CELL/CELL.toml`` names the generator of each cell in its ``[layout]`` table. ``tilesieve layout`` writes every cell to ``build/gds/CELL.gds``, the library to ``build/gds/ti.gds`` and the abstracts to ``build/lef/``. A build of some cells, or with another template (``--template``), is written to ``build/layout/partial/`` instead, so that extraction, characterisation and ``tilesieve views`` never take it for the library. The GDS and LEF files of a build carry the time at which it started, so a source changed while it ran is newer than they are.
+Each ti cell is generated from its schematic ``cells/CELL/CELL.sp``. Logic cells are placed and routed by lclayout 0.0.18 and then fitted to the row template. Taps, fills and ties are drawn with klayout.db by ``cells/CELL/draw.py``. The datasheet ``cells/CELL/CELL.toml`` names the generator of each cell in its ``[layout]`` table. ``tilesieve layout`` writes every cell to ``build/gds/CELL.gds``, the library to ``build/gds/ti.gds`` and the abstracts to ``build/lef/``. A build of some cells, or with another template (``--template``), is written to ``build/layout/partial/`` instead, so that extraction, characterisation and ``tilesieve views`` never take it for the library. The GDS and LEF files of a build carry the time at which it started, so a source changed while it ran is newer than they are. A build of the library is made in ``build/layout/new/`` first, and its technology files, GDS and LEF replace those in ``build/tech/``, ``build/gds/`` and ``build/lef/`` together once every cell is laid out, so a failed or interrupted build leaves the earlier ones as they were, with the new files and lclayout's logs in ``build/layout/new/``. Every cell's schematic is read before the cell is laid out, also for a cell that ``draw.py`` draws, so a schematic that cannot be read, or a device whose W or L is not above zero, stops the build. The technology file and each ``draw.py`` are compiled from their text on every build and never from a bytecode cache, which Python judges by whole seconds and file size.
 
 lclayout flow
 -------------

@@ -8,9 +8,11 @@ tilesieve is a set of KLayout decks that check IHP SG13G2 cell libraries beyond 
 |---|---|
 | `make` | sets up `.venv`, lays out every ti cell into `build/`, extracts and characterises it, and runs `tilesieve check` |
 | `make test` | sets up `.venv`, runs pytest, lays out, extracts and characterises every cell, places and routes the test block, runs `signoff run signoff/ti.toml`, and prints `signoff/pending` |
-| `make block` | lays out, extracts and characterises the library, then places and routes the test block with ORFS into `build/block/` and checks its cells and its netlist (doc/block.rst) |
+| `make block` | checks `FLOW_HOME`, `PYTHON_EXE` and the flow's tools, lays out, extracts and characterises the library, then places and routes the test block with ORFS into `build/block/` and checks its cells and its netlist (doc/block.rst) |
 
-`make JOBS=N` runs N lclayout and N ngspice processes at once, gives pytest N workers and the block's flow N threads. Without it, each stage starts one a core, as CI does. `make views` lays out, extracts and characterises the whole library and then copies the rebuilt LEF from `build/lef/` to `lef/`, the Liberty files from `build/lib/` to `lib/` and the Verilog models from `build/verilog/` to `cells/CELL/CELL.v`, after which the change is committed. `make compare`, which CI does not run, characterises the ti cells and their kit counterparts with the same extraction and characteriser and writes `reports/kit_compare.md` (doc/characterisation.rst). Every stage prints its wall and CPU time.
+`make JOBS=N` runs N lclayout and N ngspice processes at once, gives pytest N workers and the block's flow N threads. N must be a whole number from 1 to 256. Without it, each stage starts one a core, as CI does. `make views` lays out, extracts and characterises the whole library and then copies the rebuilt LEF from `build/lef/` to `lef/`, the Liberty files from `build/lib/` to `lib/` and the Verilog models from `build/verilog/` to `cells/CELL/CELL.v`. It commits nothing, so the user reviews the changed views and commits them. `make compare`, which CI does not run, characterises the ti cells and their kit counterparts with the same extraction and characteriser and writes `reports/kit_compare.md` (doc/characterisation.rst). Every stage prints its wall and CPU time, and the block's stage prints each step of the flow as it starts (`block flow: 5_2_route (detail_route.tcl)`).
+
+`make block` and `make test` check `FLOW_HOME`, `PYTHON_EXE` and the tools of the flow (openroad, yosys, klayout, iverilog, vvp and GNU time) before their first stage, and stop with one line that names what is missing. SIGTERM to make's own process, or SIGINT from the terminal, stops the whole run: `tools/stage` runs each stage's command in a process group of its own and passes the signal on, and `tilesieve.block.flow` runs ORFS in a session of its own and stops all of it. A stage's command reads no input.
 
 `.venv/bin/pytest` runs the tests with pytest-xdist, one worker for each core that it may run on (the cores that `taskset` leaves it, not the machine's count), and each test module on one worker, so that its module fixtures are made once. `-n N` sets the number of workers and `-n 0` runs every test in one process. The ngspice runs of the tests share the cores among the workers, and a characterisation that tests on several workers read is made once under a lock in pytest's temporary folder (`tests/conftest.py`).
 
@@ -22,17 +24,17 @@ tilesieve is a set of KLayout decks that check IHP SG13G2 cell libraries beyond 
 
 `.venv/bin/tilesieve try CELL --column COLUMN --placer PLACER --record` judges a layout candidate of one cell. It builds the candidate with the rest of the library in a copy of the project under `build/try/`, runs `signoff run signoff/ti.toml --only drawn` there, and records the verdict in the cell's datasheet.
 
-A missing or wrong `PDK_ROOT`, template, Python module or tool stops every command with one line that names it, and so does an output that its reader closes before the end (exit status 1). `--jobs` takes a whole number from 1 to 256. SIGINT or SIGTERM stops a command with the line `interrupted` and exit status 130, from the moment the command's own code starts; a signal in the first few hundredths of a second, while Python itself starts, still ends it with Python's own traceback. A command started in the background by a script inherits SIGINT ignored, as every program does, so SIGTERM is the signal that stops it.
+A missing or wrong `PDK_ROOT`, template, Python module or tool stops every command with one line that names it, and so does an output that its reader closes before the end (exit status 1). `--jobs` takes a whole number from 1 to 256. SIGINT or SIGTERM stops a command with the line `interrupted` and exit status 130 from the moment the command's own code starts, before it imports its heavy modules. A SIGINT in the first 10 to 30 ms, while Python itself starts and reads the editable install of `.venv`, still ends the command with Python's own traceback. A command started in the background by a script inherits SIGINT ignored, as every program does, so SIGTERM is the signal that stops it.
 
 ## Environment
 
 | variable | read by | value |
 |---|---|---|
 | `PDK_ROOT` | tilesieve, signoff and `make` | the folder that holds `ihp-sg13g2` |
-| `PYTHON_EXE` | signoff and `make test` | the Python with the `klayout` module that runs the kit's DRC and LVS decks |
+| `PYTHON_EXE` | signoff, `make test`, `make block` and the flow | the Python with the `klayout` and `yaml` modules that runs the kit's DRC and LVS decks and the flow's scripts |
 | `PYTHON` | `make` (variable) | the Python 3.11 that sets up `.venv` (default `python3.11` on `PATH`) |
 | `JOBS` | `make` (variable) | lclayout and ngspice processes at once, the workers of pytest and the threads of the block's flow (default one a core) |
-| `FLOW_HOME` | `make block` and `make test` | the flow folder of OpenROAD-flow-scripts, whose ihp-sg13g2 platform gives the block its KLayout layer files and RC values |
+| `FLOW_HOME` | `make block`, `make block-stages` and `make test` | the flow folder of OpenROAD-flow-scripts, whose ihp-sg13g2 platform gives the block its KLayout layer files and RC values |
 
 On the last measured run of `make` (commit 110e086 in a fresh clone with an empty `HOME`, on a machine of 8 cores, one process a core), it took 4 min 27 s of wall time (set-up of `.venv` 70 s, layout 5 s, extraction 3 s, characterisation 190 s, check 0.2 s) and 23 min of CPU time. `make test`, run by `.ci/run` on commit bd8678a in the same way, took 11 min 9 s of wall time (set-up 72 s, pytest 215 s, layout 5 s, extraction 2 s, characterisation 197 s, block 130 s, signoff 46 s) and 38 min of CPU time.
 
@@ -42,15 +44,16 @@ On the last measured run of `make` (commit 110e086 in a fresh clone with an empt
 
 ## Tools
 
-| tool | use |
-|---|---|
-| signoff | sign-off of the library (needed) |
-| Python 3.11 | tilesieve, lclayout 0.0.18 and klayout 0.28.17.post1 in `.venv` |
-| KLayout and the Python at `$PYTHON_EXE` | the kit's DRC and LVS decks |
-| Magic, Netgen, ngspice | used by signoff for extraction, LVS and simulation |
-| OpenROAD-flow-scripts at `$FLOW_HOME`, with OpenROAD and KLayout | places and routes the test block |
-| Icarus Verilog (`iverilog`, `vvp`) | simulates the block's netlist before and after the flow |
-| IHP SG13G2 PDK under `$PDK_ROOT` | rule values, technology LEF, models and decks |
+| tool | use | version on the measured runs |
+|---|---|---|
+| signoff | sign-off of the library (needed) | 1.6c |
+| Python 3.11 | tilesieve, lclayout, klayout and pytest with pytest-xdist in `.venv` | 3.11.7, lclayout 0.0.18, klayout 0.28.17.post1, pytest 8.3.4, pytest-xdist 3.9.0 |
+| KLayout and the Python at `$PYTHON_EXE` | the kit's DRC and LVS decks, and the flow's scripts | KLayout 0.30.8, Python 3.11.7 with klayout 0.30.12 |
+| Magic, Netgen, ngspice | used by signoff for extraction, LVS and simulation, and ngspice by the characteriser | 8.3.629, 1.5.321, ngspice-45 |
+| OpenROAD-flow-scripts at `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | places and routes the test block | OpenROAD 26Q2, Yosys 0.69 |
+| Icarus Verilog (`iverilog`, `vvp`) | simulates the block's netlist before and after the flow | 13.0 |
+| GNU make, bash and GNU time | the build, `tools/stage` and the flow's step times | make 4.4.1, bash 5.2.37 |
+| IHP SG13G2 PDK under `$PDK_ROOT` | rule values, technology LEF, models and decks | the kit whose CHANGELOG ends on 2024-10-14 |
 
 lclayout 0.0.18 stops in its notch filler under klayout 0.30, so `.venv` pins klayout 0.28.17.post1. The kit's decks run under the machine's own KLayout.
 
