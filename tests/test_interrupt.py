@@ -9,20 +9,12 @@ from pathlib import Path
 import pytest
 
 from tilesieve.char import spice
+from polling import poll
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 DRIVERS = CASES / "interrupt"
-PAUSE = 0.05
 LIBRARIES = ["ti_slow_1p08V_125C.lib", "ti_typ_1p20V_25C.lib"]
-
-
-def poll(condition, count: int) -> bool:
-    for _ in range(count):
-        if condition():
-            return True
-        time.sleep(PAUSE)
-    return condition()
 
 
 def children(parent: int) -> dict[int, str]:

@@ -11,9 +11,9 @@ from pathlib import Path
 import pytest
 
 from tilesieve.block import flow
+from polling import poll
 
 REPO = Path(__file__).resolve().parent.parent
-PAUSE = 0.05
 STAGE_LINE = re.compile(r"stage (\S+): wall \d+\.\d{3} s, cpu \d+\.\d{3} s user \+ \d+\.\d{3} s system")
 
 # what the Makefile, tools/stage and the fakes call besides the fakes, linked into the bench's only PATH folder
@@ -37,14 +37,6 @@ FLOW_STEPS = ["block flow: 1_1_yosys_canonicalize (synth_canonicalize.tcl)",
               "block flow: 2_1_floorplan (floorplan.tcl)",
               "block flow: 5_2_route (detail_route.tcl)",
               "block flow: 6_1_merge"]
-
-
-def poll(condition, count: int) -> bool:
-    for _ in range(count):
-        if condition():
-            return True
-        time.sleep(PAUSE)
-    return condition()
 
 
 def alive(pid: int) -> bool:

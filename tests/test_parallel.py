@@ -2,24 +2,15 @@ import os
 import re
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from tilesieve.char import cells
+from polling import poll
 
 ROOT = Path(__file__).resolve().parent.parent
-PAUSE = 0.05
-
-
-def poll(condition, count: int) -> bool:
-    for _ in range(count):
-        if condition():
-            return True
-        time.sleep(PAUSE)
-    return condition()
 
 
 # the workers
