@@ -42,7 +42,7 @@ Runs
 
 Each ngspice process has its own folder under ``build/char/CORNER/CELL/``, with its deck ``deck.sp`` and its log ``run.log``. It runs with one thread (``set num_threads=1``) and without any ``.spiceinit`` (``ngspice -n``), and a pool starts one process a core. The operating points of every input state of a cell run first, in one process, and each output must lie within 10% of the rail that the datasheet's function gives, so a function that the netlist does not do stops the run before any arc. Then one process covers one arc at one input slew and sweeps the five loads with ``alterparam`` and ``reset``, so the kit's models are loaded once for five transients. Each transient has two windows: the input rises, the outputs settle, the input falls and the outputs settle again. A window lasts the ramp plus 0.6 ns plus 0.15 ns for each fF of load, and the output must end it within 0.1% of the supply of its rail, or the run fails.
 
-``tilesieve char`` with cell names or ``--corner`` characterises a part of the library into ``build/char/partial/`` and leaves ``build/lib/`` and ``build/verilog/`` as they were. An extracted netlist older than its cell's schematic or its layout in ``build/gds/`` is refused, and the error names both files. The Liberty files of the corners are written to ``build/lib/.new/`` and moved into ``build/lib/`` together once the last corner is done, with SIGINT and SIGTERM held back until the last one is in place, so a corner that fails, or an interrupted run, leaves the earlier pair. They carry the time at which the run started, so a netlist or cell changed while it ran is newer than they are, and ``tilesieve views`` refuses them. Before the first run, a file must move from ``build/lib/.new/`` into ``build/lib/``, or the run stops at once. A file that cannot be moved stops the run with the new files kept in ``build/lib/.new/``, and the next run refuses to start until they are moved or removed. One ``tilesieve char`` at a time works in a tree (a lock on ``build/char.lock``), since each run empties the run folders it uses, and ``tilesieve views`` takes the same lock, so it copies nothing while a characterisation runs. An interrupt (SIGINT or SIGTERM) starts no further run and kills every ngspice process under way by its process id. A line is printed every ten ngspice runs of a cell, with the runs done, the runs planned for the cell at that corner and the time since the corner started (``tt ti_dfq_ppc_1  20 of 49 ngspice runs at 61.3 s``). Another is printed as each cell of a corner finishes, with the time since the corner started, its number of ngspice runs and their summed wall time, and another as each corner finishes. ``--jobs N`` sets the number of ngspice processes at once, a whole number from 1 to 256. A cell named twice, an output without a function, a function that names an input, a tie whose function is not its constant, and a device line without ``w`` and ``l`` are refused before any run. A combinational input that switches more than one output is refused too, because the energy of its edge would be counted once on each output, and sharing it between outputs is not built.
+``tilesieve char`` with cell names or ``--corner`` characterises a part of the library into ``build/char/partial/`` and leaves ``build/lib/`` and ``build/verilog/`` as they were. An extracted netlist older than its cell's schematic or its layout in ``build/gds/`` is refused, and the error names both files. The Liberty files of the corners are written to ``build/lib/.new/`` and moved into ``build/lib/`` together once the last corner is done, with SIGINT and SIGTERM held back until the last one is in place, so a corner that fails, or an interrupted run, leaves the earlier pair. They carry the time at which the run started, so a netlist or cell changed while it ran is newer than they are, and ``tilesieve views`` refuses them. Before the first run, a file must move from ``build/lib/.new/`` into ``build/lib/``, or the run stops at once. A file that cannot be moved stops the run with the new files kept in ``build/lib/.new/``, and the next run refuses to start until they are moved or removed. One ``tilesieve char`` at a time works in a tree (a lock on ``build/char.lock``), since each run empties the run folders it uses, and ``tilesieve views`` takes the same lock, so it copies nothing while a characterisation runs. An interrupt (SIGINT or SIGTERM) starts no further run and kills every ngspice process under way by its process id. A line is printed every ten ngspice runs of a cell, with the runs done, the runs planned for the cell at that corner and the time since the corner started (``tt ti_dfq_ppc_1   20 of 49 ngspice runs at   15.4 s`` in the CI run of commit 583e6ac). Another is printed as each cell of a corner finishes, with the time since the corner started, its number of ngspice runs and their summed wall time, and another as each corner finishes. ``--jobs N`` sets the number of ngspice processes at once, a whole number from 1 to 256. A cell named twice, an output without a function, a function that names an input, a tie whose function is not its constant, and a device line without ``w`` and ``l`` are refused before any run. A combinational input that switches more than one output is refused too, because the energy of its edge would be counted once on each output, and sharing it between outputs is not built.
 
 Every figure is printed by ngspice as a line ``@@ NAME VALUE``. A run fails when ngspice exits with an error, prints an error line, or leaves out a figure that the characteriser expects, and a figure that is not a finite number fails it too.
 

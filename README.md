@@ -36,7 +36,14 @@ A missing or wrong `PDK_ROOT`, template, Python module or tool stops every comma
 | `JOBS` | `make` (variable) | lclayout and ngspice processes at once, the workers of pytest and the threads of the block's flow (default one a core) |
 | `FLOW_HOME` | `make block`, `make block-stages` and `make test` | the flow folder of OpenROAD-flow-scripts, whose ihp-sg13g2 platform gives the block its KLayout layer files and RC values |
 
-On the last measured run of `make` (commit 110e086 in a fresh clone with an empty `HOME`, on a machine of 8 cores, one process a core), it took 4 min 27 s of wall time (set-up of `.venv` 70 s, layout 5 s, extraction 3 s, characterisation 190 s, check 0.2 s) and 23 min of CPU time. `make test`, run by `.ci/run` on commit bd8678a in the same way, took 11 min 9 s of wall time (set-up 72 s, pytest 215 s, layout 5 s, extraction 2 s, characterisation 197 s, block 130 s, signoff 46 s) and 38 min of CPU time.
+The table gives the last measured runs. Each ran in a fresh clone with an empty `HOME` and without `PYTHONUNBUFFERED` and `PYTHONDONTWRITEBYTECODE`, on a machine of 8 cores. The two runs held to 2 cores by `taskset` ran at the same time as each other and as a `make test` on 4 of the other cores.
+
+| command | commit | cores | wall | CPU | stages (wall) |
+|---|---|---|---|---|---|
+| `make` | fa60012 | 8, one process a core | 2 min 14 s | 11 min 39 s | set-up 36 s, layout 3 s, extraction 1 s, characterisation 93 s, check 0.1 s |
+| `make JOBS=2` | f5e0868 | 2 | 5 min 28 s | 10 min 4 s | set-up 35 s, layout 2 s, extraction 2 s, characterisation 288 s, check 0.1 s |
+| `make test`, run by `.ci/run` | 583e6ac | 8, one process a core | 4 min 14 s | 18 min 20 s | apt 3 s, set-up 32 s, pytest 66 s, layout 3 s, extraction 1 s, characterisation 85 s, block 47 s, signoff 18 s |
+| `make test JOBS=2` | f5e0868 | 2 | 9 min 0 s | 16 min 8 s | set-up 31 s, pytest 137 s, layout 2 s, extraction 2 s, characterisation 285 s, block 38 s, signoff 44 s |
 
 ## Sign-off
 
