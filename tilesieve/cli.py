@@ -220,16 +220,65 @@ def _template(args) -> int:
 
 
 def _check(args) -> int:
+    require_module("klayout", "reads the layouts")
     from tilesieve import kit
     from tilesieve import template as row_template
-    path = ROOT / "template" / "ti7.toml"
-    kit.rule_values()
-    row_template.load(path)
-    print("row template against the kit's rule values:")
-    status = row_template.main_check([str(path)])
-    print("template deck (T.height to T.tap, T.margin): not built, see library:deck:template in signoff/pending")
-    print("netlist decks (N.clock_load, N.input_gates, N.matched): not built, see library:deck:* in signoff/pending")
-    return status
+    from tilesieve.decks import template as deck
+    other = args.template is not None or args.gds is not None or args.cells
+    if other and (args.template is None or args.gds is None or not args.cells):
+        raise Stop("another library needs all three of --template, --gds and --cells")
+    if other:
+        template, gds, cells, block = args.template, args.gds, cell_names(args.cells), args.block
+    else:
+        template = ROOT / "template" / "ti7.toml"
+        gds = ROOT / "build" / "gds" / "ti.gds"
+        cells = library_cells()
+        if not gds.is_file():
+            raise Stop(f"{gds.relative_to(ROOT)} is missing; `tilesieve layout` (make layout) builds it")
+        block = args.block
+        routed = ROOT / "build" / "block" / "6_final.gds"
+        if block is None and routed.is_file():
+            block = routed
+        kit.rule_values()
+        row_template.load(template)
+        print("row template against the kit's rule values:")
+        if row_template.main_check([str(template)]):
+            return 1
+        print()
+
+    try:
+        report = deck.check(template, gds, cells, rules=args.rule or None, block=block, out=args.out)
+        limits = deck.read_limits()
+    except deck.DeckError as error:
+        raise Stop(str(error)) from None
+    shown = block if block is None else files.shown(Path(block).resolve(), ROOT)
+    print(f"template deck: {files.shown(Path(template).resolve(), ROOT)} on {files.shown(Path(gds).resolve(), ROOT)}, "
+          f"{len(cells)} cells{f' and the routed block {shown}' if block else ''}")
+    for line in deck.table(report, lambda rule: deck.limit_words(rule, report.row, limits)):
+        print(line)
+    for line in deck.finding_lines(report):
+        print(line)
+    folder = Path(args.out) if args.out else ROOT / "build" / "tilesieve"
+    print(f"markers in {files.shown(folder.resolve() / 'template.lyrdb', ROOT)}, items in "
+          f"{files.shown(folder.resolve() / 'report.json', ROOT)}")
+    if not other:
+        print("netlist decks (N.clock_load, N.input_gates, N.matched): not built, see library:deck:* in signoff/pending")
+    return report.status
+
+
+def cell_names(values: list) -> list:
+    """Cell names, or the names in a file of one name a line when one existing file is given."""
+    if len(values) == 1 and Path(values[0]).is_file():
+        path = Path(values[0])
+        names = [line.strip() for line in path.read_text().splitlines()
+                 if line.strip() and not line.strip().startswith("#")]
+        if not names:
+            raise Stop(f"the cell list {path} names no cell")
+        bad = [name for name in names if len(name.split()) != 1]
+        if bad:
+            raise Stop(f"the cell list {path} has a line that is not one cell name: {bad[0]!r}")
+        return names
+    return list(values)
 
 
 def argument_parser():
@@ -287,7 +336,17 @@ def argument_parser():
                                                 "once every view is built and newer than its sources")
     command.set_defaults(run=_views)
 
-    command = commands.add_parser("check", help="run every tilesieve deck on a library")
+    command = commands.add_parser("check", help="run every tilesieve deck on a library (default: ti in build/)")
+    command.add_argument("--template", type=Path, help="the row template of another library")
+    command.add_argument("--gds", type=Path, help="the GDS file that holds another library's cells")
+    command.add_argument("--cells", nargs="+", help="the cells to check, or a file of one name a line")
+    command.add_argument("--rule", action="append", choices=("T.height", "T.site", "T.rail", "T.pin", "T.well",
+                                                              "T.abut", "T.tap"),
+                         help="run only this rule (repeatable)")
+    command.add_argument("--block", type=Path, help="a routed block for T.tap (default for ti: "
+                                                    "build/block/6_final.gds when it exists)")
+    command.add_argument("--out", type=Path, help="the folder of template.lyrdb and report.json "
+                                                  "(default: build/tilesieve)")
     command.set_defaults(run=_check)
 
     return parser

@@ -23,6 +23,7 @@ LAYERS = {
     "NWell": (31, 0),
     "PWell": (46, 0),
     "prBoundary": (189, 0),
+    "prBoundary.boundary": (189, 4),
 }
 
 
