@@ -21,7 +21,7 @@ endif
 endif
 JOBS_OPTION := $(if $(strip $(JOBS)),--jobs $(strip $(JOBS)))
 
-.PHONY: all test environment block-environment venv venv-install layout extract char views block block-stages compare compare-stages check pytest signoff pending clean
+.PHONY: all test environment block-environment venv venv-install layout extract char views block block-stages compare compare-stages check check-kit pytest signoff pending clean
 
 all: environment venv
 	$(STAGE) layout $(BIN)/tilesieve layout $(JOBS_OPTION)
@@ -37,6 +37,7 @@ test: environment block-environment venv
 	$(STAGE) extraction signoff extract signoff/ti.toml
 	$(STAGE) characterisation $(BIN)/tilesieve char $(JOBS_OPTION)
 	$(STAGE) block $(MAKE) --no-print-directory block-stages
+	$(STAGE) decks $(BIN)/tilesieve check
 	$(STAGE) signoff $(MAKE) --no-print-directory -k signoff pending
 
 # the kit, before the minute that setting up .venv takes
@@ -121,6 +122,12 @@ compare-stages:
 
 check: environment venv
 	$(BIN)/tilesieve check
+
+# the template deck on the kit's own library, which must give no marker but the misses listed in signoff/pending
+check-kit: environment venv
+	$(BIN)/tilesieve check --template template/sg13g2_stdcell.toml \
+		--gds $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds \
+		--cells $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/doc/sg13g2_stdcell.celllist --out build/tilesieve/kit
 
 pytest: venv
 	$(BIN)/pytest -q $(if $(strip $(JOBS)),-n $(strip $(JOBS)))

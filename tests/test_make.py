@@ -388,7 +388,7 @@ def test_make_test_prints_the_pending_list_after_a_failed_signoff(bench):
     make = bench.run("test", "JOBS=2")
     assert make.returncode != 0
     stages = [found.group(1) for found in map(STAGE_LINE.fullmatch, bench.stderr.read_text().splitlines()) if found]
-    assert stages == ["pytest", "layout", "extraction", "characterisation", "block", "signoff"]
+    assert stages == ["pytest", "layout", "extraction", "characterisation", "block", "decks", "signoff"]
     assert "signoff/pending (every figure not yet met" in bench.stdout.read_text()
 
 

@@ -232,19 +232,19 @@ def _check(args) -> int:
     else:
         template = ROOT / "template" / "ti7.toml"
         gds = ROOT / "build" / "gds" / "ti.gds"
+        kit.rule_values()
+        row_template.load(template)
         cells = library_cells()
+        print("row template against the kit's rule values:")
+        if row_template.main_check([str(template)]):
+            return 1
+        print()
         if not gds.is_file():
             raise Stop(f"{gds.relative_to(ROOT)} is missing; `tilesieve layout` (make layout) builds it")
         block = args.block
         routed = ROOT / "build" / "block" / "6_final.gds"
         if block is None and routed.is_file():
             block = routed
-        kit.rule_values()
-        row_template.load(template)
-        print("row template against the kit's rule values:")
-        if row_template.main_check([str(template)]):
-            return 1
-        print()
 
     try:
         report = deck.check(template, gds, cells, rules=args.rule or None, block=block, out=args.out)
@@ -403,6 +403,8 @@ def _run(argv: list[str]) -> int:
         sys.stdout.flush()
         return status
     except (Stop, kit.KitError, row_template.TemplateError) as error:
+        # what the command printed before it stopped goes out first, and a closed output is found here
+        sys.stdout.flush()
         print(f"tilesieve {args.command}: {error}", file=sys.stderr)
         return 1
 
