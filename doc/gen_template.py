@@ -21,6 +21,8 @@ REASONS = {
     "rails.layer": "VSS and VDD are Metal1 rails centred on the bottom and top edges and shared by flipped rows.",
     "rails.width": "At least M1.a and below the M1.e wide-line width. A Via1 pad (V1.a plus V1.c on each side) "
                    "on the outer tracks keeps M1.b from the rail.",
+    "rails.power": "Label of the top rail, which T.rail requires on it.",
+    "rails.ground": "Label of the bottom rail, which T.rail requires on it.",
     "tracks.metal1.pitch": "Equals row.metal1_pitch. Metal1 is HORIZONTAL with OFFSET 0 in the technology LEF.",
     "tracks.metal1.first": "The lowest track above the VSS rail.",
     "tracks.metal1.last": "The highest track below the VDD rail.",

@@ -514,7 +514,8 @@ def rule_pin(shapes: Shapes, box: db.Box, row: Row, limits: Limits) -> Item:
 
     for name in sorted({text for text, x, y in labels} - {row.power, row.ground}):
         points = [db.Point(x, y) for text, x, y in labels if text == name]
-        region = db.Region([p for p in pin_shapes.each() if any(p.inside(point) for point in points)])
+        # a pin shape counts where Metal1 is drawn under it
+        region = db.Region([p for p in pin_shapes.each() if any(p.inside(point) for point in points)]) & metal1
         if region.is_empty():
             region = db.Region([p for p in metal1.each() if any(p.inside(point) for point in points)])
         if region.is_empty():

@@ -6,8 +6,8 @@ tilesieve is a set of KLayout decks that check IHP SG13G2 cell libraries beyond 
 
 | command | what it does |
 |---|---|
-| `make` | sets up `.venv`, lays out every ti cell into `build/`, extracts and characterises it, and runs `tilesieve check` |
-| `make test` | sets up `.venv`, runs pytest, lays out, extracts and characterises every cell, places and routes the test block, runs `signoff run signoff/ti.toml`, and prints `signoff/pending` |
+| `make` | sets up `.venv`, lays out every ti cell into `build/`, extracts and characterises it, and runs `tilesieve check`, which checks the row template and runs the template deck on every cell, every pair of cells and the routed block when it exists (doc/decks.rst) |
+| `make test` | sets up `.venv`, runs pytest, lays out, extracts and characterises every cell, places and routes the test block, runs `tilesieve check`, runs `signoff run signoff/ti.toml`, and prints `signoff/pending` |
 | `make block` | checks `FLOW_HOME`, `PYTHON_EXE` and the flow's tools, lays out, extracts and characterises the library, then places and routes the test block with ORFS into `build/block/` and checks its cells and its netlist (doc/block.rst) |
 
 `make JOBS=N` runs N lclayout and N ngspice processes at once, gives pytest N workers and the block's flow N threads. N must be a whole number from 1 to 256. Without it, each stage starts one a core, as CI does. `make views` lays out, extracts and characterises the whole library and then copies the rebuilt LEF from `build/lef/` to `lef/`, the Liberty files from `build/lib/` to `lib/` and the Verilog models from `build/verilog/` to `cells/CELL/CELL.v`. It commits nothing, so the user reviews the changed views and commits them. `make compare`, which CI does not run, characterises the ti cells and their kit counterparts with the same extraction and characteriser and writes `reports/kit_compare.md` (doc/characterisation.rst). Every stage prints its wall and CPU time, and the block's stage prints each step of the flow as it starts (`block flow: 5_2_route (detail_route.tcl)`).
@@ -19,6 +19,8 @@ tilesieve is a set of KLayout decks that check IHP SG13G2 cell libraries beyond 
 `.venv/bin/tilesieve layout` lays out every cell into `build/gds/` and writes `build/lef/` and the technology files in `build/tech/`. The whole run is built in `build/layout/new/` first, and its files are put in place together once every cell is done, so a failing or interrupted run leaves `build/gds/`, `build/lef/` and `build/tech/` as they were. Every cell's schematic is read, also that of a cell drawn by `draw.py`, and a device with a W or L of zero or less stops the run with the device and file named. Given cell names or `--template`, it writes to `build/layout/partial/` instead, where extraction, characterisation and `tilesieve views` never take it for the library.
 
 `.venv/bin/tilesieve char [CELL ...] [--corner tt] [--jobs N]` characterises cells with ngspice on the netlists that `signoff extract signoff/ti.toml` writes, and writes `build/lib/ti_typ_1p20V_25C.lib`, `build/lib/ti_slow_1p08V_125C.lib` and `build/verilog/CELL.v` (doc/characterisation.rst). It prints a line every ten ngspice runs of a cell, with the runs done and planned, and a line as each cell and corner finishes. A netlist older than its cell's schematic or layout is refused. Both Liberty files replace the earlier pair together once every corner is done, so a failing or interrupted run leaves the earlier pair in `build/lib/`. A second `tilesieve char` in the same tree, and `tilesieve views`, are refused while the first runs. Cell names or `--corner` write to `build/char/partial/` instead. With `--kit` it characterises the kit cells of `kit/` from the netlists in `build/kit/extracted` into `build/kit/lib`.
+
+`.venv/bin/tilesieve check` runs the template deck and prints one table of rules and verdicts. Its markers go to `build/tilesieve/template.lyrdb`, which opens in KLayout's marker browser, and its items to `build/tilesieve/report.json`. With `--template`, `--gds` and `--cells` it checks another library, and `make check-kit` checks the kit's own `sg13g2_stdcell` this way (doc/decks.rst).
 
 `.venv/bin/tilesieve views` copies the views only from a complete and current build. Every cell of the library must be in the built LEF and in both Liberty files, and every view must be newer than the files it is made from (the cell's folder, the template, the locked limits, the layouts and netlists in `build/`, and the package's code that makes it). A view that is cut short (a LEF MACRO without its SIZE or END, a LEF without END LIBRARY, a Liberty cell without its area, a model without its module or endmodule) is refused too. Otherwise it names each missing, stale or cut file and copies nothing. The copies are written beside the committed files first and then put in place together. Staleness is judged by modification times, so a source put back with an earlier time (by `cp -p`, `rsync -a` or `tar`) is not seen.
 
