@@ -14,7 +14,8 @@ KIT_TEMPLATE = ROOT / "template" / "sg13g2_stdcell.toml"
 # Metal1 pins of the kit's cells that hold no Via1 access point on a track crossing; the kit's cells are
 # routed with vias placed off the tracks, so these stand on signoff/pending as library:miss:kit_pin_access
 PIN_MISSES = [
-    ("sg13g2_a21o_1", "A2"), ("sg13g2_a21o_2", "A1"), ("sg13g2_a221oi_1", "A2"), ("sg13g2_dlhrq_1", "GATE"),
+    ("sg13g2_a21o_1", "A2"), ("sg13g2_a21o_2", "A1"), ("sg13g2_a221oi_1", "A2"), ("sg13g2_a221oi_1", "Y"),
+    ("sg13g2_dlhrq_1", "GATE"),
     ("sg13g2_dlhrq_1", "RESET_B"), ("sg13g2_mux4_1", "S1"), ("sg13g2_or4_1", "C"), ("sg13g2_or4_2", "C"),
     ("sg13g2_sdfbbp_1", "RESET_B"), ("sg13g2_sdfbbp_1", "SCD"), ("sg13g2_sdfbbp_1", "SCE"),
     ("sg13g2_sdfbbp_1", "SET_B"), ("sg13g2_xor2_1", "X"),
@@ -89,6 +90,24 @@ def test_a_cell_list_file_that_names_no_cell_or_two_on_a_line_is_refused(tmp_pat
     path = tmp_path / "cells.txt"
     path.write_text(text)
     with pytest.raises(cli.Stop, match=line):
+        cli.cell_names([str(path)])
+
+
+def test_a_cell_list_with_a_byte_order_mark_is_read(tmp_path):
+    path = tmp_path / "cells.txt"
+    path.write_bytes("\ufeffsg13g2_inv_1\r\nsg13g2_inv_2\r\n".encode("utf-8"))
+    assert cli.cell_names([str(path)]) == ["sg13g2_inv_1", "sg13g2_inv_2"]
+
+
+@pytest.mark.parametrize("content, line", [
+    ("sg13g2_inv_1\n".encode("utf-16"), "is not UTF-8 text"),
+    (None, "is not found"),
+])
+def test_a_cell_list_that_is_missing_or_not_utf8_is_named(tmp_path, content, line):
+    path = tmp_path / "cells.txt"
+    if content is not None:
+        path.write_bytes(content)
+    with pytest.raises(cli.Stop, match=f"the cell list {path} {line}"):
         cli.cell_names([str(path)])
 
 

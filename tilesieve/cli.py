@@ -268,10 +268,15 @@ def _check(args) -> int:
 
 def cell_names(values: list) -> list:
     """Cell names, or the names in a file of one name a line when one existing file is given."""
-    if len(values) == 1 and Path(values[0]).is_file():
+    if len(values) == 1 and ("/" in values[0] or Path(values[0]).exists()):
         path = Path(values[0])
-        names = [line.strip() for line in path.read_text().splitlines()
-                 if line.strip() and not line.strip().startswith("#")]
+        if not path.is_file():
+            raise Stop(f"the cell list {path} is not found")
+        try:
+            text = path.read_text(encoding="utf-8-sig")
+        except UnicodeDecodeError as error:
+            raise Stop(f"the cell list {path} is not UTF-8 text: {error.reason} at byte {error.start}") from None
+        names = [line.strip() for line in text.splitlines() if line.strip() and not line.strip().startswith("#")]
         if not names:
             raise Stop(f"the cell list {path} names no cell")
         bad = [name for name in names if len(name.split()) != 1]

@@ -18,6 +18,8 @@ RULES = ("T.height", "T.site", "T.rail", "T.pin", "T.well", "T.abut", "T.tap")
 CELL_RULES = ("T.height", "T.site", "T.rail", "T.pin", "T.well")
 WELLS = ("NWell", "pSD")
 OUTLINE_LAYERS = ("prBoundary", "prBoundary.boundary")
+# metals whose pin and text purposes the deck reads
+RAIL_LAYERS = ("Metal1", "Metal2")
 # far beyond any cell or block, in nm
 FAR = 10 ** 9
 # findings written out for one subject and rule; the markers hold them all
@@ -36,7 +38,6 @@ class Unevaluable(Exception):
 class Row:
     """The template as the deck reads it, every length in nm."""
     path: Path
-    name: str
     grid: int
     height: int
     site: int
@@ -139,18 +140,23 @@ def read_template(path: Path | str) -> Row:
         raise DeckError(str(error)) from None
 
 
+def finite(value: float, key: str, where: str) -> float:
+    if not math.isfinite(value):
+        raise DeckError(f"{where}: key {key} must be a finite number, not {value}")
+    return value
+
+
 def _row(path: Path, data: dict, where: str) -> Row:
-    name = _get(data, "name", str, where)
     kit_name = _get(data, "kit", str, where)
     if kit_name != kit.KIT:
         raise DeckError(f"{where}: key kit is {kit_name!r}, but tilesieve knows only the kit {kit.KIT}")
-    grid_um = _get(data, "grid", float, where)
+    grid_um = finite(_get(data, "grid", float, where), "grid", where)
     grid = to_dbu(grid_um, 0.001, f"{where}: key grid")
     if grid <= 0:
         raise DeckError(f"{where}: key grid must be greater than 0")
 
     def length(key: str, value=None, least: int = 1) -> int:
-        value = _get(data, key, float, where) if value is None else value
+        value = finite(_get(data, key, float, where) if value is None else value, key, where)
         nm = to_dbu(value, grid_um, f"{where}: key {key}")
         if nm < least:
             raise DeckError(f"{where}: key {key} must be {'greater than 0' if least else 'at least 0'}")
@@ -164,8 +170,8 @@ def _row(path: Path, data: dict, where: str) -> Row:
 
     height = length("row.height")
     rail_layer = _get(data, "rails.layer", str, where)
-    if rail_layer not in kit.LAYERS or "." in rail_layer:
-        raise DeckError(f"{where}: key rails.layer names no drawn layer of the kit: {rail_layer!r}")
+    if rail_layer not in RAIL_LAYERS:
+        raise DeckError(f"{where}: key rails.layer must be one of {', '.join(RAIL_LAYERS)}, not {rail_layer!r}")
     rail_width = length("rails.width")
     if rail_width % (2 * grid):
         raise DeckError(f"{where}: key rails.width = {um(rail_width)} must be an even number of grid steps, "
@@ -230,7 +236,7 @@ def _row(path: Path, data: dict, where: str) -> Row:
         raise DeckError(f"{where}: key outline.layer must be one of {', '.join(OUTLINE_LAYERS)}, not {outline!r}")
 
     return Row(
-        path=path, name=name, grid=grid, height=height, site=length("site.width"),
+        path=path, grid=grid, height=height, site=length("site.width"),
         rail_layer=rail_layer, rail_width=rail_width,
         power=_get(data, "rails.power", str, where), ground=_get(data, "rails.ground", str, where),
         metal1_pitch=length("tracks.metal1.pitch"), metal1_first=first, metal1_last=last,
@@ -416,6 +422,14 @@ def spans_words(spans) -> str:
     return ", ".join(f"{um(low)} to {um(high)}" for low, high in spans) or "nowhere"
 
 
+def region_of(shapes) -> db.Region:
+    """A region of boxes or polygons, which klayout 0.28 cannot make from a list in one call."""
+    region = db.Region()
+    for shape in shapes:
+        region.insert(shape)
+    return region
+
+
 def clear(box: db.Box, others: db.Region, distance: int) -> bool:
     """The box keeps at least distance (Euclidean) from every shape of others, touching counting as too close."""
     shape = db.Region(box)
@@ -484,6 +498,10 @@ def rule_rail(shapes: Shapes, box: db.Box, row: Row, limits: Limits) -> Item:
         holders = [polygon for polygon in metal.each() if polygon.touches(rail)]
         names = sorted({text for text, x, y in labels
                         if any(polygon.inside(db.Point(x, y)) for polygon in holders)})
+        for text, x, y in labels:
+            if text == name and not any(polygon.inside(db.Point(x, y)) for polygon in holders):
+                item.findings.append(f"a {name} label at {at(x, y)} lies off the {where} rail")
+                item.markers.append(db.Box(x - row.grid, y - row.grid, x + row.grid, y + row.grid))
         if name not in names:
             item.findings.append(f"the {where} rail carries no {name} label")
             item.markers.append(rail)
@@ -507,23 +525,44 @@ def rule_pin(shapes: Shapes, box: db.Box, row: Row, limits: Limits) -> Item:
     metal1 = shapes.region("Metal1")
     metal2 = shapes.region("Metal2")
     via1 = shapes.region("Via1")
-    columns = tracks(box.left, box.right, box.left + row.metal2_offset, row.metal2_pitch)
+    # a pad on a track along a cell side would lie half in the neighbour
+    columns = [x for x in tracks(box.left, box.right, box.left + row.metal2_offset, row.metal2_pitch)
+               if box.left < x < box.right]
     lines = [box.bottom + row.metal1_pitch * k for k in range(row.metal1_first, row.metal1_last + 1)
              if box.bottom <= box.bottom + row.metal1_pitch * k <= box.top]
     half = limits.via // 2
 
+    def holding(region: db.Region, points: list) -> db.Region:
+        return region_of(p for p in region.each() if any(p.inside(point) for point in points))
+
     for name in sorted({text for text, x, y in labels} - {row.power, row.ground}):
         points = [db.Point(x, y) for text, x, y in labels if text == name]
-        # a pin shape counts where Metal1 is drawn under it
-        region = db.Region([p for p in pin_shapes.each() if any(p.inside(point) for point in points)]) & metal1
+        # a pin shape counts where Metal1 is drawn under it; a label beside the pin shape on the same Metal1
+        # names that pin shape
+        region = holding(pin_shapes, points) & metal1
         if region.is_empty():
-            region = db.Region([p for p in metal1.each() if any(p.inside(point) for point in points)])
+            under = holding(metal1, points)
+            region = (pin_shapes & under) if not (pin_shapes & under).is_empty() else under
         if region.is_empty():
             item.findings.append(f"pin {name}: its label at {at(points[0].x, points[0].y)} lies on no Metal1")
             item.markers.append(db.Box(points[0].x - row.grid, points[0].y - row.grid,
                                        points[0].x + row.grid, points[0].y + row.grid))
             continue
+        own = metal1.interacting(region)
+        names = sorted({text for text, x, y in labels if any(p.inside(db.Point(x, y)) for p in own.each())})
+        if names != [name]:
+            item.findings.append(f"pin {name}: its Metal1 carries labels of {', '.join(names)}")
+            item.markers.extend(own.each())
         others = metal1.not_interacting(region)
+        notches = {str(pair) for pair in own.space_check(limits.m1_space).each()}
+
+        def room(pad: db.Box) -> bool:
+            """The pad keeps M1.b from other Metal1, and makes no space or notch below it with the pin's own."""
+            if not clear(pad, others, limits.m1_space):
+                return False
+            merged = (own + db.Region(pad)).merged()
+            return all(str(pair) in notches for pair in merged.space_check(limits.m1_space).each())
+
         bounds = region.bbox()
         reasons = Counter()
         found = None
@@ -531,12 +570,11 @@ def rule_pin(shapes: Shapes, box: db.Box, row: Row, limits: Limits) -> Item:
             for x in columns:
                 if not (bounds.left <= x <= bounds.right and bounds.bottom <= y <= bounds.top):
                     continue
-                via = db.Box(x - half, y - half, x + half, y + half)
                 if not any(polygon.inside(db.Point(x, y)) for polygon in region.each()):
                     continue
-                if not any(clear(pad, others, limits.m1_space)
-                             for pad in (via.enlarged(limits.via_m1_end, limits.via_m1),
-                                         via.enlarged(limits.via_m1, limits.via_m1_end))):
+                via = db.Box(x - half, y - half, x + half, y + half)
+                if not any(room(pad) for pad in (via.enlarged(limits.via_m1_end, limits.via_m1),
+                                                 via.enlarged(limits.via_m1, limits.via_m1_end))):
                     reasons["no room for the Metal1 pad"] += 1
                 elif not any(clear(pad, metal2, limits.m2_space)
                              for pad in (via.enlarged(limits.via_m2, limits.via_m2_end),
@@ -552,8 +590,8 @@ def rule_pin(shapes: Shapes, box: db.Box, row: Row, limits: Limits) -> Item:
         if found is None:
             tried = sum(reasons.values())
             why = ", ".join(f"{count} with {reason}" for reason, count in sorted(reasons.items()))
-            item.findings.append(f"pin {name} has no access point ({tried} track crossings in the pin"
-                                 f"{': ' + why if why else ''})")
+            item.findings.append(f"pin {name} has no access point ({tried} track crossings in the pin inside the "
+                                 f"sides{': ' + why if why else ''})")
             item.markers.extend(region.each())
 
     for polygon in shapes.region("Metal2.pin").each():
@@ -561,11 +599,12 @@ def rule_pin(shapes: Shapes, box: db.Box, row: Row, limits: Limits) -> Item:
         width = limits.m2_width // 2
         centred = [x for x in tracks(bounds.left + width, bounds.right - width, box.left + row.metal2_offset,
                                      row.metal2_pitch)
-                   if (db.Region(db.Box(x - width, bounds.bottom, x + width, bounds.top))
-                       - db.Region(polygon)).is_empty()]
+                   if box.left < x < box.right
+                   and (db.Region(db.Box(x - width, bounds.bottom, x + width, bounds.top))
+                        - db.Region(polygon)).is_empty()]
         if not centred:
             item.findings.append(f"the Metal2 pin from {at(bounds.left, bounds.bottom)} to "
-                                 f"{at(bounds.right, bounds.top)} is not centred on a Metal2 track")
+                                 f"{at(bounds.right, bounds.top)} is not centred on a Metal2 track inside the sides")
             item.markers.append(polygon)
     return item
 
@@ -580,8 +619,8 @@ def rule_well(shapes: Shapes, box: db.Box, row: Row, limits: Limits) -> Item:
             if spans != bands:
                 item.findings.append(f"{layer} meets the {side} side at y {spans_words(spans)}, "
                                      f"not {spans_words(bands)}")
-                wrong = db.Region([db.Box(x - row.grid, low, x + row.grid, high) for low, high in spans]) ^ \
-                    db.Region([db.Box(x - row.grid, low, x + row.grid, high) for low, high in bands])
+                wrong = (region_of(db.Box(x - row.grid, low, x + row.grid, high) for low, high in spans)
+                         ^ region_of(db.Box(x - row.grid, low, x + row.grid, high) for low, high in bands))
                 item.markers.extend(wrong.each())
             reach = row.overhang[layer]
             if not reach:
@@ -624,9 +663,9 @@ def placed(shapes: Shapes, box: db.Box, mirrored: bool) -> db.ICplxTrans:
 
 
 def rule_abut(cells: list, row: Row, limits: Limits) -> tuple:
-    """Items of the pairs that fail or cannot be evaluated, and the number of pairs checked."""
-    window = 2 * max(max(limits.well_width.values()), max(limits.well_space.values())) + \
-        max(row.overhang.values()) + row.grid
+    """Items of the pairs that fail, and the number of pairs checked."""
+    rules = max(max(limits.well_width.values()), max(limits.well_space.values()))
+    window = 3 * rules + max(row.overhang.values())
     clip = db.Region(db.Box(-window, -FAR, window, FAR))
     sides = {}  # (cell, mirrored): (right strips, left strips), keyed by layer
     items = []
@@ -659,7 +698,7 @@ def rule_abut(cells: list, row: Row, limits: Limits) -> tuple:
                     left = sides[(second, second_mirrored)][1]
                     junction = (key(right), key(left))
                     if junction not in judged:
-                        judged[junction] = junction_markers(right, left, limits)
+                        judged[junction] = junction_markers(right, left, limits, window)
                     findings, markers = judged[junction]
                     if findings:
                         flips = f"{'MY' if first_mirrored else 'R0'} {'MY' if second_mirrored else 'R0'}"
@@ -668,63 +707,83 @@ def rule_abut(cells: list, row: Row, limits: Limits) -> tuple:
     return items, checked
 
 
-def junction_markers(right: dict, left: dict, limits: Limits) -> tuple:
+def well_markers(region: db.Region, layer: str, limits: Limits) -> list:
+    short = "NW" if layer == "NWell" else layer
+    return [(kind, f"{short}.{letter} {um(value)} um", pair)
+            for kind, letter, value, pairs in (
+                ("width", "a", limits.well_width[layer], region.width_check(limits.well_width[layer])),
+                ("space or notch", "b", limits.well_space[layer], region.space_check(limits.well_space[layer])))
+            for pair in pairs.each()]
+
+
+def junction_markers(right: dict, left: dict, limits: Limits, window: int) -> tuple:
+    """Width, space and notch markers of the merged wells that neither cell has alone, leaving out those on the
+    edges that clipping to the window makes."""
+    def clipped(edge: db.Edge) -> bool:
+        return edge.p1.x == edge.p2.x and abs(edge.p1.x) == window
+
     findings, markers = [], []
     for layer in WELLS:
-        merged = (right[layer] + left[layer]).merged()
-        for kind, rule, pairs in (
-                ("width", f"{'NW' if layer == 'NWell' else layer}.a {um(limits.well_width[layer])} um",
-                 merged.width_check(limits.well_width[layer])),
-                ("space or notch", f"{'NW' if layer == 'NWell' else layer}.b {um(limits.well_space[layer])} um",
-                 merged.space_check(limits.well_space[layer]))):
-            for pair in pairs.each():
-                bounds = pair.bbox()
-                if bounds.left <= 0 <= bounds.right:
-                    findings.append(f"merged {layer} {kind} below {rule} at the junction, y {um(bounds.bottom)} "
-                                    f"to {um(bounds.top)}")
-                    markers.append(pair)
+        alone = {str(pair) for strip in (right[layer], left[layer])
+                 for _, _, pair in well_markers(strip.merged(), layer, limits)}
+        for kind, rule, pair in well_markers((right[layer] + left[layer]).merged(), layer, limits):
+            bounds = pair.bbox()
+            if str(pair) in alone or clipped(pair.first) or clipped(pair.second):
+                continue
+            findings.append(f"merged {layer} {kind} below {rule} at the junction, from "
+                            f"{at(bounds.left, bounds.bottom)} to {at(bounds.right, bounds.top)}")
+            markers.append(pair)
     return findings, markers
 
 
 # ties
 
-def tap_markers(activ: db.Region, gates: db.Region, nwell: db.Region, psd: db.Region, outlines: list,
-                row: Row) -> tuple:
-    """The parts of transistor Activ beyond the reach of a tie of its own well in its row."""
+def tap_markers(regions: dict, outlines: list, row: Row) -> tuple:
+    """The parts of transistor Activ beyond the reach of a tie of its own well in its row, and the number of
+    transistor pieces."""
     bottoms = {bottom % row.height for bottom in (box.bottom for box in outlines)}
     if not bottoms:
         raise Unevaluable(f"no {row.outline} outline to give the rows")
     if len(bottoms) > 1:
         raise Unevaluable(f"the cells' outlines are not on one row grid of {um(row.height)} um")
     origin = bottoms.pop()
+    activ, gates, nwell, psd = (regions[name] for name in ("Activ", "GatPoly", "NWell", "pSD"))
 
     # Activ is split by implant, because a tie may butt on the source of a transistor in one Activ polygon:
-    # N+ in NWell and P+ outside it are ties, the others transistors where GatPoly crosses them
+    # N+ in NWell and P+ outside it are ties where they hold a contact, the others transistors where GatPoly
+    # crosses them
     inside, outside = activ & nwell, activ - nwell
-    wells = {"NWell": (inside - psd).not_overlapping(gates), "PWell": (outside & psd).not_overlapping(gates)}
+    ties = {"NWell": (inside - psd).not_overlapping(gates).overlapping(regions["Cont"]),
+            "PWell": (outside & psd).not_overlapping(gates).overlapping(regions["Cont"])}
     devices = {"NWell": (inside & psd).overlapping(gates), "PWell": (outside - psd).overlapping(gates)}
-
     findings, markers = [], []
+    for polygon in ((inside - psd) + (outside & psd)).overlapping(gates).each():
+        bounds = polygon.bbox()
+        findings.append(f"Activ under GatPoly from {at(bounds.left, bounds.bottom)} to {at(bounds.right, bounds.top)} "
+                        f"is neither PMOS (P+ in NWell) nor NMOS (N+ outside NWell)")
+        markers.append(polygon)
+
     for well, kind in (("NWell", "PMOS"), ("PWell", "NMOS")):
         served = db.Region()
-        for tie in wells[well].each():
+        for tie in ties[well].each():
             bounds = tie.bbox()
             first = (bounds.bottom - origin) // row.height
             last = -((origin - bounds.top) // row.height) - 1
-            for k in range(first, last + 1):
-                served.insert(db.Box(bounds.left - row.reach, origin + k * row.height,
-                                     bounds.right + row.reach, origin + (k + 1) * row.height))
+            reach = region_of(db.Box(bounds.left - row.reach, origin + k * row.height, bounds.right + row.reach,
+                                     origin + (k + 1) * row.height) for k in range(first, last + 1))
+            # an NWell tie serves only its own NWell, never an island of NWell beside it
+            served += reach & nwell.interacting(db.Region(tie)) if well == "NWell" else reach
         beyond = devices[well] - served
         for polygon in beyond.each():
             bounds = polygon.bbox()
             findings.append(f"{kind} Activ from {at(bounds.left, bounds.bottom)} to {at(bounds.right, bounds.top)} "
-                            f"lies beyond {um(row.reach)} um of every {well} tie in its row")
+                            f"lies beyond {um(row.reach)} um of every {well} tie in its row and well")
             markers.append(polygon)
     return findings, markers, sum(devices[well].count() for well in devices)
 
 
 def layers_of(shapes: Shapes, trans=None) -> dict:
-    names = ("Activ", "GatPoly", "NWell", "pSD")
+    names = ("Activ", "GatPoly", "Cont", "NWell", "pSD")
     return {name: shapes.region(name).transformed(trans) if trans else shapes.region(name) for name in names}
 
 
@@ -735,7 +794,7 @@ def rule_tap_row(shapes: Shapes, box: db.Box, tie, row: Row) -> Item:
     if tie is not None:
         tie_shapes, tie_box = tie
         members = [(tie_shapes, tie_box, -tie_box.width()), (shapes, box, 0), (tie_shapes, tie_box, box.width())]
-    regions = {name: db.Region() for name in ("Activ", "GatPoly", "NWell", "pSD")}
+    regions = {name: db.Region() for name in ("Activ", "GatPoly", "Cont", "NWell", "pSD")}
     outlines = []
     for member, member_box, x in members:
         trans = db.Trans(db.Vector(x - member_box.left, -member_box.bottom))
@@ -743,19 +802,22 @@ def rule_tap_row(shapes: Shapes, box: db.Box, tie, row: Row) -> Item:
             regions[name] += region
         outlines.append(member_box.transformed(trans))
     regions = {name: region.merged() for name, region in regions.items()}
-    findings, markers, _ = tap_markers(regions["Activ"], regions["GatPoly"], regions["NWell"], regions["pSD"],
-                                       outlines, row)
+    findings, markers, _ = tap_markers(regions, outlines, row)
     item.findings.extend(findings)
     item.markers.extend(markers)
     return item
 
 
-def rule_tap_block(path: Path, row: Row) -> Item:
+def read_block(path: Path) -> db.Layout:
     layout = read_gds(path)
     tops = list(layout.top_cells())
     if len(tops) != 1:
         raise DeckError(f"{path}: a routed block must have one top cell, not {len(tops)}")
-    top = tops[0]
+    return layout
+
+
+def rule_tap_block(layout: db.Layout, row: Row) -> Item:
+    top = next(iter(layout.top_cells()))
     item = Item("T.tap", f"block {top.name}", "pass")
     shapes = Shapes(layout, top)
 
@@ -769,9 +831,9 @@ def rule_tap_block(path: Path, row: Row) -> Item:
                 outlines.append(iterator.shape().bbox().transformed(iterator.trans()))
             iterator.next()
     try:
-        regions = layers_of(shapes)
-        findings, markers, _ = tap_markers(regions["Activ"], regions["GatPoly"], regions["NWell"], regions["pSD"],
-                                           outlines, row)
+        findings, markers, count = tap_markers(layers_of(shapes), outlines, row)
+        if not count:
+            raise Unevaluable("it holds no transistor, as a block of abstract cells would")
     except Unevaluable as error:
         return Item("T.tap", item.subject, "error", [f"cannot be evaluated: {error}"])
     item.findings.extend(findings)
@@ -801,8 +863,7 @@ def check(template: Path | str, gds: Path | str, cells: list, rules=None, pairs:
     missing = [cell for cell in cells if layout.cell(cell) is None]
     if missing:
         raise DeckError(f"{gds}: holds no cell {', '.join(missing)}")
-    if block is not None and not Path(block).is_file():
-        raise DeckError(f"{block}: routed block GDS not found")
+    block_layout = read_block(Path(block)) if block is not None else None
 
     items = []
     checked = Counter()
@@ -844,7 +905,7 @@ def check(template: Path | str, gds: Path | str, cells: list, rules=None, pairs:
                 continue
             items.append(_evaluated("T.tap", shapes.name, lambda: rule_tap_row(shapes, box, tie, row)))
         if block is not None:
-            items.append(rule_tap_block(Path(block), row))
+            items.append(rule_tap_block(block_layout, row))
             checked["T.tap"] += 1
 
     if "T.abut" in chosen:

@@ -132,8 +132,14 @@ def ties(cell: Cell, width: float):
     left, bottom, right, top = PSD_CUTOUT
     cell.put("psd", ("pSD", box(0, bottom, left, HEIGHT)), ("pSD", box(right, bottom, width, HEIGHT)),
              ("pSD", box(left, top, right, HEIGHT)))
-    cell.put("nwell tie", ("Activ", box(*NWELL_TIE)))
-    cell.put("pwell tie", ("pSD", box(*PWELL_TIE_PSD)), ("Activ", box(*PWELL_TIE)))
+    cell.put("nwell tie", ("Activ", box(*NWELL_TIE)), ("Cont", centred(NWELL_TIE)))
+    cell.put("pwell tie", ("pSD", box(*PWELL_TIE_PSD)), ("Activ", box(*PWELL_TIE)), ("Cont", centred(PWELL_TIE)))
+
+
+def centred(area: tuple, size: float = 0.16) -> db.Box:
+    """A contact of the kit's size in the middle of an area."""
+    x, y = (area[0] + area[2]) / 2, (area[1] + area[3]) / 2
+    return box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def tie_cell() -> Cell:
@@ -296,11 +302,14 @@ def rail_cases() -> list:
     case("rail_power_short_left", "fail", "power", *metal("Metal1", 0.005, 2.81, WIDTH, 3.07))
     case("rail_power_short_right", "fail", "power", *metal("Metal1", 0, 2.81, 1.435, 3.07))
 
-    # 5 nm further beyond the edge, in the middle of the rail or past a side
+    # 5 nm further beyond the edge in the middle of the rail
     case("rail_ground_beyond_edge", "fail", "extra", ("Metal1", box(0.50, -0.135, 0.90, -0.13)))
     case("rail_power_beyond_edge", "fail", "extra", ("Metal1", box(0.50, 3.07, 0.90, 3.075)))
-    case("rail_ground_beyond_right", "fail", "ground", *metal("Metal1", 0, -0.13, 1.445, 0.13))
-    case("rail_power_beyond_left", "fail", "power", *metal("Metal1", -0.005, 2.81, WIDTH, 3.07))
+    # A rail 5 nm past a side is right between the sides, which is all that T.rail judges. Metal1 beyond a
+    # side is left to the side margins of T.margin, which is not built, so these pass and stand on the pending
+    # list under library:rule:T.margin.
+    case("rail_ground_beyond_right", "pass", "ground", *metal("Metal1", 0, -0.13, 1.445, 0.13))
+    case("rail_power_beyond_left", "pass", "power", *metal("Metal1", -0.005, 2.81, WIDTH, 3.07))
 
     # a Metal1 strap from the rail into the cell leaves the side lines and the outer half alone
     case("rail_with_strap", "pass", "extra", ("Metal1", box(0.70, 0.13, 0.90, 0.60)))
@@ -339,12 +348,25 @@ def pin_cases() -> list:
     case("pin_metal1_diagonal_room", "pass", "extra", ("Metal1", box(1.235, 0.60, 1.35, 1.025)))
     case("pin_metal1_diagonal_close", "fail", "extra", ("Metal1", box(1.225, 0.60, 1.35, 1.035)))
 
-    # Via1 enclosure in the pin
+    # Via1 enclosure in the pin: the router's pad makes up an enclosure that the pin lacks, so a pin 5 nm short
+    # of it still has an access point
     left, bottom, right, top = PIN
     pin_area = {"left": (left + 0.005, bottom, right, top), "right": (left, bottom, right - 0.005, top),
                 "bottom": (left, bottom + 0.005, right, top)}
     for side, area in pin_area.items():
-        case(f"pin_enclosure_short_{side}", "fail", "pin", *metal("Metal1", *area))
+        case(f"pin_enclosure_short_{side}", "pass", "pin", *metal("Metal1", *area))
+
+    # the crossing on the pin's edge, and 5 nm outside it
+    x, y = CROSSING
+    edge_area = {"left": ((x, bottom, right + 0.10, top), (x + 0.005, bottom, right + 0.10, top)),
+                 "right": ((left - 0.10, bottom, x, top), (left - 0.10, bottom, x - 0.005, top)),
+                 "bottom": ((left, y, right, top), (left, y + 0.005, right, top))}
+    for side, (edge, short) in edge_area.items():
+        for name, verdict, area in ((f"pin_crossing_on_{side}_edge", "pass", edge),
+                                    (f"pin_crossing_outside_{side}_edge", "fail", short)):
+            cell = base(name)
+            pin(cell, "A", area, at=((area[0] + area[2]) / 2, (area[1] + area[3]) / 2))
+            specs.append(one(name, "T.pin", verdict, cell))
 
     # the R3 case: the pin's only access point is on the track at y = 0.42, next to the ground rail
     for rail, verdict in ((0.26, "pass"), (0.27, "pass"), (0.28, "fail")):
@@ -365,9 +387,9 @@ def pin_cases() -> list:
     case("pin_via1_left_exact", "pass", "extra", ("Via1", box(0.455, 1.165, 0.645, 1.355)))
     case("pin_via1_left_close", "fail", "extra", ("Via1", box(0.46, 1.165, 0.65, 1.355)))
 
-    # two pins, one without an access point: B is 0.20 wide over two crossings, 5 nm short of the Via1 enclosure
-    bad_area = (0.38, 1.55, 0.58, 2.25)
-    bad_label = (0.48, 1.90)
+    # two pins, one without an access point: B is 0.20 wide and ends 5 nm short of the track at x = 0.48
+    bad_area = (0.485, 1.55, 0.685, 2.25)
+    bad_label = (0.585, 1.90)
     for name, order, names in (("pin_two_good_drawn_first", ("pin", "second"), ("A", "B")),
                                ("pin_two_bad_drawn_first", ("second", "pin"), ("A", "B")),
                                ("pin_two_bad_named_first", ("pin", "second"), ("B", "A"))):
@@ -567,6 +589,10 @@ def input_cases() -> list:
              template=edit(ti7(), "rails", "width", '"wide"'), **raised),
         Spec("input_template_wells_missing", "T.well", "error", [cell],
              template=edit(edit(ti7(), "wells", "nwell_bottom"), "wells", "psd_bottom"), **raised),
+        Spec("input_template_off_grid", "T.rail", "error", [cell],
+             template=edit(ti7(), "rails", "width", "0.263"), **raised),
+        Spec("input_tie_cell_absent", "T.tap", "error", [cell],
+             template=edit(ti7(), "ties", "cell", '"ti_absent"'), **raised),
         Spec("input_template_nokit", "T.height", "error", [cell],
              template=edit(ti7(), None, "kit", '"nokit"'), **raised),
         Spec("input_cell_absent", "T.height", "error", [cell], checked=["absent"], **raised),
@@ -597,9 +623,83 @@ def input_cases() -> list:
     return specs
 
 
+# faults found by the review of the deck (doc/design_review.rst, V1 to V14)
+
+def review_cases() -> list:
+    raised = {"raises": True}
+    specs = []
+
+    # V1: NWell wholly past the right side, 0.58 um from the neighbour's NWell
+    stray = base("review_stray_nwell").put("stray", ("NWell", box(WIDTH + 0.45, 0.05, WIDTH + 1.15, 0.75)))
+    specs.append(one("review_stray_nwell", "T.abut", "fail", stray))
+
+    # V2: the only crossing of a pin on the right side, and a Metal2 pin centred on the left side
+    side_pin = base("review_pin_on_side").drop("pin").drop("pin label")
+    pin(side_pin, "A", (1.20, 1.58, WIDTH, 1.78), at=(1.32, 1.68))
+    specs.append(one("review_pin_on_side", "T.pin", "fail", side_pin))
+    side_metal2 = base("review_metal2_pin_on_side").put(
+        "metal2 pin", *metal("Metal2", -0.10, 0.60, 0.10, 2.20), ("Metal2.text", label("Z", 0.0, 1.40)))
+    specs.append(one("review_metal2_pin_on_side", "T.pin", "fail", side_metal2))
+
+    # V5: a PMOS in an island of NWell that holds no tie, and the same PMOS in NWell joined to the ties
+    for name, verdict, island in (("review_nwell_island", "fail", True), ("review_nwell_joined", "pass", False)):
+        cell = frame(name, 4.80)
+        if island:
+            cell.put("nwell", ("NWell", box(0, WELL_BOTTOM, 0.72, HEIGHT)), ("NWell", box(4.08, WELL_BOTTOM, 4.80, HEIGHT)),
+                     ("NWell", box(1.34, WELL_BOTTOM, 3.46, 2.32)))
+        cell.put("pmos", ("Activ", box(2.00, 1.64, 2.80, 2.00)), ("GatPoly", box(2.30, 1.46, 2.43, 2.18)))
+        specs.append(one(name, "T.tap", verdict, cell))
+
+    # V6: pSD moved from the PMOS to the NMOS, so neither transistor is of a kind
+    swapped = base("review_implants_swapped").put("psd", ("pSD", box(0, 0.20, WIDTH, 1.12)))
+    specs.append(one("review_implants_swapped", "T.tap", "fail", swapped))
+
+    # V7: a routed block of cells that have an outline and no transistor
+    abstract = frame("ti_abstract")
+    top = Cell("ti_block_abstract").place(abstract, 0, 0).place(abstract, WIDTH, 0).place(abstract, 0, 2 * HEIGHT, True)
+    specs.append(Spec("review_block_without_transistors", "T.tap", "error", [base("review_block_cell")], block=top))
+
+    # V8: templates that would end in a traceback
+    for name, section, key, value in (("review_rails_on_nwell", "rails", "layer", '"NWell"'),
+                                      ("review_height_inf", "row", "height", "inf"),
+                                      ("review_grid_nan", None, "grid", "nan")):
+        specs.append(Spec(name, "T.rail", "error", [base(name)], template=edit(ti7(), section, key, value), **raised))
+
+    # V11: a second pin's label on pin A, and a VDD label on pin A
+    two_names = base("review_two_names").put("second label", ("Metal1.pin", label("B", 0.96, 1.50)))
+    specs.append(one("review_two_names", "T.pin", "fail", two_names))
+    vdd_on_pin = base("review_vdd_on_pin").put("second label", ("Metal1.text", label("VDD", 0.96, 1.50)))
+    specs.append(one("review_vdd_on_pin", "T.rail", "fail", vdd_on_pin))
+
+    # V12: a U-shaped pin whose only crossing is between its arms; the pad long in y is exactly M1.b from both
+    # arms, and 5 nm closer
+    for name, verdict, inner_left, inner_right in (("review_u_pin_exact", "pass", 0.675, 1.245),
+                                                    ("review_u_pin_close", "fail", 0.68, 1.24)):
+        cell = base(name).drop("pin").drop("pin label")
+        cell.put("pin", *metal("Metal1", 0.52, 1.18, 1.40, 1.34), *metal("Metal1", 0.52, 1.18, inner_left, 2.00),
+                 *metal("Metal1", inner_right, 1.18, 1.40, 2.00))
+        cell.put("pin label", ("Metal1.text", label("C", 0.60, 1.80)))
+        specs.append(one(name, "T.pin", verdict, cell))
+
+    # V13: a tie cell whose ties hold no contact
+    open_tie = tie_cell().copy("ti_tap_open")
+    open_tie.put("nwell tie", ("Activ", box(*NWELL_TIE)))
+    open_tie.put("pwell tie", ("pSD", box(*PWELL_TIE_PSD)), ("Activ", box(*PWELL_TIE)))
+    specs.append(Spec("review_tie_without_contact", "T.tap", "fail", [base("review_tie_without_contact"), open_tie],
+                      template=edit(ti7(), "ties", "cell", '"ti_tap_open"')))
+
+    # V14: the label on the pin's Metal1 beside its pin shape, which holds no crossing
+    beside = base("review_label_beside_pin_shape")
+    beside.put("pin", ("Metal1", box(*PIN)), ("Metal1", box(1.065, 1.40, 1.30, 1.60)),
+               ("Metal1.pin", box(0.855, 1.40, 1.065, 1.60)))
+    beside.put("pin label", ("Metal1.text", label("A", 1.20, 1.50)))
+    specs.append(one("review_label_beside_pin_shape", "T.pin", "fail", beside))
+    return specs
+
+
 def specs() -> list:
     return height_cases() + site_cases() + rail_cases() + pin_cases() + well_cases() + abut_cases() + \
-        tap_cases() + input_cases()
+        tap_cases() + input_cases() + review_cases()
 
 
 def make_cases(folder: Path) -> list:
