@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was tested against concrete failing cases in nine rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. The fifth (C1 to C8) was made on the characteriser of the combinational cells, and the sixth (D1 to D7) on its latches and flip-flops, each by a reviewer that had no part in it, on ngspice runs of edited netlists and datasheets in a copy of the project. The seventh (L1 to L11) was made on the layouts of ti_dlhq_ppc_1 and ti_dfq_ppc_1 by a reviewer that had no part in them, on the kit's DRC decks over every pair of cells side by side and above each other, three blocks routed by OpenROAD, and ngspice runs of the extracted netlists. The eighth (K1 to K7) was made on the comparison with the kit, in which the kit's cells are characterised by the project's own characteriser, by a reviewer that had no part in it, on plain ngspice transients of the extracted ``sg13g2_dfrbp_1`` and ``sg13g2_dlhq_1`` and on edited datasheets in a copy of the project. The ninth (B1 to B10) was made on the routed test block by a reviewer that had no part in it, on clean runs of the flow in a copy of the project, databases edited with OpenROAD's odb module, and the flattened GDS. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was tested against concrete failing cases in ten rounds. The first (R1 to R13) was made by reviewers that had no part in the plan, the second (S1 and S2) by reading the plan and the locked limits, and the third (P1 to P5) on the changes made for S1 and S2, again by a reviewer that had no part in them. The fourth (Q1 to Q12) was made on ``tilesieve try``, which judges layout candidates with signoff since the project's own runner of the kit's DRC deck was removed, by a reviewer that had no part in it, on real tries and on edited reports and datasheets. The fifth (C1 to C8) was made on the characteriser of the combinational cells, and the sixth (D1 to D7) on its latches and flip-flops, each by a reviewer that had no part in it, on ngspice runs of edited netlists and datasheets in a copy of the project. The seventh (L1 to L11) was made on the layouts of ti_dlhq_ppc_1 and ti_dfq_ppc_1 by a reviewer that had no part in them, on the kit's DRC decks over every pair of cells side by side and above each other, three blocks routed by OpenROAD, and ngspice runs of the extracted netlists. The eighth (K1 to K7) was made on the comparison with the kit, in which the kit's cells are characterised by the project's own characteriser, by a reviewer that had no part in it, on plain ngspice transients of the extracted ``sg13g2_dfrbp_1`` and ``sg13g2_dlhq_1`` and on edited datasheets in a copy of the project. The ninth (B1 to B10) was made on the routed test block by a reviewer that had no part in it, on clean runs of the flow in a copy of the project, databases edited with OpenROAD's odb module, and the flattened GDS. The tenth (V1 to V14) was made on the template deck by a reviewer that had no part in it, on cells drawn with klayout.db beside the ti cells and the kit's cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 First round
 -----------
@@ -29,7 +29,7 @@ First round
      - A Via1 on the track at y = 0.42 µm leaves 0.175 µm to a 0.28 µm rail, below M1.b (0.18).
      - degrades
      - Rails are 0.26 µm wide (0.185 µm gap).
-     - ``tests/test_template.py`` (via1.bottom, via1.top, a 0.28 µm rail fails); T.pin cases are ``library:deck:template``
+     - ``tests/test_template.py`` (via1.bottom, via1.top, a 0.28 µm rail fails); the T.pin cases ``pin_r3_rail_260`` and ``pin_r3_rail_270`` (pass) and ``pin_r3_rail_280`` (fail) of ``tests/cases/template/make_cases.py``
    * - R4
      - lclayout reads only M cards and takes a model starting with n as NMOS, so the schematic's X instances gave no transistors.
      - blocks
@@ -79,7 +79,7 @@ First round
      - The template deck flags every kit cell, because the kit's NWell overhangs the sides and its ties cross the edges.
      - wrong result
      - Templates declare side overhangs and the layers that cross each edge.
-     - ``library:deck:template``
+     - ``tests/test_template_deck_kit.py`` (the template deck with ``template/sg13g2_stdcell.toml`` on the kit's 84 cells and 28,224 pairs, every rule passing but the 14 pins of ``library:miss:kit_pin_access``); ``make check-kit``
 
 Second round
 ------------
@@ -135,7 +135,7 @@ Third round: the changes for S1 and S2
      - The kit's NWell overhangs its sides by 0.24 to 0.30 µm and its pSD by 0.065 to 0.30 µm, so an overhang checked as an exact value flags good kit cells.
      - wrong result
      - Side overhangs are least values, and T.abut judges the merged layers.
-     - ``library:rule:T.well.overhang``
+     - the T.well cases ``well_kit_*`` of ``tests/cases/template/make_cases.py`` (NWell overhangs of 0.24 and 0.30 µm pass, 0.235 µm fails on either side); the kit's cells, whose least pSD overhang is 0.03 µm (pSD.c1) in the tie band of ``sg13g2_and2_2``, not the 0.065 µm that the probe of P4 read from bounding boxes
    * - P5
      - If the fallback rule lets a later drive stand in for a cell that misses its area goal, the goal that names the _1 cell stays open.
      - degrades
@@ -509,3 +509,88 @@ Ninth round
      - ``doc/block.rst``; ``README.md``
 
 The ninth round found the platform sound where it was probed. Every row of the block starts and ends in ``ti_tap``. Taps stand 25.92 µm apart in a row and shift by half that in the next, and on the flattened GDS the farthest transistor lies 6.0 µm from a tie of its own well, or 12.4 µm counting only its own row, both within the 15 µm reach. ``check_power_grid`` found both supplies in one piece, and the Metal3 straps at least 0.5 µm from the via stacks on the rails. Every instance lies on the site and row grid in all four orientations, on tracks drawn from the die's origin. A cell GDS changed after routing failed signoff routed, and a clock with two more buffers of skew still simulated without a race.
+
+Tenth round: the template deck
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A pin's Metal1 runs 0.21 µm past the right side onto the neighbour's pin, and an NWell box lies wholly past the right side, 0.58 µm from the neighbour's NWell. Both passed.
+     - wrong result
+     - T.abut keeps every width, space and notch marker of a pair that neither cell has alone, within a window of three times the largest well rule, so the stray NWell fails. Metal1 past a side is the side margins' concern.
+     - case ``review_stray_nwell``; Metal1 past a side is ``library:rule:T.margin``
+   * - V2
+     - A pin whose only crossing lies on the cell side, and a Metal2 pin centred on the side track, passed, though their pads lie half in the neighbour.
+     - wrong result
+     - Tracks on the sides are left out of T.pin.
+     - cases ``review_pin_on_side`` and ``review_metal2_pin_on_side``
+   * - V3
+     - NWell and pSD that meet the sides in their bands but stop 0.14 µm short of the top edge in the middle leave a 0.28 µm notch with the flipped row above. It passed.
+     - wrong result
+     - None in this deck. Rows above and below are the edge margins' concern (P2, Q6).
+     - ``library:rule:T.margin``
+   * - V4
+     - NWell wholly below the bottom edge, over the NMOS of the flipped row below, passed, because a layer that may cross an edge may run any distance past it.
+     - wrong result
+     - None in this deck. The band within which a layer may cross an edge is T.margin's (P1 to P3).
+     - ``library:rule:T.margin``
+   * - V5
+     - A PMOS in an island of NWell that holds no tie passed, because ties in the row's other NWell were counted.
+     - wrong result
+     - An NWell tie serves only the NWell polygon that holds it.
+     - cases ``review_nwell_island`` (fail) and ``review_nwell_joined`` (pass)
+   * - V6
+     - A cell with its implants swapped passed T.tap, because its gated Activ was neither PMOS nor NMOS and so was not judged.
+     - wrong result
+     - Gated Activ that is P+ outside NWell or N+ in NWell is a marker.
+     - case ``review_implants_swapped``
+   * - V7
+     - A block of abstract cells, as a failed GDS merge leaves them, passed T.tap with no transistor judged.
+     - wrong result
+     - A block without a transistor cannot be evaluated.
+     - case ``review_block_without_transistors``
+   * - V8
+     - A rail layer without pin and text purposes, and a length of ``inf`` or ``nan``, ended in a traceback.
+     - degrades
+     - Rails are Metal1 or Metal2, and every length must be finite.
+     - cases ``review_rails_on_nwell``, ``review_height_inf`` and ``review_grid_nan``
+   * - V9
+     - A template with only the keys of the deck's own table was refused for want of ``name``.
+     - degrades
+     - The deck no longer reads ``name``.
+     - case ``input_template_without_name``
+   * - V10
+     - A cell list with a byte-order mark named a cell with the mark in it, a UTF-16 list gave a decoder message without the file, and a missing list file was taken for a cell name.
+     - degrades
+     - The list is read as UTF-8 with an optional mark, and a missing or undecodable list file is named.
+     - ``tests/test_template_deck_kit.py``
+   * - V11
+     - A second pin's label, or a VDD label, on pin A passed T.pin and T.rail.
+     - degrades
+     - A pin's Metal1 must carry its own name alone, and every rail label must lie on its rail.
+     - cases ``review_two_names`` and ``review_vdd_on_pin``
+   * - V12
+     - A pad whose corner forms a notch below M1.b with the pin's own Metal1 was taken for an access point.
+     - wrong result
+     - The pad merged with the pin's own Metal1 must form no new space or notch below M1.b. The reviewer's U-shaped pin also had a good crossing at x = 0.48 µm, so the cases narrow the U to one crossing.
+     - cases ``review_u_pin_exact`` (pass) and ``review_u_pin_close`` (fail)
+   * - V13
+     - A tie cell whose ties hold no contact passed T.tap.
+     - degrades
+     - A tie must hold a contact.
+     - case ``review_tie_without_contact``
+   * - V14
+     - A label on a pin's Metal1 beside its pin shape made the whole Metal1 the pin.
+     - degrades
+     - A label beside its pin shape names the pin shapes on the same Metal1.
+     - case ``review_label_beside_pin_shape``
+
+The tenth round found no false marker on the ti cells or the kit's cells. It found the kit's pin misses genuine by computing their pads apart from the deck, and T.rail, T.height, T.site and the pairs and flips of T.abut sound against every case tried. The cases of the round are in ``review_cases`` of ``tests/cases/template/make_cases.py``, and each failed on the deck as it was reviewed. A missing or garbled routed block now stops the run also when T.tap is not run, because the block is read first (case ``input_block_missing_other_rule``).

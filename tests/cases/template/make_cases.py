@@ -598,6 +598,11 @@ def input_cases() -> list:
         Spec("input_cell_absent", "T.height", "error", [cell], checked=["absent"], **raised),
         Spec("input_cells_empty", "T.height", "error", [cell], checked=[], **raised),
         Spec("input_block_missing", "T.tap", "error", [cell], block=Cell("unused"), missing="block", **raised),
+        # the block is read first, also when T.tap is not run
+        Spec("input_block_missing_other_rule", "T.height", "error", [cell], block=Cell("unused"), missing="block",
+             **raised),
+        # the deck reads no name
+        Spec("input_template_without_name", "T.height", "pass", [cell], template=edit(ti7(), None, "name")),
     ]
 
     # outlines that cannot be evaluated, for every rule
