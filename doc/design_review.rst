@@ -593,4 +593,4 @@ Tenth round: the template deck
      - A label beside its pin shape names the pin shapes on the same Metal1.
      - case ``review_label_beside_pin_shape``
 
-The tenth round found no false marker on the ti cells or the kit's cells. It found the kit's pin misses genuine by computing their pads apart from the deck, and T.rail, T.height, T.site and the pairs and flips of T.abut sound against every case tried. The cases of the round are in ``review_cases`` of ``tests/cases/template/make_cases.py``, and each failed on the deck as it was reviewed. A missing or garbled routed block now stops the run also when T.tap is not run, because the block is read first (case ``input_block_missing_other_rule``).
+The tenth round found no false marker on the ti cells or the kit's cells. It found the kit's pin misses genuine by computing their pads apart from the deck, and T.rail, T.height, T.site and the pairs and flips of T.abut sound against every case tried. The cases of the round are in ``review_cases`` of ``tests/cases/template/make_cases.py``, and each failed on the deck of commit 19b8601, before the fixes of this round. A missing or garbled routed block now stops the run also when T.tap is not run, because the block is read first (case ``input_block_missing_other_rule``).

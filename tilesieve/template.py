@@ -114,20 +114,28 @@ def _get(data: dict, key: str, kind, where: str):
     raise AssertionError(kind)
 
 
-def load(path: Path | str | None = None) -> Template:
-    """Read a template file, naming the key at fault when it is incomplete or garbled."""
-    path = Path(path) if path else DEFAULT
+def read_toml(path: Path) -> dict:
+    """The table of a template file, naming the file when it is missing, unreadable, empty or not TOML."""
     where = str(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise TemplateError(f"{where}: template file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise TemplateError(f"{where}: template file cannot be read: {error}") from None
     if not text.strip():
         raise TemplateError(f"{where}: template file is empty")
     try:
-        data = tomllib.loads(text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(f"{where}: not valid TOML: {error}") from None
+
+
+def load(path: Path | str | None = None) -> Template:
+    """Read a template file, naming the key at fault when it is incomplete or garbled."""
+    path = Path(path) if path else DEFAULT
+    where = str(path)
+    data = read_toml(path)
 
     template = Template(
         path=path,

@@ -2,7 +2,6 @@
 
 import json
 import math
-import tomllib
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,7 +10,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from tilesieve import files, kit
-from tilesieve.template import TemplateError, _get, to_dbu
+from tilesieve.template import TemplateError, _get, read_toml, to_dbu
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 RULES = ("T.height", "T.site", "T.rail", "T.pin", "T.well", "T.abut", "T.tap")
@@ -121,21 +120,8 @@ def at(x: int, y: int) -> str:
 def read_template(path: Path | str) -> Row:
     """The keys of a row template that the deck reads; a template of another library needs only these."""
     path = Path(path)
-    where = str(path)
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DeckError(f"{where}: template file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DeckError(f"{where}: template file cannot be read: {error}") from None
-    if not text.strip():
-        raise DeckError(f"{where}: template file is empty")
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DeckError(f"{where}: not valid TOML: {error}") from None
-    try:
-        return _row(path, data, where)
+        return _row(path, read_toml(path), str(path))
     except TemplateError as error:
         raise DeckError(str(error)) from None
 
