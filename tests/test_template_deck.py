@@ -90,3 +90,11 @@ def test_command_refuses_a_missing_gds(written, tmp_path):
     assert result.returncode != 0
     assert len(result.stderr.strip().splitlines()) == 1 and "Traceback" not in result.stderr
     assert str(case.gds) in result.stderr
+
+
+def test_a_run_that_leaves_every_asked_rule_out_is_refused(written, tmp_path):
+    case = written["abut_exact"]
+    with pytest.raises(deck.DeckError, match="T.abut is the only rule"):
+        deck.check(case.template, case.gds, case.cells, rules=["T.abut"], pairs=False, out=tmp_path)
+    with pytest.raises(deck.DeckError, match="no rule T.nokit"):
+        deck.check(case.template, case.gds, case.cells, rules=["T.nokit"], out=tmp_path)

@@ -14,7 +14,6 @@ from tilesieve.template import TemplateError, _get, read_toml, to_dbu
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 RULES = ("T.height", "T.site", "T.rail", "T.pin", "T.well", "T.abut", "T.tap")
-CELL_RULES = ("T.height", "T.site", "T.rail", "T.pin", "T.well")
 WELLS = ("NWell", "pSD")
 OUTLINE_LAYERS = ("prBoundary", "prBoundary.boundary")
 # metals whose pin and text purposes the deck reads
@@ -838,6 +837,8 @@ def check(template: Path | str, gds: Path | str, cells: list, rules=None, pairs:
         raise DeckError(f"no rule {', '.join(unknown) or '(none given)'}; the rules are {', '.join(RULES)}")
     if not pairs:
         chosen = tuple(rule for rule in chosen if rule != "T.abut")
+        if not chosen:
+            raise DeckError("T.abut is the only rule asked for, and it judges pairs, which were left out")
     cells = list(cells)
     if not cells:
         raise DeckError("the cell list is empty")
