@@ -38,7 +38,7 @@ A missing or wrong `PDK_ROOT`, template, Python module or tool stops every comma
 | `JOBS` | `make` (variable) | lclayout and ngspice processes at once, the workers of pytest and the threads of the block's flow (default one a core) |
 | `FLOW_HOME` | `make block`, `make block-stages` and `make test` | the flow folder of OpenROAD-flow-scripts, whose ihp-sg13g2 platform gives the block its KLayout layer files and RC values |
 
-The table gives the last measured runs. Each ran in a fresh clone with an empty `HOME` and without `PYTHONUNBUFFERED` and `PYTHONDONTWRITEBYTECODE`, on a machine of 8 cores. The two runs held to 2 cores by `taskset` ran at the same time as each other and as a `make test` on 4 of the other cores.
+The table gives the last measured runs. Each ran in a fresh clone with an empty `HOME` and without `PYTHONUNBUFFERED` and `PYTHONDONTWRITEBYTECODE`, on a machine of 8 cores. The two runs held to 2 cores by `taskset` ran at the same time as each other and as a `make test` on 4 of the other cores. The run of b3d764d was held to 6 cores beside a `make` on the other 2.
 
 | command | commit | cores | wall | CPU | stages (wall) |
 |---|---|---|---|---|---|
@@ -46,6 +46,7 @@ The table gives the last measured runs. Each ran in a fresh clone with an empty 
 | `make JOBS=2` | f5e0868 | 2 | 5 min 28 s | 10 min 4 s | set-up 35 s, layout 2 s, extraction 2 s, characterisation 288 s, check 0.1 s |
 | `make test`, run by `.ci/run` | 583e6ac | 8, one process a core | 4 min 14 s | 18 min 20 s | apt 3 s, set-up 32 s, pytest 66 s, layout 3 s, extraction 1 s, characterisation 85 s, block 47 s, signoff 18 s |
 | `make test JOBS=2` | f5e0868 | 2 | 9 min 0 s | 16 min 8 s | set-up 31 s, pytest 137 s, layout 2 s, extraction 2 s, characterisation 285 s, block 38 s, signoff 44 s |
+| `make test`, run by `.ci/run` | b3d764d | 6 (taskset), one process a core | 4 min 1 s | 15 min 45 s | apt 2 s, set-up 31 s, pytest 51 s, layout 2 s, extraction 1 s, characterisation 100 s, block 38 s, decks 0.3 s, signoff 18 s |
 
 ## Sign-off
 
