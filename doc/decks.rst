@@ -141,6 +141,6 @@ The first contract of the deck required the pin itself to enclose Via1 by V1.c a
 Results
 ~~~~~~~
 
-On the ti library every rule passes on every cell, on the 256 ordered pairs in every flip and on the routed block. In the CI run of commit b3d764d (``.ci/run`` held to 6 cores) the stage ``decks`` took 0.26 s of wall time for the row template's check and the deck on 8 cells, 256 pairs and the block, about 10 ms a cell for the deck itself. ``make check-kit`` on the same commit took 2.0 s for the kit's 84 cells, about 22 ms a cell, of which 17 ms go to the 28,224 pairs of T.abut. It exits non-zero because of the pin misses below.
+On the ti library every rule passes on every cell, on the 256 ordered pairs in every flip and on the routed block. In the CI run of commit b3d764d (``.ci/run`` held to 6 cores) the stage ``decks`` took 0.26 s of wall time for the row template's check and the deck on 8 cells, 256 pairs and the block, about 10 ms a cell for the deck itself. ``make check-kit`` on the same commit took 1.9 s for the kit's 84 cells, about 22 ms a cell, of which 17 ms go to the 28,224 pairs of T.abut. It exits non-zero because of the pin misses below.
 
 On the kit's ``sg13g2_stdcell``, every rule but T.pin passes on the 84 cells and the 28,224 ordered pairs in every flip. T.pin finds 14 Metal1 pins of 9 cells without a Via1 access point on a track crossing. The kit's cells are routed with vias placed off the tracks, so this is a rule of the ti row that these kit cells miss. The misses stand on ``signoff/pending`` as ``library:miss:kit_pin_access``, and ``tests/test_template_deck_kit.py`` allows exactly those. The rail of ``sg13g2_nor3_2`` runs 0.005 µm beyond its right side. T.rail leaves that to the side margins, which are ``library:rule:T.margin``.
