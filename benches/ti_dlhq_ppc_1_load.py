@@ -1,9 +1,10 @@
-"""ti_dlhq_ppc_1 at its Liberty's setup and minimum pulse width, with the least and the greatest load on Q.
+"""ti_dlhq_ppc_1 at its Liberty's setup, hold and minimum pulse width, with the least and the greatest load on Q.
 
 signoff runs this once a corner, with the extracted netlist. The latch is clocked as on a chip: it
-opens, closes on the old value and opens again before each capture. Every case prints setup_stored or
-pulse_stored, the share of the swing by which Q stands at the value it should hold, the least of the
-old value before the capture and the new one after it.
+opens, closes on the old value and opens again before each capture. Every case prints setup_stored,
+hold_kept or pulse_stored, the share of the swing by which Q stands at the value it should hold: the
+least of the old value before the capture and the new one after it, or for a hold, the old value from
+before D moves to the end.
 """
 
 import os
@@ -36,22 +37,32 @@ class BenchError(RuntimeError):
     pass
 
 
+CHECKS = {"setup": "setup_falling", "hold": "hold_falling"}
+FIGURES = {"setup": "setup_stored", "hold": "hold_kept", "pulse": "pulse_stored"}
+
+
 @dataclass(frozen=True)
 class Case:
-    check: str  # "setup" or "pulse"
-    new: int  # the value stored by the capture
+    check: str  # "setup", "hold" or "pulse"
+    new: int  # the value that D moves to
     gate_slew_ns: float
     data_slew_ns: float
     load_ff: float
-    limit_ns: float  # the Liberty's setup or pulse width
+    limit_ns: float  # the Liberty's setup, hold or pulse width
+
+    @property
+    def expected(self) -> int:
+        """The value that Q must show at the end: the new one, or the old one after a hold."""
+        return 1 - self.new if self.check == "hold" else self.new
 
     def describe(self) -> str:
-        value = "1" if self.new else "0"
+        slews = f"GATE {self.gate_slew_ns:g} ns, D {self.data_slew_ns:g} ns, {self.load_ff:g} fF on Q"
+        edge = "rise" if self.new else "fall"
         if self.check == "setup":
-            return (f"setup, D {'rise' if self.new else 'fall'} {self.limit_ns * 1e3:.1f} ps before GATE falls, "
-                    f"GATE {self.gate_slew_ns:g} ns, D {self.data_slew_ns:g} ns, {self.load_ff:g} fF on Q")
-        return (f"pulse, GATE high {self.limit_ns * 1e3:.1f} ps storing {value}, GATE {self.gate_slew_ns:g} ns, "
-                f"D {self.data_slew_ns:g} ns, {self.load_ff:g} fF on Q")
+            return f"setup, D {edge} {self.limit_ns * 1e3:.1f} ps before GATE falls, {slews}"
+        if self.check == "hold":
+            return f"hold, D {edge} {self.limit_ns * 1e3:.1f} ps after GATE falls, {slews}"
+        return f"pulse, GATE high {self.limit_ns * 1e3:.1f} ps storing {self.new}, {slews}"
 
 
 # the Liberty
@@ -64,7 +75,10 @@ def liberty_of(corner: str, config: Path = CONFIG) -> Path:
         raise BenchError(f"{config} is missing") from None
     except tomllib.TOMLDecodeError as error:
         raise BenchError(f"{config} is not valid TOML: {error}") from None
-    found = [entry for entry in data.get("corner", []) if entry.get("name") == corner]
+    entries = data.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise BenchError(f"{config}: corner is not a list of [[corner]] tables")
+    found = [entry for entry in entries if entry.get("name") == corner]
     if len(found) != 1 or not isinstance(found[0].get("lib"), list) or len(found[0]["lib"]) != 1:
         raise BenchError(f"{config} gives corner {corner!r} no single Liberty file")
     return Path(found[0]["lib"][0])
@@ -81,9 +95,10 @@ def _timing(pin: libread.Group, related: str, kind: str) -> libread.Group:
 
 
 def cases(path: Path) -> list[Case]:
-    """Every setup and pulse width case of the cell's Liberty, at the least and the greatest load on Q."""
+    """Every setup, hold and pulse width case of the cell's Liberty, at the least and the greatest load on Q."""
     try:
         library = libread.read(path)
+        _check_units(path, library)
         cell = libread.cells(library).get(CELL)
         if cell is None:
             raise BenchError(f"{path} has no cell {CELL}")
@@ -96,21 +111,23 @@ def cases(path: Path) -> list[Case]:
         if not 0 < light < heavy:
             raise BenchError(f"{output.where()}: Q's least load {light:g} pF is not below its max_capacitance "
                              f"{heavy:g} pF")
-        setup = _timing(cell.one("pin", "D"), "GATE", "setup_falling")
+        groups = {check: _timing(cell.one("pin", "D"), "GATE", kind) for check, kind in CHECKS.items()}
         pulse = _timing(cell.one("pin", "GATE"), "GATE", "min_pulse_width")
         found = []
         for load in (light * 1e3, heavy * 1e3):
-            for new, name in ((1, "rise_constraint"), (0, "fall_constraint")):
-                table = libread.table(setup.one(name), library)
-                if not table.index_1 or not table.index_2:
-                    raise BenchError(f"{setup.where()}: the {name} of D's setup is not a table of two indices")
-                for row, gate_slew in zip(table.values, table.index_1):
-                    for value, data_slew in zip(row, table.index_2):
-                        found.append(Case("setup", new, gate_slew, data_slew, load, value))
+            for check, group in groups.items():
+                for new, name in ((1, "rise_constraint"), (0, "fall_constraint")):
+                    table = libread.table(group.one(name), library)
+                    if not table.index_1 or not table.index_2:
+                        raise BenchError(f"{group.where()}: the {name} of D's {check} is not a table of two "
+                                         f"indices")
+                    for row, gate_slew in zip(table.values, table.index_1):
+                        for value, data_slew in zip(row, table.index_2):
+                            found.append(Case(check, new, gate_slew, data_slew, load, value))
             table = libread.table(pulse.one("rise_constraint"), library)
             if not table.index_1 or table.index_2:
                 raise BenchError(f"{pulse.where()}: GATE's min_pulse_width is not a table of one index")
-            data_slew = setup_middle(library, setup)
+            data_slew = setup_middle(library, groups["setup"])
             for gate_slew, value in zip(table.index_1, table.values[0]):
                 for new in (1, 0):
                     found.append(Case("pulse", new, gate_slew, data_slew, load, value))
@@ -120,6 +137,16 @@ def cases(path: Path) -> list[Case]:
     if bad:
         raise BenchError(f"{path}: {bad[0].describe()} has a pulse width of {bad[0].limit_ns:g} ns")
     return found
+
+
+def _check_units(path: Path, library: libread.Group) -> None:
+    """The bench reads times in ns and loads in pF."""
+    unit = library.attrs.get("time_unit", "").strip('"').replace(" ", "").lower()
+    if unit != "1ns":
+        raise BenchError(f"{path}: time_unit is {library.attrs.get('time_unit')!r}, not \"1ns\"")
+    loads = library.complex.get("capacitive_load_unit")
+    if not loads or [item.strip().lower() for item in loads[0]] != ["1", "pf"]:
+        raise BenchError(f"{path}: capacitive_load_unit must be (1, pf), not {loads}")
 
 
 def setup_middle(library: libread.Group, setup: libread.Group) -> float:
@@ -148,13 +175,16 @@ def schedule(case: Case) -> dict:
     closed = first_close + gate + settle
     gate_points = [(0, 0), (START_NS, 0), (START_NS + gate, 1), (first_close, 1), (first_close + gate, 0)]
 
-    if case.check == "setup":
-        # the latch opens again, and D's 50% point lies the setup before that of GATE's closing edge
+    if case.check in CHECKS:
+        # the latch opens again, and D's 50% point lies the setup before, or the hold after, that of
+        # GATE's closing edge
+        offset = -case.limit_ns if case.check == "setup" else case.limit_ns
         reopen = closed
-        closing = reopen + gate + settle + RELAXED_NS + max(case.limit_ns, 0) + data
-        moved = closing - case.limit_ns
+        closing = reopen + gate + settle + RELAXED_NS + max(-offset, 0) + data
+        moved = closing + offset
         gate_points += [(reopen, 0), (reopen + gate, 1), (closing - gate / 2, 1), (closing + gate / 2, 0)]
-        end = closing + gate / 2 + settle
+        end = max(closing + gate / 2, moved + data / 2) + settle
+        watch = min(closing - gate / 2, moved - data / 2) - QUIET_NS
     else:
         # D moves while the latch is closed, and a pulse of the given width between 50% points follows;
         # a pulse narrower than its ramp is cut off below the rail, with the ramp's slope kept
@@ -169,14 +199,14 @@ def schedule(case: Case) -> dict:
         gate_points += [(reopen, 0), (reopen + rise, peak), (reopen + rise + top, peak),
                         (reopen + 2 * rise + top, 0)]
         end = reopen + 2 * rise + top + settle
+        watch = None
     old = 1 - case.new
     data_points = [(0, old), (moved - data / 2, old), (moved + data / 2, case.new)]
-    return {"gate": gate_points, "data": data_points, "before": reopen, "end": end}
+    return {"gate": gate_points, "data": data_points, "before": reopen, "end": end, "watch": watch}
 
 
 def deck(case: Case, header: Path, netlist: Path, osdi: Path) -> str:
     times = schedule(case)
-    longest = min(5.0, max(_ramp(case.gate_slew_ns), _ramp(case.data_slew_ns)) * 1e3 / 10)
     lines = [f"* {CELL}: {case.describe()}",
              f".include {header}",
              f".include {netlist}",
@@ -186,23 +216,28 @@ def deck(case: Case, header: Path, netlist: Path, osdi: Path) -> str:
              f"cload Q 0 {case.load_ff:g}f",
              f"x1 D GATE Q VDD VSS {CELL}",
              ".control", f"pre_osdi {osdi}", "set num_threads=1",
-             f"tran {STEP_PS}p {seconds(times['end'] + QUIET_NS + STOP_OFFSET_NS)} 0 {longest:.4g}p",
+             # the step of the characteriser's constraint searches
+             f"tran {STEP_PS}p {seconds(times['end'] + QUIET_NS + STOP_OFFSET_NS)}",
              f"meas tran before find v(Q) at={seconds(times['before'])}",
-             f"meas tran after find v(Q) at={seconds(times['end'])}",
+             # a hold is read at Q's worst, from before D moves to the end
+             (f"meas tran after {'min' if case.expected else 'max'} v(Q) from={seconds(times['watch'])} "
+              f"to={seconds(times['end'])}" if case.check == "hold" else
+              f"meas tran after find v(Q) at={seconds(times['end'])}"),
              echo("before", "before"), echo("after", "after"),
              "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def stored_share(case: Case, before: float, after: float, vdd: float) -> float:
-    """The least share of the swing by which Q stands at the old value before the capture and the new after."""
+    """The least share of the swing by which Q stands at the old value before the capture and the expected
+    value after it."""
     if not vdd > 0:
         raise BenchError(f"the supply must be positive, not {vdd:g} V")
 
     def share(volts, value):
         return volts / vdd if value else 1 - volts / vdd
 
-    return min(share(before, 1 - case.new), share(after, case.new))
+    return min(share(before, 1 - case.new), share(after, case.expected))
 
 
 def simulate(case: Case, folder: Path, header: Path, netlist: Path, osdi: Path, vdd: float) -> float:
@@ -248,7 +283,7 @@ def main() -> int:
                                                               netlist, osdi, vdd), enumerate(found, 1)))
         for number, (case, share) in enumerate(zip(found, shares), 1):
             print(f"case {number}: {case.describe()}")
-            print(f"{case.check}_stored = {share:.4f}")
+            print(f"{FIGURES[case.check]} = {share:.4f}")
     except (BenchError, kit.KitError) as error:
         print(f"{sys.argv[0]}: {error}", file=sys.stderr)
         return 1

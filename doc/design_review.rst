@@ -594,3 +594,21 @@ Tenth round: the template deck
      - case ``review_label_beside_pin_shape``
 
 The tenth round found no false marker on the ti cells or the kit's cells. It found the kit's pin misses genuine by computing their pads apart from the deck, and T.rail, T.height, T.site and the pairs and flips of T.abut sound against every case tried. The cases of the round are in ``review_cases`` of ``tests/cases/template/make_cases.py``, and each failed on the deck of commit 19b8601, before the fixes of this round. A missing or garbled routed block now stops the run also when T.tap is not run, because the block is read first (case ``input_block_missing_other_rule``).
+
+Faults found in use
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - F1
+     - ti_dlhq_ppc_1 lost data at its Liberty's setup and pulse width with 32 fF on Q, which drove the feedback.
+     - serious
+     - Q comes from an output inverter of its own.
+     - spec rows ``latch_setup_over_load``, ``latch_pulse_over_load``

@@ -80,8 +80,8 @@ The figures below are those printed by ``tilesieve layout`` and measured by ``si
      -
    * - ti_dlhq_ppc_1
      - klayout.db
-     - 10
-     - 14.1120
+     - 12
+     - 16.9344
      - 16.94
    * - ti_dfq_ppc_1
      - klayout.db
@@ -135,6 +135,6 @@ Both cells are built from one PowerPC 603 style stage, ``tilesieve.layout.stage`
 
 The two clocks reach the stage as poly wires under c2 from a compartment left of it: clock A at y = 0.83 µm and clock B at 1.31 µm. Because the feedback inverter takes them the other way round from the transmission gate, they cross between g2 and g3. Clock B runs on in poly under c3 to the feedback NMOS, and clock A goes up through the Metal1 jumper from k1 to k2 over c3. For that jumper to pass, c3 has no Metal1 from row to row: the storage node's NMOS drain reaches the inverter's gate at y = 0.84 µm and its PMOS drain at 2.025 µm, and the gate's poly joins the two.
 
-In the latch, GATE is clock A and GN, from the local clock inverter, is clock B. The flip-flop's master takes CN as clock A and CLK as clock B. The master's output column is the slave's input column, and the slave takes CLK as clock A and CN as clock B. Both clocks cross the master on two horizontal Metal2 wires, at y = 0.83 µm (CN) and 1.31 µm (CLK), from the master's clock compartment to the slave's, where each comes down beside the other's contact and the two change order in Metal1. These wires are the flip-flop's only Metal2, and its LEF lists them as obstructions. The master's output climbs from y = 1.26 to 1.68 µm between the master's inverter gate and the slave's clock columns. The output inverter stands on its own Activ.
+In the latch, GATE is clock A and GN, from the local clock inverter, is clock B. The stage's output XB drives only the feedback gate, over a Metal1 wire at y = 1.26 µm. Q comes from an output inverter on its own Activ at the right edge (contacts at x = 4.91 and 5.42 µm, gate at 5.165 µm), whose gate is joined to the storage node by a poly wire at y = 1.26 µm from the stage's inverter gate under the output column. The load on Q is then outside the storage loop. The flip-flop's master takes CN as clock A and CLK as clock B. The master's output column is the slave's input column, and the slave takes CLK as clock A and CN as clock B. Both clocks cross the master on two horizontal Metal2 wires, at y = 0.83 µm (CN) and 1.31 µm (CLK), from the master's clock compartment to the slave's, where each comes down beside the other's contact and the two change order in Metal1. These wires are the flip-flop's only Metal2, and its LEF lists them as obstructions. The master's output climbs from y = 1.26 to 1.68 µm between the master's inverter gate and the slave's clock columns. The output inverter stands on its own Activ.
 
 ti_tap keeps a pSD bar of pSD.a along its top edge above its NWell tie. Taps in rows above and below each other, flipped about the shared rail and at any site offset, then meet in one band of pSD. Without the bar, two taps offset by one or two sites left pSD strips that met at a corner, below pSD.a and pSD.b, which signoff's abutment check found once the flip-flop changed its sample of stacked pairs.

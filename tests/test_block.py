@@ -510,9 +510,9 @@ def test_the_command_fails_on_a_missing_row_cell(tmp_path, capsys):
     assert used.main([str(odb), "--netlist", str(netlist)]) == 1
     out = capsys.readouterr().out
     assert "FAIL ti_tielo: not used in the block" in out and out.splitlines()[-1].startswith("block cells: FAIL")
-    # worked out: the cells but the filler, 1.44 + 2.40 + 1.44 + 1.44 + 4.80 + 9.60 = 21.12 um by 2.94 um = 62.09 um2,
-    # 16.2% of the 384 um2 core
-    assert "cells but fillers 62.1 um2 (16.2% of the core), signal wire 10 um" in out
+    # worked out: the cells but the filler, 1.44 + 2.40 + 1.44 + 1.44 + 5.76 + 9.60 = 22.08 um by 2.94 um = 64.92 um2,
+    # 16.9% of the 384 um2 core
+    assert "cells but fillers 64.9 um2 (16.9% of the core), signal wire 10 um" in out
 
 
 def test_the_command_passes_a_block_of_every_row_cell(tmp_path, capsys):

@@ -19,6 +19,8 @@ GATE_SLEWS = (0.01, 0.1, 1.0)
 DATA_SLEWS = (0.03, 0.3, 0.9)
 SETUP = {1: [[0.11, 0.111, 0.112], [0.12, 0.121, 0.122], [0.13, 0.131, 0.132]],
          0: [[0.21, 0.211, 0.212], [0.22, 0.221, 0.222], [-0.23, -0.231, -0.232]]}
+HOLD = {1: [[-0.51, -0.511, -0.512], [-0.52, -0.521, -0.522], [-0.53, -0.531, -0.532]],
+        0: [[-0.61, -0.611, -0.612], [-0.62, -0.621, -0.622], [-0.63, -0.631, -0.632]]}
 PULSE_SLEWS = (0.05, 0.15, 0.5)
 PULSE_WIDTHS = (0.41, 0.42, 0.43)
 LOADS_FF = (0.7, 25.0)
@@ -36,16 +38,18 @@ def variant(tmp_path, old, new, count=1):
 
 # the cases of the Liberty
 
-def test_cases_count_setup_and_pulse():
+def test_cases_count_setup_hold_and_pulse():
     found = bench.cases(LIBERTY)
-    assert len(found) == 48
+    assert len(found) == 84
     assert [case.check for case in found].count("setup") == 36
+    assert [case.check for case in found].count("hold") == 36
     assert [case.check for case in found].count("pulse") == 12
 
 
-def test_cases_take_each_setup_from_its_row_and_column():
-    found = [case for case in bench.cases(LIBERTY) if case.check == "setup"]
-    expected = {(new, gate, data, load): SETUP[new][row][column]
+@pytest.mark.parametrize("check, table", [("setup", SETUP), ("hold", HOLD)])
+def test_cases_take_each_constraint_from_its_row_and_column(check, table):
+    found = [case for case in bench.cases(LIBERTY) if case.check == check]
+    expected = {(new, gate, data, load): table[new][row][column]
                 for new in (1, 0) for load in LOADS_FF
                 for row, gate in enumerate(GATE_SLEWS) for column, data in enumerate(DATA_SLEWS)}
     taken = {(case.new, case.gate_slew_ns, case.data_slew_ns, round(case.load_ff, 9)): case.limit_ns
@@ -68,7 +72,7 @@ def test_cases_load_q_with_the_least_delay_load_and_max_capacitance_in_ff():
     found = bench.cases(LIBERTY)
     assert sorted({round(case.load_ff, 9) for case in found}) == [0.7, 25.0]
     for load in LOADS_FF:
-        assert sum(1 for case in found if case.load_ff == pytest.approx(load)) == 24
+        assert sum(1 for case in found if case.load_ff == pytest.approx(load)) == 42
 
 
 # inputs that must fail
@@ -77,6 +81,9 @@ def test_cases_load_q_with_the_least_delay_load_and_max_capacitance_in_ff():
     ("cell (ti_dlhq_ppc_1)", "cell (ti_dlhq_ppc_2)", 1, "has no cell ti_dlhq_ppc_1"),
     ("timing_type : setup_falling;", "timing_type : setup_rising;", 1, "0 setup_falling groups"),
     ("timing_type : hold_falling;", "timing_type : setup_falling;", 1, "2 setup_falling groups"),
+    ("timing_type : hold_falling;", "timing_type : hold_rising;", 1, "0 hold_falling groups"),
+    ('time_unit : "1ns";', 'time_unit : "1ps";', 1, "time_unit"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);", 1, "capacitive_load_unit"),
     ("rise_constraint (mpw_template_3) {\n          index_1 (\"0.05, 0.15, 0.5\");\n"
      "          values ( \\\n            \"0.41, 0.42, 0.43\" \\\n          );",
      "rise_constraint (mpw_template_3) {\n          index_1 (\"0.05, 0.15, 0.5\");\n"
@@ -136,6 +143,7 @@ def test_liberty_of_the_project_config_gives_tt_a_liberty():
     ('[[corner]]\nname = "fast"\nlib = ["build/lib/a.lib", "build/lib/b.lib"]\n', "fast",
      "corner 'fast' no single Liberty"),
     ('[[corner]]\nname = "fast"\nlib = "build/lib/a.lib"\n', "fast", "corner 'fast' no single Liberty"),
+    ('corner = "tt"\n', "tt", "not a list of"),
 ])
 def test_liberty_of_refuses_a_bad_config(tmp_path, text, corner, message):
     path = tmp_path / "signoff.toml" if text is None else config(tmp_path, text)
@@ -165,6 +173,19 @@ def case(check="setup", new=1, gate=0.1, data=0.1, load=4.0, limit=0.2):
 ])
 def test_stored_share_is_the_worse_of_before_and_after(new, before, after, share):
     assert bench.stored_share(case(new=new), before, after, VDD) == pytest.approx(share, abs=1e-12)
+
+
+@pytest.mark.parametrize("new, before, worst, share", [
+    # a hold keeps the old value: the worse of Q before the capture and at its worst after it
+    (1, 0.06, 0.24, 0.8),
+    (1, 0.24, 0.06, 0.8),
+    (0, 1.14, 0.96, 0.8),
+    (0, 0.96, 1.14, 0.8),
+    (1, 0.0, 1.2, 0.0),
+    (0, 1.2, 0.0, 0.0),
+])
+def test_stored_share_of_a_hold_is_that_of_the_old_value(new, before, worst, share):
+    assert bench.stored_share(case("hold", new=new), before, worst, VDD) == pytest.approx(share, abs=1e-12)
 
 
 @pytest.mark.parametrize("vdd", [0.0, -1.2])
@@ -230,6 +251,34 @@ def test_schedule_puts_d_the_setup_before_the_closing_edge(new, limit):
     assert times["end"] > settled(gate, 0, edges[3][0])
 
 
+@pytest.mark.parametrize("new", [1, 0])
+@pytest.mark.parametrize("limit", [0.12, -0.3])
+def test_schedule_puts_d_the_hold_after_the_closing_edge(new, limit):
+    times = bench.schedule(case("hold", new, gate=0.1, data=0.3, load=4.0, limit=limit))
+    gate, data = times["gate"], times["data"]
+    edges = crossings(gate)
+    assert [direction for _, direction in edges] == [1, -1, 1, -1]
+    moves = crossings(data)
+    assert [direction for _, direction in moves] == [1 if new else -1]
+    assert moves[0][0] == pytest.approx(edges[3][0] + limit, abs=1e-9)
+
+    # Q is watched from before D starts to move and before GATE starts to close, to the end
+    assert times["watch"] < data[-2][0] and times["watch"] < edges[3][0] - 0.1 / 0.6 / 2
+    assert times["before"] < times["watch"]
+    assert times["end"] > data[-1][0] and times["end"] > settled(gate, 0, edges[3][0])
+
+
+def test_deck_reads_a_hold_at_q_worst_and_a_setup_at_the_end(tmp_path):
+    paths = (tmp_path / "header.sp", tmp_path / "cell.sp", tmp_path / "psp103.osdi")
+    rising = bench.deck(case("hold", 1, limit=0.1), *paths)
+    falling = bench.deck(case("hold", 0, limit=0.1), *paths)
+    setup = bench.deck(case("setup", 1, limit=0.1), *paths)
+    # D rising must not pull a stored 0 up, nor D falling a stored 1 down
+    assert "meas tran after max v(Q) from=" in rising
+    assert "meas tran after min v(Q) from=" in falling
+    assert "meas tran after find v(Q) at=" in setup
+
+
 def test_schedule_ramps_follow_the_slews():
     times = bench.schedule(case("setup", 1, gate=0.12, data=0.3, load=4.0, limit=0.2))
     rising = [(t1 - t0) for (t0, v0), (t1, v1) in zip(times["gate"], times["gate"][1:]) if v1 > v0]
@@ -290,6 +339,10 @@ def test_simulate_stores_inside_the_limits_and_not_outside(tmp_path):
         "1 ns pulse storing 0": (case("pulse", 0, limit=1.0), True),
         "5 ps pulse storing 1": (case("pulse", 1, limit=0.005), False),
         "5 ps pulse storing 0": (case("pulse", 0, limit=0.005), False),
+        "D rises 2 ns after closing": (case("hold", 1, limit=2.0), True),
+        "D falls 2 ns after closing": (case("hold", 0, limit=2.0), True),
+        "D rises 0.3 ns before closing": (case("hold", 1, limit=-0.3), False),
+        "D falls 0.3 ns before closing": (case("hold", 0, limit=-0.3), False),
     }
 
     def run(numbered):

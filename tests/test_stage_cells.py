@@ -139,7 +139,7 @@ def test_stage_offsets_keep_the_clock_contacts_apart(template):
 # the PPC cells
 
 @pytest.mark.parametrize("name, sites, pins", [
-    ("ti_dlhq_ppc_1", 10, {"D", "GATE", "Q"}),
+    ("ti_dlhq_ppc_1", 12, {"D", "GATE", "Q"}),
     ("ti_dfq_ppc_1", 20, {"D", "CLK", "Q"}),
 ])
 def test_ppc_cells_build_with_their_pins(template, tmp_path, name, sites, pins):

@@ -13,11 +13,11 @@ module ti_dlhq_ppc_1 (D, GATE, Q);
 	assign Q = IQ;
 
 	specify
-		(posedge GATE => (Q : D)) = (0.153688, 0.183018);
-		(D => Q) = (0.171019, 0.18394);
-		$setuphold (negedge GATE, posedge D, 0.167969, -0.129167, notifier);
-		$setuphold (negedge GATE, negedge D, 0.13151, -0.0927082, notifier);
-		$width (posedge GATE, 0.146484, 0, notifier);
+		(posedge GATE => (Q : D)) = (0.162818, 0.195192);
+		(D => Q) = (0.17799, 0.198097);
+		$setuphold (negedge GATE, posedge D, 0.186198, -0.140104, notifier);
+		$setuphold (negedge GATE, negedge D, 0.146094, -0.105469, notifier);
+		$width (posedge GATE, 0.171875, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
