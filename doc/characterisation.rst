@@ -206,6 +206,29 @@ Cells without logic
 
 Tie cells have a constant function and a leakage value, and their output pin has no timing. ``ti_tap`` and ``ti_fill_1`` have only an area in the Liberty, with ``dont_touch`` and ``dont_use``. signoff cannot judge them in its logic and arcs checks, so each has a bench in ``benches/`` that prints the current between its rails, and the rows ``tap_rail_current`` and ``fill_rail_current`` of ``signoff/ti.toml`` hold it between −1 and 1 pA.
 
+The latch across its load range
+-------------------------------
+
+The constraint tables have no load index, so static timing applies them at every load up to ``max_capacitance``. ``benches/ti_dlhq_ppc_1_load.py`` tries ``ti_dlhq_ppc_1`` at each corner, on the extracted netlist, at every point of its Liberty's setup, hold and minimum pulse width tables, for both data edges or stored values, with the least load of the delay tables (0.5 fF) and with ``max_capacitance`` (32 fF) on Q. The latch is clocked as on a chip: it opens, closes on the old value and opens again before each capture. Each case prints the share of the swing by which Q stands at the value it should hold, and the rows ``latch_setup_over_load``, ``latch_hold_over_load`` and ``latch_pulse_over_load`` of ``signoff/ti.toml`` ask 0.9 of it.
+
+.. list-table:: Cases of the load bench
+   :header-rows: 1
+
+   * - figure
+     - case
+     - read
+   * - ``setup_stored``
+     - D moves to the new value the Liberty's setup before GATE's closing edge, between 50% points
+     - Q at the old value before the latch opens again, and at the new value after it closes
+   * - ``hold_kept``
+     - D moves the Liberty's hold after GATE's closing edge
+     - Q at the old value before the latch opens again, and its worst level from before the earlier of the two edges to the end
+   * - ``pulse_stored``
+     - D moves while the latch is closed, then a GATE pulse of the Liberty's width between 50% points
+     - Q at the old value before the pulse, and at the new value after it
+
+Two misses stand on ``signoff/pending``. With 0.5 fF on Q, one setup case at tt (GATE 0.01 ns, D 1.2 ns falling) keeps the old value, because the setup search does not close the latch before the capture, and every hold case lets Q move more than 10% of the supply, because the hold is searched with 4 fF on Q.
+
 Verilog models
 --------------
 

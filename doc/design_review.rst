@@ -363,7 +363,7 @@ Seventh round: the latch and flip-flop layouts
      - Gate contacts keep Cnt.e from the drawn Activ, and ``tilesieve.layout.draw.poly_contact`` refuses one that does not, so a wider drive fails when drawn. ``doc/layout.rst`` states the rule. The row table of the plan still gives the band.
      - ``tests/test_stage_cells.py`` (Cnt.e from both rows, one grid step inside and outside)
    * - L6
-     - The paper's circuits take both clock phases from clock buffers and treat PPCLA as an inverting latch. ti_dlhq_ppc_1 and ti_dfq_ppc_1 have a local clock inverter, and their Q follows D (input inverter, and on the flip-flop an output inverter).
+     - The paper's circuits take both clock phases from clock buffers and treat PPCLA as an inverting latch. ti_dlhq_ppc_1 and ti_dfq_ppc_1 have a local clock inverter, and their Q follows D (an input inverter and an output inverter).
      - note
      - The datasheets state both differences, so that energies are compared with the paper's tables as different circuits.
      - the datasheets; ``library:study:energy``
