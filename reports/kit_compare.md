@@ -24,22 +24,22 @@ Each ti cell is compared with its counterpart in the kit's sg13g2_stdcell librar
 |  |  | input capacitance | fF | 1.659 | 2.637 | 0.63 | 2.263 | 0.86 † |
 |  |  | internal energy | fJ | 4.136 | 5.554 | 0.74 | 5.462 | 0.98 |
 |  |  | leakage | pW | 68.42 | 100.9 | 0.68 | 110.3 | 1.09 |
-| ti_dlhq_ppc_1 | sg13g2_dlhq_1 | area | µm² | 14.11 | 30.84 | 0.46 | 30.84 | 1.00 |
-|  |  | LEF size | µm | 4.8 × 2.94 | 8.16 × 3.78 | 0.46 | 8.16 × 3.78 | 1.00 |
-|  |  | clock-to-Q rise | ps | 149.9 | 202.6 | 0.74 | 194.1 | 0.96 |
-|  |  | clock-to-Q fall | ps | 178.8 | 215.4 | 0.83 | 203.5 | 0.94 |
-|  |  | output slew rise | ps | 70.03 | 29.01 | 2.41 | 28.7 | 0.99 |
-|  |  | output slew fall | ps | 65.19 | 25.33 | 2.57 | 24.27 | 0.96 |
-|  |  | setup rise | ps | 160.4 | 116.6 | 1.37 | 118.3 | 1.01 |
-|  |  | setup fall | ps | 130 | 36.87 | 3.53 | 44.66 | 1.21 † |
-|  |  | hold rise | ps | -122.7 | -105.5 | 1.16 | -108.6 | 1.03 |
-|  |  | hold fall | ps | -89.96 | -27.31 | 3.29 | -35.56 | 1.30 † |
+| ti_dlhq_ppc_1 | sg13g2_dlhq_1 | area | µm² | 16.93 | 30.84 | 0.55 | 30.84 | 1.00 |
+|  |  | LEF size | µm | 5.76 × 2.94 | 8.16 × 3.78 | 0.55 | 8.16 × 3.78 | 1.00 |
+|  |  | clock-to-Q rise | ps | 158.9 | 202.6 | 0.78 | 194.1 | 0.96 |
+|  |  | clock-to-Q fall | ps | 190.9 | 215.4 | 0.89 | 203.5 | 0.94 |
+|  |  | output slew rise | ps | 64.58 | 29.01 | 2.23 | 28.7 | 0.99 |
+|  |  | output slew fall | ps | 67.51 | 25.33 | 2.67 | 24.27 | 0.96 |
+|  |  | setup rise | ps | 177.6 | 116.6 | 1.52 | 118.3 | 1.01 |
+|  |  | setup fall | ps | 143.8 | 36.87 | 3.90 | 44.66 | 1.21 † |
+|  |  | hold rise | ps | -133.1 | -105.5 | 1.26 | -108.6 | 1.03 |
+|  |  | hold fall | ps | -102.8 | -27.31 | 3.76 | -35.56 | 1.30 † |
 |  |  | input capacitance (D) | fF | 1.618 | 2.684 | 0.60 | 2.283 | 0.85 † |
 |  |  | clock capacitance | fF | 3.682 | 2.906 | 1.27 | 2.283 | 0.79 † |
-|  |  | clock energy | fJ | 3.815 | 18.83 | 0.20 | 22.93 | 1.22 † |
-|  |  | clock cost per cycle | fJ | 9.118 | 23.02 | 0.40 | 26.64 | 1.16 † |
-|  |  | internal energy per cycle | fJ | 10.45 | 36.91 | 0.28 | 39.36 | 1.07 |
-|  |  | leakage | pW | 96.07 | 334.2 | 0.29 | 368.5 | 1.10 † |
+|  |  | clock energy | fJ | 3.818 | 18.83 | 0.20 | 22.93 | 1.22 † |
+|  |  | clock cost per cycle | fJ | 9.121 | 23.02 | 0.40 | 26.64 | 1.16 † |
+|  |  | internal energy per cycle | fJ | 12.07 | 36.91 | 0.33 | 39.36 | 1.07 |
+|  |  | leakage | pW | 118 | 334.2 | 0.35 | 368.5 | 1.10 † |
 | ti_dfq_ppc_1 | sg13g2_dfrbp_1 | area | µm² | 28.22 | 52.62 | 0.54 | 52.62 | 1.00 |
 |  |  | LEF size | µm | 9.6 × 2.94 | 13.92 × 3.78 | 0.54 | 13.92 × 3.78 | 1.00 |
 |  |  | clock-to-Q rise | ps | 252.3 | 200.7 | 1.26 | 236.8 | 1.18 † |
@@ -81,22 +81,22 @@ On a storing edge of sg13g2_dfrbp_1, the mean of storing 1 and storing 0, the gr
 |  |  | input capacitance | fF | 1.61 | 2.55 | 0.63 | 2.115 | 0.83 † |
 |  |  | internal energy | fJ | 3.401 | 4.537 | 0.75 | 4.389 | 0.97 |
 |  |  | leakage | pW | 351.1 | 525.8 | 0.67 | 531.7 | 1.01 |
-| ti_dlhq_ppc_1 | sg13g2_dlhq_1 | area | µm² | 14.11 | 30.84 | 0.46 | 30.84 | 1.00 |
-|  |  | LEF size | µm | 4.8 × 2.94 | 8.16 × 3.78 | 0.46 | 8.16 × 3.78 | 1.00 |
-|  |  | clock-to-Q rise | ps | 225.9 | 305.8 | 0.74 | 288.6 | 0.94 |
-|  |  | clock-to-Q fall | ps | 273.6 | 327.4 | 0.84 | 305.9 | 0.93 |
-|  |  | output slew rise | ps | 110.2 | 44.88 | 2.46 | 44.56 | 0.99 |
-|  |  | output slew fall | ps | 107.4 | 40.65 | 2.64 | 38.82 | 0.95 |
-|  |  | setup rise | ps | 217.3 | 173.4 | 1.25 | 179.8 | 1.04 |
-|  |  | setup fall | ps | 192.8 | 65.72 | 2.93 | 74.2 | 1.13 † |
-|  |  | hold rise | ps | -172.7 | -160.1 | 1.08 | -164.7 | 1.03 |
-|  |  | hold fall | ps | -130.6 | -48.8 | 2.68 | -60.18 | 1.23 † |
+| ti_dlhq_ppc_1 | sg13g2_dlhq_1 | area | µm² | 16.93 | 30.84 | 0.55 | 30.84 | 1.00 |
+|  |  | LEF size | µm | 5.76 × 2.94 | 8.16 × 3.78 | 0.55 | 8.16 × 3.78 | 1.00 |
+|  |  | clock-to-Q rise | ps | 242.4 | 305.8 | 0.79 | 288.6 | 0.94 |
+|  |  | clock-to-Q fall | ps | 292.9 | 327.4 | 0.89 | 305.9 | 0.93 |
+|  |  | output slew rise | ps | 103.9 | 44.88 | 2.32 | 44.56 | 0.99 |
+|  |  | output slew fall | ps | 110.6 | 40.65 | 2.72 | 38.82 | 0.95 |
+|  |  | setup rise | ps | 245 | 173.4 | 1.41 | 179.8 | 1.04 |
+|  |  | setup fall | ps | 210.7 | 65.72 | 3.21 | 74.2 | 1.13 † |
+|  |  | hold rise | ps | -187.1 | -160.1 | 1.17 | -164.7 | 1.03 |
+|  |  | hold fall | ps | -148.9 | -48.8 | 3.05 | -60.18 | 1.23 † |
 |  |  | input capacitance (D) | fF | 1.569 | 2.594 | 0.60 | 2.133 | 0.82 † |
 |  |  | clock capacitance | fF | 3.606 | 2.802 | 1.29 | 2.129 | 0.76 † |
-|  |  | clock energy | fJ | 3.124 | 15.29 | 0.20 | 19.03 | 1.24 † |
-|  |  | clock cost per cycle | fJ | 7.331 | 18.56 | 0.39 | 21.85 | 1.18 † |
-|  |  | internal energy per cycle | fJ | 8.516 | 29.85 | 0.29 | 31.43 | 1.05 |
-|  |  | leakage | pW | 522.8 | 1679 | 0.31 | 1701 | 1.01 |
+|  |  | clock energy | fJ | 3.129 | 15.29 | 0.20 | 19.03 | 1.24 † |
+|  |  | clock cost per cycle | fJ | 7.335 | 18.56 | 0.40 | 21.85 | 1.18 † |
+|  |  | internal energy per cycle | fJ | 9.814 | 29.85 | 0.33 | 31.43 | 1.05 |
+|  |  | leakage | pW | 633.2 | 1679 | 0.38 | 1701 | 1.01 |
 | ti_dfq_ppc_1 | sg13g2_dfrbp_1 | area | µm² | 28.22 | 52.62 | 0.54 | 52.62 | 1.00 |
 |  |  | LEF size | µm | 9.6 × 2.94 | 13.92 × 3.78 | 0.54 | 13.92 × 3.78 | 1.00 |
 |  |  | clock-to-Q rise | ps | 393.9 | 299.4 | 1.32 | 351.2 | 1.17 † |
@@ -116,4 +116,4 @@ On a storing edge of sg13g2_dfrbp_1, the mean of storing 1 and storing 0, the gr
 
 On a storing edge of sg13g2_dfrbp_1, the mean of storing 1 and storing 0, the groups of Q and Q_N related to the clock hold 7.099 and 7.099 fJ in the project's characterisation, 14.2 fJ in all, and 25.72 and 25.73 fJ in the kit's own Liberty. The internal energy per cycle adds the groups of every output in both.
 
-Made by make compare on commit 4eb5db6, 2026-12-21.
+Made by make compare on commit 74e9ec5, 2026-12-21.
