@@ -81,20 +81,20 @@ The clock inverter and buffers on ``clk`` are exempt from the name rule because 
 Figures
 -------
 
-.. list-table:: The block in the CI run of commit bd8678a (``.ci/run`` in a fresh clone, 8 cores)
+.. list-table:: The block in the CI run of commit 43f5f32 (``.ci/run`` in a fresh clone, 8 cores)
    :header-rows: 1
 
    * - figure
      - value
    * - die, core
-     - 46.755 µm by 46.755 µm, core 37.92 µm by 35.28 µm in 12 rows
+     - 47.485 µm by 47.485 µm, core 38.88 µm by 35.28 µm in 12 rows
    * - instances
-     - 488: the netlist's 53 less its clock inverter, 4 clones of it, 3 clock buffers and a dummy load of CTS, 38 taps and 390 fillers
+     - 496: the netlist's 53 less its clock inverter, 4 clones of it, 3 clock buffers and a dummy load of CTS, 38 taps and 398 fillers
    * - utilisation
-     - 787.4 µm² of cells but fillers, 58.9% of the core
+     - 810.0 µm² of cells but fillers, 59.1% of the core
    * - signal wire
-     - 487 µm in the database, 476 µm by the detailed router's count, on Metal2 to Metal4
+     - 459 µm in the database, 446 µm by the detailed router's count, on Metal2 to Metal4
    * - verdict
      - signoff routed passed its 10 items (DRC, LVS and every row cell as now drawn); the simulations agreed over 110 cycles with a delay of 11 cycles from ``d`` to ``q``
    * - stage time
-     - 130 s of wall time and 209 s of CPU time, for the netlist, platform, flow and both checks
+     - 42 s of wall time and 51 s of CPU time, for the netlist, platform, flow and both checks
