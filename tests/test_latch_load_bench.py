@@ -194,7 +194,7 @@ def test_stored_share_refuses_a_supply_not_above_0(vdd):
         bench.stored_share(case(), 0.0, 1.2, vdd)
 
 
-# the schedule by hand
+# the schedule, worked out from its breakpoints
 
 def level_at(points, time):
     """The PWL's level at a time, by linear interpolation between its breakpoints."""
