@@ -18,19 +18,14 @@ from pathlib import Path
 
 from tilesieve import kit
 from tilesieve.char import libread
+from tilesieve.char.combinational import QUIET_NS, RAMP_PER_SLEW, SETTLE_NS, SETTLE_NS_PER_FF, START_NS
+from tilesieve.char.sequential import RELAXED_NS, STEP_PS, TINY_S
 from tilesieve.char.spice import STOP_OFFSET_NS, SpiceError, echo, read_figures, seconds
 
 CELL = "ti_dlhq_ppc_1"
 CONFIG = Path("signoff/ti.toml")
-RAMP_PER_SLEW = 1 / 0.6  # the Liberty's slews are 20% to 80%, the ramps 0 to 100%
-SETTLE_NS = 0.6
-SETTLE_NS_PER_FF = 0.15
-RELAXED_NS = 2.0
-START_NS = 0.2
-QUIET_NS = 0.05
-STEP_PS = 10
 # the flat top of a pulse narrower than its ramp, so that its breakpoints still increase
-TINY_NS = 1e-6
+TINY_NS = TINY_S * 1e9
 
 
 class BenchError(RuntimeError):
