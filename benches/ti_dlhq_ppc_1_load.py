@@ -235,12 +235,13 @@ def stored_share(case: Case, before: float, after: float, vdd: float) -> float:
     return min(share(before, 1 - case.new), share(after, case.expected))
 
 
-def simulate(case: Case, folder: Path, header: Path, netlist: Path, osdi: Path, vdd: float) -> float:
+def run_deck(folder: Path, text: str, names: list[str]) -> dict:
+    """Runs a deck in folder with one ngspice process and returns the figures that it echoes."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise BenchError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck(case, header, netlist, osdi))
+    (folder / "deck.sp").write_text(text)
     # -n keeps any .spiceinit out, so the models are those of the header alone
     done = subprocess.run([ngspice, "-n", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env={**os.environ, "OMP_NUM_THREADS": "1"})
@@ -249,9 +250,13 @@ def simulate(case: Case, folder: Path, header: Path, netlist: Path, osdi: Path, 
     if done.returncode != 0:
         raise BenchError(f"{folder / 'run.log'}: ngspice exited with {done.returncode}")
     try:
-        figures = read_figures(log, ["before", "after"], str(folder / "run.log"))
+        return read_figures(log, names, str(folder / "run.log"))
     except SpiceError as error:
         raise BenchError(str(error)) from None
+
+
+def simulate(case: Case, folder: Path, header: Path, netlist: Path, osdi: Path, vdd: float) -> float:
+    figures = run_deck(folder, deck(case, header, netlist, osdi), ["before", "after"])
     return stored_share(case, figures["before"], figures["after"], vdd)
 
 
