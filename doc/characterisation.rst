@@ -116,7 +116,7 @@ The four models, each with the output following ``IQ`` or ``IQN``, give eight di
    * - clock-to-Q
      - one process for each clock slew sweeps the five loads. Each transient runs five clock cycles: the first stores a value, two later edges are timed with both output edges, and two store nothing and give the clock pin's energy. The data edges between them have the clock's slew and give the data pin's energy. The longest time step is a tenth of the ramp, at most 5 ps. A latch also has its D to Q arc while open, taken with the combinational deck.
    * - setup and hold
-     - a search of the data edge in one process for each point of a 3 × 3 grid of data slew by clock slew (0.01, 0.11 and 1.2 ns), for both data edges, the centre over the whole window and every other point from its neighbours (see below). A flip-flop's setup and hold and a latch's setup hold while the delay to the output stays within 1.1 times its value with a data edge 2 ns away. A latch's hold holds while the stored value stays within 10% of its rail when the data changes after the closing edge.
+     - a search of the data edge in one process for each point of a 3 × 3 grid of data slew by clock slew (0.01, 0.11 and 1.2 ns), for both data edges, the centre over the whole window and every other point from its neighbours (see below). A flip-flop's setup and hold and a latch's setup hold while the delay to the output stays within 1.1 times its value with a data edge 2 ns away. A latch's hold holds while the stored value stays within 10% of its rail when the data changes after the closing edge. A latch's point is searched after two histories, with the latch opened once from the start and with it opened, closed on the old value and opened again, and the greater of the two values is written.
    * - minimum pulse width
      - the same bisection over the clock pulse (high for a latch, high and low for a flip-flop) at the three clock slews: the narrowest pulse that stores both data values with the delay from the pulse's rising clock edge to the output within 1.1 times that of the widest pulse
    * - pin capacitance
@@ -131,7 +131,7 @@ The Liberty has ``ff`` or ``latch`` groups, ``setup_rising`` and ``hold_rising``
 Searches
 ~~~~~~~~
 
-A search moves the data edge (or the clock pulse's width), where the larger values pass, and keeps a bracket with one passing and one failing end, both simulated. The value written is the passing end of the last bracket, never an end that was not simulated. After its first two trials a search takes at most ``MAX_STEPS`` steps inside its process, and it stops as soon as its bracket is no wider than its resolution. The window of a constraint runs from −0.5 to 1.0 ns around the clock edge, widened on each side by half of both ramps, so that it takes in negative setup and hold values. The window of a pulse runs from 0 to 2 ns.
+A search moves the data edge (or the clock pulse's width), where the larger values pass, and keeps a bracket with one passing and one failing end, both simulated. The value written is the passing end of the last bracket, never an end that was not simulated. After its first two trials a search takes at most ``MAX_STEPS`` steps inside its process, and it stops as soon as its bracket is no wider than its resolution. The window of a constraint runs from −0.5 to 1.0 ns around the clock edge, widened on each side by half of both ramps, so that it takes in negative setup and hold values. The window of a pulse runs from 0 to 2 ns. A trial of a delay search passes when the output has crossed half the supply at 1.1 times the relaxed delay after the timing edge, the delay measured to that crossing is itself within 1.1 times the relaxed one, and the output ends within 10% of its rail. The two readings of the crossing can part by a fraction of a time step near the boundary, so both are asked.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +163,8 @@ A point that starts from others first simulates its prediction, then the point o
 
 A point's process starts once the processes of the points that it starts from have given their figures, and a failed source stops the point with both named. The pool takes the ready process with the longest chain of processes after it first, so each table's centre runs before the other runs of the cell, and no process waits for another that is not its source. A table of 3 × 3 points is three processes deep.
 
+A latch has a process for each point after each of its two histories, and each follows the points of its own history. The histories differ at the closing edge. In ``ti_dlhq_ppc_1`` the node between the two PMOS devices of the feedback inverter is left floating above the supply when the latch first opens, and a closing edge ties it to the storage node, which leaves it near half the supply. A falling D is captured later after the second history. The written setup of a falling D comes from the second history and the hold from the first.
+
 .. list-table:: Transients of one constraint point
    :header-rows: 1
 
@@ -175,7 +177,7 @@ A point's process starts once the processes of the points that it starts from ha
    * - start bracket widened
      - up to 13
 
-On the test flip-flop and latch of ``tests/cases/sequential`` at tt, with four workers, the constraint processes took 232 s and 146 s of CPU, against 311 s and 194 s when every point was searched over its whole window. Both cells together took 610 s of CPU against 750 s. The pool's schedule of the measured runs takes 308 s on 2 workers and 84 s on 8 (377 s and 99 s before). The last bracket is 0.8 to 1.8 ps at every point, where it was 1.5 to 5.4 ps. One start bracket of 72 did not hold: the latch's rising setup at a clock slew of 1.2 ns lies 711 ps from that of its neighbour, beyond the margin of 464 ps, and its widened search ended on a bracket of 1.4 ps.
+On the test flip-flop and latch of ``tests/cases/sequential`` at tt, with four workers and the latch searched after one history, the constraint processes took 232 s and 146 s of CPU, against 311 s and 194 s when every point was searched over its whole window. Both cells together took 610 s of CPU against 750 s. The pool's schedule of the measured runs takes 308 s on 2 workers and 84 s on 8 (377 s and 99 s before). The last bracket is 0.8 to 1.8 ps at every point, where it was 1.5 to 5.4 ps. One start bracket of 72 did not hold: the latch's rising setup at a clock slew of 1.2 ns lies 711 ps from that of its neighbour, beyond the margin of 464 ps, and its widened search ended on a bracket of 1.4 ps.
 
 ``tests/test_sequential.py`` characterises a latch and a flip-flop written for the tests (``tests/cases/sequential``) on a reduced grid and checks the figures as follows.
 
@@ -227,7 +229,9 @@ The constraint tables have no load index, so static timing applies them at every
      - D moves while the latch is closed, then a GATE pulse of the Liberty's width between 50% points
      - Q at the old value before the pulse, and at the new value after it
 
-Two misses stand on ``signoff/pending``. With 0.5 fF on Q, one setup case at tt (GATE 0.01 ns, D 1.2 ns falling) keeps the old value, because the setup search does not close the latch before the capture, and every hold case lets Q move more than 10% of the supply, because the hold is searched with 4 fF on Q.
+One miss stands on ``signoff/pending``. With 0.5 fF on Q, every hold case lets Q move more than 10% of the supply, because the hold is searched with 4 fF on Q.
+
+``benches/ti_dlhq_ppc_1_history.py`` checks the choice between the two histories of a latch's search. At each corner, on the extracted netlist, it searches the setup of a falling D at GATE slew 0.11 ns and D slew 0.01 ns with 4 fF on Q, after each history, with a deck and a bisection of its own. The row ``latch_setup_history`` holds the Liberty's value within 5% of the longer of the two.
 
 Verilog models
 --------------

@@ -612,3 +612,8 @@ Faults found in use
      - serious
      - Q comes from an output inverter of its own.
      - spec rows ``latch_setup_over_load``, ``latch_pulse_over_load``
+   * - F2
+     - ti_dlhq_ppc_1's falling-data setup was up to 8% short, because the search never closed the latch before the capture.
+     - not serious
+     - Each latch point is also searched after a closing edge, and the worse value is written.
+     - spec row ``latch_setup_history``

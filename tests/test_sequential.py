@@ -167,6 +167,86 @@ def test_clock_to_q_pulse_width_capacitance_and_leakage_are_physical(characteris
     assert set(results[FLIP_FLOP].pulses) == {"high", "low"} and set(results[LATCH].pulses) == {"high"}
 
 
+# a trial of a delay search passes on both readings of the output's crossing
+
+@pytest.mark.parametrize("delay, passed", [(109.999e-12, 1), (110.001e-12, 0)])
+def test_a_trial_whose_measured_delay_is_just_past_the_pushout_fails(tmp_path, delay, passed):
+    control = ["let reference = 100e-12", "let delay = -1", "set passed = 1", f'set delaytext = "{delay:.6g}"',
+               *sequential._close_trial(True), 'echo "@@ ok $&ok"', 'echo "@@ delay $&delay"']
+    (tmp_path / "deck.sp").write_text("\n".join(["* close of one trial", "r1 a 0 1", ".control", *control, "quit",
+                                                 ".endc", ".end", ""]))
+    run = subprocess.run(["ngspice", "-n", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    figures = spice.read_figures(run.stdout, ["ok", "delay"], "close of one trial")
+    assert figures == {"ok": passed, "delay": pytest.approx(delay if passed else -1)}
+
+
+# a latch's two histories
+
+def clock_levels(job, clock):
+    """The levels of the clock's breakpoints in a job's deck."""
+    line = next(line for line in job.circuit if line.startswith(f"v{clock} {clock} 0 pwl("))
+    return line[line.index("(") + 1:line.rindex(")")].split()[1::2]
+
+
+def test_a_latch_searches_every_constraint_point_after_both_histories_and_a_flip_flop_once(full_grid):
+    latch = {job.name for job in sequential.jobs(plan(LATCH), tt())}
+    flip_flop = {job.name for job in sequential.jobs(plan(FLIP_FLOP), tt())}
+    for check in sequential.CHECKS:
+        for edge in sequential.EDGES:
+            for point in sequential.constraint_points():
+                names = {sequential.constraint_name(check, edge, *point, history)
+                         for history in sequential.HISTORIES}
+                assert len(names) == 2 and names <= latch and not names & flip_flop
+                assert sequential.constraint_name(check, edge, *point) in flip_flop - latch
+
+
+def test_the_reopened_latch_closes_on_the_old_value_and_opens_again_before_the_data_edge(small_grid):
+    latch, corner = plan(LATCH), tt()
+    for check in sequential.CHECKS:
+        once, reopened = (sequential.constraint_job(latch, corner, check, "fall", *POINT, history=history)
+                          for history in sequential.HISTORIES)
+        assert clock_levels(once, "GATE") == ["0", "0", "{vdd}", "{vdd}", "0"]
+        assert clock_levels(reopened, "GATE") == ["0", "0", "{vdd}", "{vdd}", "0", "0", "{vdd}", "{vdd}", "0"]
+        # D holds the old value, 1, from the start until its edge
+        data = next(line for line in reopened.circuit if line.startswith("vD D 0 pwl("))
+        assert data.startswith("vD D 0 pwl(0 {vdd} {tdata-rd/2} {vdd} {tdata+rd/2} 0"), data
+
+
+@pytest.mark.parametrize("cell, history, message", [
+    (LATCH, None, "ti_case_dlhq: a latch's search takes a history of once, reopened, not None"),
+    (LATCH, "twice", "ti_case_dlhq: a latch's search takes a history of once, reopened, not twice"),
+    (FLIP_FLOP, "once", "ti_case_dfq: a flip-flop's search takes no history, but was given once"),
+])
+def test_a_history_that_does_not_fit_the_cell_is_refused(small_grid, cell, history, message):
+    with pytest.raises(SequentialError, match=message):
+        sequential.constraint_job(plan(cell), tt(), "setup", "rise", *POINT, history=history)
+
+
+@pytest.mark.parametrize("values", [(-80e-12, -70e-12), (120e-12, 100e-12)])
+def test_the_worse_of_two_histories_is_the_greater_value_in_either_order(values):
+    results = [sequential.SearchResult(value, value - 1e-12, 10) for value in values]
+    greater = max(results, key=lambda result: result.value)
+    assert sequential.worse(results) is greater and sequential.worse(results[::-1]) is greater
+
+
+@CHARACTERISED
+def test_the_latch_writes_the_worse_of_its_own_searches_after_each_history(characterised, tmp_path):
+    results, _ = characterised
+    latch, corner = plan(LATCH), tt()
+    entries, keys = [], []
+    for check in sequential.CHECKS:
+        for history in sequential.HISTORIES:
+            job = sequential.constraint_job(latch, corner, check, "fall", *POINT, history=history)
+            entries.append((job, corner, latch.netlist.path, tmp_path / job.name))
+            keys.append((check, history))
+    found = {key: sequential.read_search(figures, str(key))
+             for key, figures in zip(keys, spice.run_all(entries, cells.workers()))}
+    for check in sequential.CHECKS:
+        written = results[LATCH].constraints[(check, "fall")][POINT].value
+        assert written == max(found[(check, history)].value for history in sequential.HISTORIES), check
+
+
 # searches at and past their bounds
 
 @CHARACTERISED

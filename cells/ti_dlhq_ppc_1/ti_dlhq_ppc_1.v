@@ -16,7 +16,7 @@ module ti_dlhq_ppc_1 (D, GATE, Q);
 		(posedge GATE => (Q : D)) = (0.162818, 0.195192);
 		(D => Q) = (0.17799, 0.198097);
 		$setuphold (negedge GATE, posedge D, 0.186198, -0.140104, notifier);
-		$setuphold (negedge GATE, negedge D, 0.146094, -0.105469, notifier);
+		$setuphold (negedge GATE, negedge D, 0.153385, -0.105469, notifier);
 		$width (posedge GATE, 0.171875, 0, notifier);
 	endspecify
 endmodule

@@ -38,6 +38,9 @@ LEAKAGE_STEP_US = 100
 TINY_S = 1e-15
 CHECKS = ("setup", "hold")
 EDGES = ("rise", "fall")
+# a latch's capture is searched after two histories, and the later capture of the two is written
+HISTORIES = ("once", "reopened")
+HISTORY_WORDS = {"once": "once", "reopened": "again after closing on the old value"}
 
 
 class SequentialError(ValueError):
@@ -566,12 +569,16 @@ def _judge(output: str, expected: int, check_at: str, end_at: float, vdd: float,
 def _close_trial(delay: bool) -> list[str]:
     lines = ["setplot const", "destroy all", "let ok = $passed"]
     if delay:
-        lines += ["if ok = 1", "let delay = $delaytext", "end"]
+        # the output's level at the check and its measured delay can disagree by a fraction of a time step
+        # near the boundary, so a trial passes only when both meet the pushout
+        lines += ["if ok = 1", "let trialdelay = $delaytext", f"if trialdelay > {PUSHOUT:g} * reference",
+                  "let ok = 0", "else", "let delay = trialdelay", "end", "end"]
     return lines
 
 
-def constraint_name(check: str, edge: str, data_index: int, clock_index: int) -> str:
-    return f"{check}_{edge}_data{data_index}_clock{clock_index}"
+def constraint_name(check: str, edge: str, data_index: int, clock_index: int, history: str | None = None) -> str:
+    name = f"{check}_{edge}_data{data_index}_clock{clock_index}"
+    return name if history is None else f"{name}_{history}"
 
 
 def _toward(index: int, centre: int) -> int:
@@ -622,30 +629,33 @@ def constraint_start(data_index: int, clock_index: int, found: list) -> tuple[fl
     return prediction, MARGIN_SHARE * change + MARGIN_NS
 
 
-def constraint_follow(plan, corner, check: str, edge: str, data_index: int, clock_index: int) -> Follow:
-    """The search of a point that is not the centre, built once the points it starts from have run."""
+def constraint_follow(plan, corner, check: str, edge: str, data_index: int, clock_index: int,
+                      history: str | None = None) -> Follow:
+    """The search of a point that is not the centre, built once the points it starts from have run after the
+    same history."""
     sources = constraint_sources(data_index, clock_index)
 
     def build(figures: list) -> Job:
         found = []
         for source, printed in zip(sources, figures):
-            where = _describe(plan, check, edge, *source)
+            where = _describe(plan, check, edge, *source, history)
             try:
                 found.append(read_search(printed, where))
             except SequentialError as error:
-                raise SequentialError(f"{plan.cell}: {_describe(plan, check, edge, data_index, clock_index)} "
-                                      f"starts from {where}, which failed: {error}") from None
+                point = _describe(plan, check, edge, data_index, clock_index, history)
+                raise SequentialError(f"{plan.cell}: {point} starts from {where}, which failed: {error}") from None
         start = constraint_start(data_index, clock_index, found)
-        return constraint_job(plan, corner, check, edge, data_index, clock_index, start=start)
+        return constraint_job(plan, corner, check, edge, data_index, clock_index, start=start, history=history)
 
-    return Follow(constraint_name(check, edge, data_index, clock_index),
-                  tuple(constraint_name(check, edge, *source) for source in sources), build)
+    return Follow(constraint_name(check, edge, data_index, clock_index, history),
+                  tuple(constraint_name(check, edge, *source, history) for source in sources), build)
 
 
-def _describe(plan, check: str, edge: str, data_index: int, clock_index: int) -> str:
+def _describe(plan, check: str, edge: str, data_index: int, clock_index: int, history: str | None = None) -> str:
     slews = combinational.SLEWS_NS
+    after = "" if history is None else f", after the latch opened {HISTORY_WORDS[history]}"
     return (f"{check} of {plan.state['data']} {edge} at data slew {slews[data_index]:g} ns and "
-            f"clock slew {slews[clock_index]:g} ns")
+            f"clock slew {slews[clock_index]:g} ns{after}")
 
 
 def constraint_window(data_index: int, clock_index: int) -> tuple[float, float]:
@@ -657,11 +667,17 @@ def constraint_window(data_index: int, clock_index: int) -> tuple[float, float]:
 
 
 def constraint_job(plan, corner, check: str, edge: str, data_index: int, clock_index: int,
-                   window_ns: tuple | None = None, steps: int = MAX_STEPS, start: tuple | None = None) -> Job:
+                   window_ns: tuple | None = None, steps: int = MAX_STEPS, start: tuple | None = None,
+                   history: str | None = None) -> Job:
     """Setup or hold of one data edge at one table point, found by bisection of the data edge.
 
     start is a (prediction, margin) pair in ns taken from neighbouring table points; a prediction that
     does not lie inside the window leaves the search to the whole window.
+
+    A latch is searched after one of HISTORIES: opened once from the start, or opened, closed on the old value
+    and opened again. A floating node of its storage loop can be left at another voltage by the first than
+    by a closing edge, which changes the capture. A flip-flop's master latch has closed once, at the first
+    clock edge, before every capture, so a flip-flop takes no history.
 
     A flip-flop and a latch's setup are judged by the delay to the watched output, from the clock edge
     (flip-flop) or the data edge (latch), which must stay within PUSHOUT of its value with a relaxed data
@@ -670,6 +686,12 @@ def constraint_job(plan, corner, check: str, edge: str, data_index: int, clock_i
     """
     if check not in CHECKS or edge not in EDGES:
         raise SequentialError(f"no {check} search of a {edge} data edge")
+    latch = plan.state["kind"] == "latch"
+    if latch and history not in HISTORIES:
+        raise SequentialError(f"{plan.cell}: a latch's search takes a history of {', '.join(HISTORIES)}, "
+                              f"not {history}")
+    if not latch and history is not None:
+        raise SequentialError(f"{plan.cell}: a flip-flop's search takes no history, but was given {history}")
     slews, loads = _grids()
     clock_ramp = slews[clock_index] * RAMP_PER_SLEW
     data_ramp = slews[data_index] * RAMP_PER_SLEW
@@ -690,20 +712,27 @@ def constraint_job(plan, corner, check: str, edge: str, data_index: int, clock_i
     state, vdd = plan.state, corner.vdd
     clock, data, output = state["clock"], state["data"], watched(state)
     polarity = state["outputs"][output]
-    latch = state["kind"] == "latch"
     load = loads[_middle(loads)]
     settle = SETTLE_NS + SETTLE_NS_PER_FF * load
     low, high = window_ns
     rising = edge == "rise"
     half = 0.5 * vdd
 
-    # schedule: a flip-flop stores its first value on an opening clock edge and captures at clock,
-    # a latch opens at the start and closes at clock
+    # schedule: a flip-flop stores its first value on an opening clock edge and captures at clock; a latch
+    # opens at the start, after the "reopened" history also closes on the old value and opens again, and
+    # closes at clock
     first_rise = START_NS
     if latch:
-        clock_at = first_rise + clock_ramp + settle + distance + 1.5 * data_ramp
-        clock_wave = _pwl([("0", "0"), (_time(first_rise), "0"), (_time(first_rise + clock_ramp), "{vdd}"),
-                           (_time(clock_at - clock_ramp / 2), "{vdd}"), (_time(clock_at + clock_ramp / 2), "0")])
+        points = [("0", "0"), (_time(first_rise), "0"), (_time(first_rise + clock_ramp), "{vdd}")]
+        opened = first_rise
+        if history == "reopened":
+            first_fall = first_rise + clock_ramp + settle
+            opened = first_fall + clock_ramp + settle
+            points += [(_time(first_fall), "{vdd}"), (_time(first_fall + clock_ramp), "0"),
+                       (_time(opened), "0"), (_time(opened + clock_ramp), "{vdd}")]
+        clock_at = opened + clock_ramp + settle + distance + 1.5 * data_ramp
+        clock_wave = _pwl(points + [(_time(clock_at - clock_ramp / 2), "{vdd}"),
+                                    (_time(clock_at + clock_ramp / 2), "0")])
     else:
         first_fall = first_rise + clock_ramp + SETTLE_NS
         clock_at = first_fall + clock_ramp + QUIET_NS + distance + 1.5 * data_ramp
@@ -768,8 +797,8 @@ def constraint_job(plan, corner, check: str, edge: str, data_index: int, clock_i
         reference = []
     control, names = _search_control(window_ns, steps, trial, reference, delay,
                                      resolution(clock_ramp, data_ramp), start)
-    return Job(name=constraint_name(check, edge, data_index, clock_index),
-               title=f"* {plan.cell}: {_describe(plan, check, edge, data_index, clock_index)}",
+    return Job(name=constraint_name(check, edge, data_index, clock_index, history),
+               title=f"* {plan.cell}: {_describe(plan, check, edge, data_index, clock_index, history)}",
                circuit=circuit, control=control, expect=names)
 
 
@@ -853,6 +882,12 @@ def pulse_job(plan, corner, level: str, clock_index: int, window_ns: tuple | Non
     return Job(name=f"pulse_{level}_slew{clock_index}",
                title=f"* {plan.cell}: {level} pulse of {clock} at clock slew {slews[clock_index]:g} ns",
                circuit=circuit, control=control, expect=names)
+
+
+def worse(searched: list) -> SearchResult:
+    """Of the searches of one point after different histories, the one with the greater passing value, which
+    constrains the data edge more."""
+    return max(searched, key=lambda result: result.value)
 
 
 def read_search(figures: dict, where: str) -> SearchResult:
@@ -964,6 +999,10 @@ def _data_job(plan, corner, output: str, slew_index: int) -> Job:
                                  range(len(combinational.LOADS_FF)))
 
 
+def _histories(state: dict) -> tuple:
+    return HISTORIES if state["kind"] == "latch" else (None,)
+
+
 def _levels(state: dict) -> tuple:
     return ("high",) if state["kind"] == "latch" else ("high", "low")
 
@@ -980,11 +1019,12 @@ def jobs(plan, corner) -> list:
             found += [_data_job(plan, corner, output, index) for index in range(len(slews))]
     for check in CHECKS:
         for edge in EDGES:
-            for point in constraint_points():
-                if constraint_sources(*point):
-                    found.append(constraint_follow(plan, corner, check, edge, *point))
-                else:
-                    found.append(constraint_job(plan, corner, check, edge, *point))
+            for history in _histories(state):
+                for point in constraint_points():
+                    if constraint_sources(*point):
+                        found.append(constraint_follow(plan, corner, check, edge, *point, history))
+                    else:
+                        found.append(constraint_job(plan, corner, check, edge, *point, history=history))
     for level in _levels(state):
         found += [pulse_job(plan, corner, level, index) for index in CONSTRAINT_SLEWS]
     found.append(leakage_job(plan, corner))
@@ -1048,13 +1088,17 @@ def assemble(plan, corner, figures_by_job: dict, result) -> SequentialResult:
             table = made.constraints.setdefault((check, edge), {})
             for data_index in CONSTRAINT_SLEWS:
                 for clock_index in CONSTRAINT_SLEWS:
-                    where = _describe(plan, check, edge, data_index, clock_index)
-                    found = read_search(figures_of(constraint_name(check, edge, data_index, clock_index)), where)
-                    # the printed figures carry six digits
-                    if found.delay is not None and found.delay > PUSHOUT * found.reference * (1 + 1e-5):
-                        raise SequentialError(f"{where}: the delay at the boundary, {found.delay:.4g} s, is more "
-                                              f"than {PUSHOUT:g} times the relaxed {found.reference:.4g} s")
-                    table[(data_index, clock_index)] = found
+                    searched = []
+                    for history in _histories(state):
+                        where = _describe(plan, check, edge, data_index, clock_index, history)
+                        found = read_search(figures_of(constraint_name(check, edge, data_index, clock_index,
+                                                                       history)), where)
+                        # the printed figures carry six digits
+                        if found.delay is not None and found.delay > PUSHOUT * found.reference * (1 + 1e-5):
+                            raise SequentialError(f"{where}: the delay at the boundary, {found.delay:.4g} s, is "
+                                                  f"more than {PUSHOUT:g} times the relaxed {found.reference:.4g} s")
+                        searched.append(found)
+                    table[(data_index, clock_index)] = worse(searched)
 
     for level in _levels(state):
         made.pulses[level] = {index: read_search(figures_of(f"pulse_{level}_slew{index}"),
