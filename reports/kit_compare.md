@@ -30,8 +30,8 @@ Each ti cell is compared with its counterpart in the kit's sg13g2_stdcell librar
 |  |  | clock-to-Q fall | ps | 190.9 | 215.4 | 0.89 | 203.5 | 0.94 |
 |  |  | output slew rise | ps | 64.58 | 29.01 | 2.23 | 28.7 | 0.99 |
 |  |  | output slew fall | ps | 67.51 | 25.33 | 2.67 | 24.27 | 0.96 |
-|  |  | setup rise | ps | 177.6 | 116.6 | 1.52 | 118.3 | 1.01 |
-|  |  | setup fall | ps | 143.8 | 36.87 | 3.90 | 44.66 | 1.21 † |
+|  |  | setup rise | ps | 177.6 | 116.7 | 1.52 | 118.3 | 1.01 |
+|  |  | setup fall | ps | 151.2 | 36.87 | 4.10 | 44.66 | 1.21 † |
 |  |  | hold rise | ps | -133.1 | -105.5 | 1.26 | -108.6 | 1.03 |
 |  |  | hold fall | ps | -102.8 | -27.31 | 3.76 | -35.56 | 1.30 † |
 |  |  | input capacitance (D) | fF | 1.618 | 2.684 | 0.60 | 2.283 | 0.85 † |
@@ -87,8 +87,8 @@ On a storing edge of sg13g2_dfrbp_1, the mean of storing 1 and storing 0, the gr
 |  |  | clock-to-Q fall | ps | 292.9 | 327.4 | 0.89 | 305.9 | 0.93 |
 |  |  | output slew rise | ps | 103.9 | 44.88 | 2.32 | 44.56 | 0.99 |
 |  |  | output slew fall | ps | 110.6 | 40.65 | 2.72 | 38.82 | 0.95 |
-|  |  | setup rise | ps | 245 | 173.4 | 1.41 | 179.8 | 1.04 |
-|  |  | setup fall | ps | 210.7 | 65.72 | 3.21 | 74.2 | 1.13 † |
+|  |  | setup rise | ps | 245.1 | 173.5 | 1.41 | 179.8 | 1.04 |
+|  |  | setup fall | ps | 225.4 | 65.72 | 3.43 | 74.2 | 1.13 † |
 |  |  | hold rise | ps | -187.1 | -160.1 | 1.17 | -164.7 | 1.03 |
 |  |  | hold fall | ps | -148.9 | -48.8 | 3.05 | -60.18 | 1.23 † |
 |  |  | input capacitance (D) | fF | 1.569 | 2.594 | 0.60 | 2.133 | 0.82 † |
@@ -116,4 +116,4 @@ On a storing edge of sg13g2_dfrbp_1, the mean of storing 1 and storing 0, the gr
 
 On a storing edge of sg13g2_dfrbp_1, the mean of storing 1 and storing 0, the groups of Q and Q_N related to the clock hold 7.099 and 7.099 fJ in the project's characterisation, 14.2 fJ in all, and 25.72 and 25.73 fJ in the kit's own Liberty. The internal energy per cycle adds the groups of every output in both.
 
-Made by make compare on commit 74e9ec5, 2026-12-21.
+Made by make compare on commit f9ecaf1, 2026-12-21.
