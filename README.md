@@ -44,7 +44,7 @@ The table gives the last measured runs. Each ran in a fresh clone with an empty 
 |---|---|---|---|---|---|
 | `make` | fa60012 | 8, one process a core | 2 min 14 s | 11 min 39 s | set-up 36 s, layout 3 s, extraction 1 s, characterisation 93 s, check 0.1 s |
 | `make JOBS=2` | f5e0868 | 2 | 5 min 28 s | 10 min 4 s | set-up 35 s, layout 2 s, extraction 2 s, characterisation 288 s, check 0.1 s |
-| `make test`, run by `.ci/run` | 43f5f32 | 8, one process a core | 5 min 1 s | 24 min 15 s | apt 2 s, set-up 32 s, pytest 74 s, layout 2 s, extraction 1 s, characterisation 114 s, block 42 s, decks 0.3 s, signoff 34 s |
+| `make test`, run by `.ci/run` | ee2262d | 8, one process a core | 5 min 25 s | 25 min 52 s | apt 2 s, set-up 36 s, pytest 84 s, layout 3 s, extraction 2 s, characterisation 126 s, block 43 s, decks 0.4 s, signoff 31 s |
 | `make test JOBS=2` | f5e0868 | 2 | 9 min 0 s | 16 min 8 s | set-up 31 s, pytest 137 s, layout 2 s, extraction 2 s, characterisation 285 s, block 38 s, signoff 44 s |
 | `make test`, run by `.ci/run` | b3d764d | 6 (taskset), one process a core | 4 min 1 s | 15 min 45 s | apt 2 s, set-up 31 s, pytest 51 s, layout 2 s, extraction 1 s, characterisation 100 s, block 38 s, decks 0.3 s, signoff 18 s |
 
