@@ -8,12 +8,12 @@ histories: the latch opened once from the start, and opened, closed on the old v
 bench prints setup_written_share, the Liberty's value over the longer of the two.
 """
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ti_dlhq_ppc_1_load import CELL, BenchError, _check_units, _pwl, _ramp, _timing, liberty_of, run_deck
+from ti_dlhq_ppc_1_load import (CELL, BenchError, UsageError, _check_units, _pwl, _ramp, _timing, liberty_of,
+                                psp_model, run_deck, signoff_run)
 
 from tilesieve import kit
 from tilesieve.char import libread
@@ -177,25 +177,18 @@ def search(history: str, folder: Path, vdd: float, header: Path, netlist: Path, 
 
 def main() -> int:
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        print(f"{sys.argv[0]}: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    except ValueError:
-        print(f"{sys.argv[0]}: SIGNOFF_VDD is not a number", file=sys.stderr)
+        run = signoff_run()
+    except UsageError as error:
+        print(f"{sys.argv[0]}: {error}", file=sys.stderr)
         return 2
     try:
-        osdi = kit.pdk_root() / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
-        if not osdi.is_file():
-            raise BenchError(f"the kit's PSP model {osdi} is missing")
-        written = written_setup(liberty_of(corner))
+        osdi = psp_model()
+        written = written_setup(liberty_of(run.corner))
         # one search a history, each in a folder of its own and one ngspice process at a time
         with ThreadPoolExecutor(max_workers=len(HISTORIES)) as pool:
             found = dict(zip(HISTORIES, pool.map(
-                lambda history: search(history, folder / history, vdd, header, netlist, osdi), HISTORIES)))
+                lambda history: search(history, run.folder / history, run.vdd, run.header, run.netlist, osdi),
+                HISTORIES)))
         for history, setup in found.items():
             print(f"history {history}: setup {setup * 1e3:.1f} ps")
         print(f"Liberty: setup {written * 1e3:.1f} ps")

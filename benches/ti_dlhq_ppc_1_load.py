@@ -260,27 +260,52 @@ def simulate(case: Case, folder: Path, header: Path, netlist: Path, osdi: Path, 
     return stored_share(case, figures["before"], figures["after"], vdd)
 
 
+class UsageError(BenchError):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    """What signoff gives a command bench at one corner."""
+    corner: str
+    vdd: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def signoff_run() -> Run:
+    try:
+        return Run(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]),
+                   Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+    except KeyError as error:
+        raise UsageError(f"{error.args[0]} is not set; signoff runs this bench") from None
+    except ValueError:
+        raise UsageError("SIGNOFF_VDD is not a number") from None
+
+
+def psp_model() -> Path:
+    """The kit's compiled PSP model, which the decks load."""
+    osdi = kit.pdk_root() / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
+    if not osdi.is_file():
+        raise BenchError(f"the kit's PSP model {osdi} is missing")
+    return osdi
+
+
 def main() -> int:
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        print(f"{sys.argv[0]}: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    except ValueError:
-        print(f"{sys.argv[0]}: SIGNOFF_VDD is not a number", file=sys.stderr)
+        run = signoff_run()
+    except UsageError as error:
+        print(f"{sys.argv[0]}: {error}", file=sys.stderr)
         return 2
     try:
-        osdi = kit.pdk_root() / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
-        if not osdi.is_file():
-            raise BenchError(f"the kit's PSP model {osdi} is missing")
-        found = cases(liberty_of(corner))
+        osdi = psp_model()
+        found = cases(liberty_of(run.corner))
         # one ngspice process a core, each in a folder of its own; the figures are printed in case order
         with ThreadPoolExecutor(max_workers=max(1, min(len(os.sched_getaffinity(0)), len(found)))) as pool:
-            shares = list(pool.map(lambda numbered: simulate(numbered[1], folder / f"case{numbered[0]}", header,
-                                                              netlist, osdi, vdd), enumerate(found, 1)))
+            shares = list(pool.map(lambda numbered: simulate(numbered[1], run.folder / f"case{numbered[0]}",
+                                                              run.header, run.netlist, osdi, run.vdd),
+                                   enumerate(found, 1)))
         for number, (case, share) in enumerate(zip(found, shares), 1):
             print(f"case {number}: {case.describe()}")
             print(f"{FIGURES[case.check]} = {share:.4f}")
