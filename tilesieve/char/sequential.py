@@ -38,7 +38,7 @@ LEAKAGE_STEP_US = 100
 TINY_S = 1e-15
 CHECKS = ("setup", "hold")
 EDGES = ("rise", "fall")
-# a latch's capture is searched after two histories, and the later capture of the two is written
+# a latch's capture is searched after two histories, and the worse of the two is written
 HISTORIES = ("once", "reopened")
 HISTORY_WORDS = {"once": "once", "reopened": "again after closing on the old value"}
 
