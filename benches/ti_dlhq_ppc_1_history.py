@@ -12,10 +12,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ti_dlhq_ppc_1_load import (CELL, BenchError, UsageError, _check_units, _pwl, _ramp, _timing, liberty_of,
-                                psp_model, run_deck, signoff_run)
+from ti_dlhq_ppc_1_load import CELL, BenchError, _check_units, _pwl, _ramp, _timing, command, liberty_of, run_deck
 
-from tilesieve import kit
 from tilesieve.char import libread
 from tilesieve.char.combinational import LOADS_FF, QUIET_NS, SETTLE_NS, SETTLE_NS_PER_FF, START_NS
 from tilesieve.char.sequential import PUSHOUT, RELAXED_NS, STEP_PS, STORED_SHARE
@@ -175,28 +173,21 @@ def search(history: str, folder: Path, vdd: float, header: Path, netlist: Path, 
     return high
 
 
+def measure(run, osdi: Path) -> None:
+    written = written_setup(liberty_of(run.corner))
+    # one search a history, each in a folder of its own and one ngspice process at a time
+    with ThreadPoolExecutor(max_workers=len(HISTORIES)) as pool:
+        found = dict(zip(HISTORIES, pool.map(
+            lambda history: search(history, run.folder / history, run.vdd, run.header, run.netlist, osdi),
+            HISTORIES)))
+    for history, setup in found.items():
+        print(f"history {history}: setup {setup * 1e3:.1f} ps")
+    print(f"Liberty: setup {written * 1e3:.1f} ps")
+    print(f"setup_written_share = {written_share(written, found):.4f}")
+
+
 def main() -> int:
-    try:
-        run = signoff_run()
-    except UsageError as error:
-        print(f"{sys.argv[0]}: {error}", file=sys.stderr)
-        return 2
-    try:
-        osdi = psp_model()
-        written = written_setup(liberty_of(run.corner))
-        # one search a history, each in a folder of its own and one ngspice process at a time
-        with ThreadPoolExecutor(max_workers=len(HISTORIES)) as pool:
-            found = dict(zip(HISTORIES, pool.map(
-                lambda history: search(history, run.folder / history, run.vdd, run.header, run.netlist, osdi),
-                HISTORIES)))
-        for history, setup in found.items():
-            print(f"history {history}: setup {setup * 1e3:.1f} ps")
-        print(f"Liberty: setup {written * 1e3:.1f} ps")
-        print(f"setup_written_share = {written_share(written, found):.4f}")
-    except (BenchError, kit.KitError) as error:
-        print(f"{sys.argv[0]}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command(measure)
 
 
 if __name__ == "__main__":

@@ -292,27 +292,35 @@ def psp_model() -> Path:
     return osdi
 
 
-def main() -> int:
+def command(measure) -> int:
+    """Runs measure(run, osdi) as signoff's command bench: exit 2 without signoff's variables, 1 on a fault."""
     try:
         run = signoff_run()
     except UsageError as error:
         print(f"{sys.argv[0]}: {error}", file=sys.stderr)
         return 2
     try:
-        osdi = psp_model()
-        found = cases(liberty_of(run.corner))
-        # one ngspice process a core, each in a folder of its own; the figures are printed in case order
-        with ThreadPoolExecutor(max_workers=max(1, min(len(os.sched_getaffinity(0)), len(found)))) as pool:
-            shares = list(pool.map(lambda numbered: simulate(numbered[1], run.folder / f"case{numbered[0]}",
-                                                              run.header, run.netlist, osdi, run.vdd),
-                                   enumerate(found, 1)))
-        for number, (case, share) in enumerate(zip(found, shares), 1):
-            print(f"case {number}: {case.describe()}")
-            print(f"{FIGURES[case.check]} = {share:.4f}")
+        measure(run, psp_model())
     except (BenchError, kit.KitError) as error:
         print(f"{sys.argv[0]}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def measure(run: Run, osdi: Path) -> None:
+    found = cases(liberty_of(run.corner))
+    # one ngspice process a core, each in a folder of its own; the figures are printed in case order
+    with ThreadPoolExecutor(max_workers=max(1, min(len(os.sched_getaffinity(0)), len(found)))) as pool:
+        shares = list(pool.map(lambda numbered: simulate(numbered[1], run.folder / f"case{numbered[0]}",
+                                                          run.header, run.netlist, osdi, run.vdd),
+                               enumerate(found, 1)))
+    for number, (case, share) in enumerate(zip(found, shares), 1):
+        print(f"case {number}: {case.describe()}")
+        print(f"{FIGURES[case.check]} = {share:.4f}")
+
+
+def main() -> int:
+    return command(measure)
 
 
 if __name__ == "__main__":
