@@ -57,7 +57,7 @@ Figures
    * - delay and slew
      - one transient for each table point, both edges, with each side input at the state that the arc allows and that gives the greatest delay at the middle of the grid, chosen for each output edge
    * - pin capacitance
-     - the charge into the pin over its swing, divided by the supply, for a rising and a falling ramp at an input slew of 0.11 ns and the smallest load
+     - the charge into the pin over the window from its edge to the next, once the cell has settled, divided by the supply, for a rising and a falling ramp at an input slew of 0.11 ns and the smallest load
    * - internal energy
      - the supply energy of each output edge, less leakage, less half of the load's CV²
    * - leakage
@@ -116,11 +116,11 @@ The four models, each with the output following ``IQ`` or ``IQN``, give eight di
    * - clock-to-Q
      - one process for each clock slew sweeps the five loads. Each transient runs five clock cycles: the first stores a value, two later edges are timed with both output edges, and two store nothing and give the clock pin's energy. The data edges between them have the clock's slew and give the data pin's energy. The longest time step is a tenth of the ramp, at most 5 ps. A latch also has its D to Q arc while open, taken with the combinational deck.
    * - setup and hold
-     - a search of the data edge in one process for each point of a 3 × 3 grid of data slew by clock slew (0.01, 0.11 and 1.2 ns), for both data edges, the centre over the whole window and every other point from its neighbours (see below). A flip-flop's setup and hold and a latch's setup hold while the delay to the output stays within 1.1 times its value with a data edge 2 ns away. A latch's hold holds while the stored value stays within 10% of its rail when the data changes after the closing edge. A latch's point is searched after two histories, with the latch opened once from the start and with it opened, closed on the old value and opened again, and the greater of the two values is written.
+     - a search of the data edge in one process for each point of a 3 × 3 grid of data slew by clock slew (0.01, 0.11 and 1.2 ns), for both data edges, with the middle load of the grid (4 fF) on every output, the centre over the whole window and every other point from its neighbours (see below). A flip-flop's setup and hold and a latch's setup hold while the delay to the output stays within 1.1 times its value with a data edge 2 ns away. A latch's hold holds while the stored value stays within 10% of its rail when the data changes after the closing edge. A latch's point is searched after two histories, with the latch opened once from the start and with it opened, closed on the old value and opened again, and the greater of the two values is written.
    * - minimum pulse width
-     - the same bisection over the clock pulse (high for a latch, high and low for a flip-flop) at the three clock slews: the narrowest pulse that stores both data values with the delay from the pulse's rising clock edge to the output within 1.1 times that of the widest pulse
+     - the same bisection over the clock pulse (high for a latch, high and low for a flip-flop) at the three clock slews: the narrowest pulse that stores both data values with the delay from the pulse's rising clock edge to the output within 1.1 times that of the widest pulse, with the middle load of the grid (4 fF) on every output
    * - pin capacitance
-     - the charge into the clock and data pins over their swing
+     - the charge into the pin over the window from its edge to the next, once the cell has settled, divided by the supply, for the clock pin on the clock edges that store nothing and for the data pin on its edges while the clock is low, at a slew of 0.11 ns and the smallest load
    * - internal energy
      - the clock pin's energy from the clock edges that store nothing, the data pin's energy from the data edges while the clock is low (``when : "!CLK"``), and each output edge's energy less that of a quiet clock edge, so that a clock edge that switches the output is not counted twice
    * - leakage

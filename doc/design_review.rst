@@ -617,3 +617,8 @@ Faults found in use
      - not serious
      - Each latch point is also searched after a closing edge, and the worse value is written.
      - spec row ``latch_setup_history``
+   * - F3
+     - The method named no load for the searches and gave pin capacitance over the ramp, where the characteriser integrates to the next edge.
+     - not serious
+     - Both tables name the 4 fF load and the window.
+     - ``doc/characterisation.rst``

@@ -149,7 +149,8 @@ def arc_figures(figures: dict, arc: logic.Arc, slew_index: int, vdd: float, load
             tables.energy[edge][point] = internal_energy(figures, key, vdd, load, begin, end, ramp,
                                                          leakage[input_edge])
             if index == min(load_indices):
-                # charge into the pin over its swing; the source's current is counted into its + node
+                # charge into the pin over the window from its edge to the next, once the cell has settled;
+                # the source's current is counted into its + node
                 charge = -figures[f"{key}.qi"]
                 tables.capacitance[input_edge] = charge / vdd if input_edge == "rise" else -charge / vdd
     return tables
